@@ -1,0 +1,46 @@
+# ==============================================================================
+# Makefile                  hodpulse build, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+CORNER  ?= tt
+SIGNOFF ?= signoff
+export TMPDIR := /tmp
+
+.PHONY: all tables test pytest loop signoff ci clean
+
+all: test
+
+-include rtl.mk
+
+# ------------------------------------------------------------------------------
+# Sizing tables (committed, regenerate after a kit change)
+# ------------------------------------------------------------------------------
+tables:
+	$(PYTHON) sizing/tables.py
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest logic-test reset-test rtl-synth
+
+# ------------------------------------------------------------------------------
+# Closed loop at one corner
+# ------------------------------------------------------------------------------
+loop:
+	$(SIGNOFF) sim signoff/hodpulse.toml loop --corner $(CORNER)
+	@cat build/signoff/hodpulse.sim.loop/spec/loop/$(CORNER)/figures.txt
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+signoff:
+	$(SIGNOFF) run signoff/hodpulse.toml
+
+ci: test signoff
+
+clean:
+	rm -rf build sim_build results.xml

@@ -113,7 +113,7 @@ def deck(title, header, netlist, vdd, tstop, ref_edges, kick_time, codes=None, c
              "",
              f"Vdd vdd 0 {vdd}",
              "Xcoil tankp tankn vdd 0 coil",
-             f"Vref refsrc 0 {reference_pwl(ref_edges, vdd)}" if ref_edges else "Vref refsrc 0 0",
+             f"Vref refsrc 0 {reference_pwl(ref_edges, vdd)}" if len(ref_edges) else "Vref refsrc 0 0",
              f"Rref refsrc ref {SOURCE_OHMS}",
              kick(kick_time),
              "Cloadp outp 0 50f",

@@ -2,13 +2,14 @@
 * bbpd.spice                behavioural stand-in: strobe, sampler, retiming
 * ==============================================================================
 .subckt bbpd ref_clk div32r trim0 trim1 trim2 trim3 early vdd vss
-.param replica=250e-12
+.param replica=197e-12
 ain    [ref_clk div32r] [refd divd] adc
-astb   refd strobe rep
-asamp  divd strobe NULL NULL raw NULL dff
+astb   refd strobed rep
+asamp  divd strobed NULL NULL raw NULL dff
 ainv   refd refb inv
 aret   raw refb NULL NULL earlyd NULL dff
-aout   [earlyd] [early] dac
+aout   [earlyd strobed] [early strobe] dac
+Rstb   strobe vss 1meg
 .model adc  adc_bridge (in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model rep  d_buffer (rise_delay={replica} fall_delay={replica})
 .model inv  d_inverter (rise_delay=1e-12 fall_delay=1e-12)

@@ -1,0 +1,182 @@
+==========================
+hodpulse design review
+==========================
+
+1. Scope
+========
+
+The plan was read against the specification by reviewers who had no part in
+it. They worked concrete cases through it (headroom, range, stability and
+start-up at the worst corner, the logic's sequences, the CPU time of the
+longest run) and reported only faults they could show. A second reading of
+the plan added five cases. The tables below keep each fault with its failing
+case, its severity, the fix carried into the design and the test or run that
+covers it. Where the covering part is not built yet, the entry names the row
+of signoff/pending that holds it open.
+
+2. First review
+===============
+
+The eleven findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The coil's centre tap holds both tank nodes at vdd. An NMOS switch
+       straight across the tank sees Vgs = 0 at the zero crossing and a
+       threshold of 0.8 to 0.9 V from body effect, so the injection ratio is
+       near zero.
+     - critical
+     - The switch is coupled to the tank by two MIM capacitors and its
+       channel is biased near 0.5 V by kit resistors.
+     - Injection run of the loop bench, which prints the injection ratio at
+       every corner (loop.beta).
+   * - 2
+     - Trimming the fine pair's gain after the band search moves the band
+       by about 20 MHz, because the reflected fixed part scales with gm².
+       Identical varactor units make the first fine step r² times the last.
+     - critical
+     - GAIN runs before BAND. Varactor units are graded with Cs² and
+       r ≥ 2. The frequency map includes the gain code.
+     - Fine bench (not built: bench-fine in signoff/pending). Sequencer
+       states (not built: sequencer-gain).
+   * - 3
+     - A sign-only band search ends up to one band step from the target,
+       and from fine code 32 only half the fine range is left.
+     - critical
+     - A final count at the chosen band sets the starting fine code.
+     - Logic bench sweep (not built: sequencer-band, bench-logic).
+   * - 4
+     - Band steps grow as f³ and small MIM plates gain 17 % at cap high, so
+       the largest step near 4.10 GHz at slow is 16.5 MHz and the fine range
+       ratio falls to 1.42.
+     - critical
+     - Band span narrowed to 3.66 to 4.34 GHz, largest step 14 MHz at slow,
+       fine range 21 to 30 MHz.
+     - Tune bench at every corner (not built: bench-tune).
+   * - 5
+     - A 48-cycle count resolves ±2.6 MHz on a 27 MHz fine range while a
+       3-bit trim steps gm² by 23 %, so a true 32 MHz range passes GAIN and
+       the 500 kHz step limit fails.
+     - major
+     - 4-bit gain trim, 96-cycle counts, trim set from the measured ratio and
+       checked once.
+     - Logic bench and fine bench (not built: sequencer-gain, bench-fine).
+   * - 6
+     - One fine LSB holds 2.9 to 4.8 ps of phase under injection. A 1 LSB
+       integral step with two cycles of latency limit-cycles over 6 to 10
+       codes, 3 to 9 ps rms in band.
+     - critical
+     - Two-cycle latency written into the logic. FTL integral 1/32 LSB a
+       cycle with fractional bits and a first-order sigma-delta modulator.
+     - Logic test of the FTL and modulator around a phase model, which
+       prints the phase wander (tests/logic). Loop bench lock window.
+   * - 7
+     - 7 mW of core current cannot give 0.8 V of amplitude into 200 to
+       251 Ω, and 9 to 11 mW took the total to 23.8 mW.
+     - critical
+     - Core sized from (2/π)·I·Rp at a loaded Q near 8 with a start-up
+       margin of 2 at slow. Amplitude window 0.5 to 1.0 V with div2 sized for
+       0.5 V at slow.
+     - Loop bench prints the amplitude at every corner
+       (loop.dco_amplitude_v). Power row (pending: logic power).
+   * - 8
+     - The logic asserts lock after 64 cycles (1.02 us), and a run long
+       enough took 37 to 46 minutes a corner.
+     - critical
+     - The loop run sets the lock count to 16 by register and lasts 1.1 us.
+     - Loop bench at every corner (lock_typical, lock_corners).
+   * - 9
+     - β of 0.18 gives 3.95 MHz, below 4 MHz, and β of 0.42 takes the
+       detector term to 1.7 ps and the spur to -39.5 dBc.
+     - critical
+     - β centred at 0.32 and the spur budgeted at β = 0.45.
+     - Model bench at every corner (not built: bench-model).
+   * - 10
+     - About 250 ps of replica and path at slow gives 5.5 ps (3σ) of strobe
+       offset, -39.6 dBc, and calibration was only a reserve.
+     - major
+     - Strobe calibration is a permanent step after lock. Five mismatch
+       samples give the spur after calibration.
+     - Model bench with samples (not built: bench-model,
+       strobe-calibration).
+   * - 11
+     - ACQUIRE may have to pull the divider by 4 ns, which took 7.7 to
+       13.2 us and broke the 20 us cold start.
+     - critical
+     - ALIGN releases div16's reset on a reference edge. The cold start
+       figure is the worst of a sweep of target and starting phase.
+     - Model bench cold start (not built: bench-model, sequencer-align).
+
+3. Second review
+================
+
+The five cases below were found by reading the plan. Each was checked
+against the circuits and logic as built, by analysis where the part does not
+exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Background strobe calibration reads a thermal drift of the free
+       frequency (5 fine steps) as a strobe offset, moves the trim by 13 ps
+       and leaves every pulse correcting 4.3 ps (-35 dBc).
+     - major
+     - Strobe calibration runs once, right after lock, and strobe_trim is
+       then frozen until the next ACQUIRE. A model case drifts the free
+       frequency after lock.
+     - Not built: strobe-calibration in signoff/pending carries the rule.
+   * - 13
+     - Eight Johnson bits and d2 cannot be read as a 5-bit code, and a
+       sample between d2 and the Johnson bit that follows it errs by two
+       counts, so a locked loop reports a slip.
+     - major
+     - div16 captures the eight Johnson bits and d2 together on one clk4
+       edge (phase[8:0]). The logic decodes them and counts a slip only when
+       the code is more than one count off for four cycles in a row.
+     - div16 bench (snapshot timing) and the logic unit tests (one-count
+       flicker keeps lock, a two-count change clears it).
+   * - 14
+     - With the FTL's sign reversed, 69 logic cycles at 1/32 LSB move the
+       code only 2.2 LSB, injection absorbs it and the loop run passes.
+     - critical
+     - The loop run presets the fine code 3 LSB above the lock code, runs
+       the FTL at 1/4 LSB a cycle for 14 cycles and at 1/32 after, and
+       loop.locked requires the mean code of the last 50 reference cycles
+       within 1 LSB of the measured lock code.
+     - Loop bench.
+   * - 15
+     - Charge left on the injector's coupling capacitors opposes the next
+       pulse when the bias resistance times the coupling capacitance is long
+       against 8 ns, so a steady phase error sees about half the single-pulse
+       β.
+     - major
+     - Bias resistance times coupling capacitance kept below 2.5 ns, and
+       the resistors' loss counted in the tank. β is measured with a
+       continuous pulse train under a steady phase error at two opposite
+       frequency offsets.
+     - Injection run of the loop bench.
+   * - 16
+     - The power row reads the loop bench, which leaves out the logic run
+       in d_cosim, so 21.2 mW of analog power passes while the IP takes
+       22.7 mW.
+     - major
+     - loop.power_mw is printed only as the analog power plus the logic's
+       power from the flow report, and not at all while that report is
+       missing.
+     - Loop bench. The flow is not built, so the power row stays in
+       signoff/pending with the analog figure (loop.analog_power_mw).

@@ -1,0 +1,67 @@
+# ==============================================================================
+# cycles.py                 oscillator phase per reference cycle
+# ==============================================================================
+"""Phase of the oscillator against the reference, cycle by cycle.
+
+Times are in seconds.  The error of an oscillator rising crossing is its time
+less the ideal grid that starts at the reference edge of its cycle and steps
+by a 32nd of that reference period; positive means the oscillator is late."""
+
+import numpy as np
+
+
+def _sorted_edges(times, what, minimum):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < minimum:
+        raise ValueError(f"{what}: need at least {minimum} edges, got {times.size}")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ValueError(f"{what}: edge times must be finite and increasing")
+    return times
+
+
+def cycle_errors(dco_rising, ref_rising, ratio=32, guard=0.5):
+    """For each whole reference cycle n, the errors of the oscillator crossings
+    that fall in it, as (positions, errors): position k of each crossing on the
+    grid and its error.  Crossings within guard grid steps of the cycle's ends
+    are left out, because the injection pulse moves them."""
+    dco = _sorted_edges(dco_rising, "oscillator crossings", 2)
+    ref = _sorted_edges(ref_rising, "reference edges", 2)
+    cycles = []
+    for start, stop in zip(ref[:-1], ref[1:]):
+        step = (stop - start) / ratio
+        inside = dco[(dco >= start + guard * step) & (dco < stop - guard * step)]
+        if inside.size < ratio // 2:
+            raise ValueError(f"reference cycle at {start:.6e} s holds {inside.size} oscillator "
+                             f"crossings, fewer than {ratio // 2}")
+        position = np.round((inside - start) / step)
+        cycles.append((position, inside - start - position * step))
+    return cycles
+
+
+def cycle_phase(dco_rising, ref_rising, ratio=32, guard=0.5):
+    """Per reference cycle: mean error, drift over the cycle (error slope times
+    the cycle) and the error extrapolated to the cycle's end, just before the
+    next pulse.  Returns three arrays of one value a cycle."""
+    mean, drift, before = [], [], []
+    ref = np.asarray(ref_rising, dtype=float)
+    for (position, error), start, stop in zip(cycle_errors(dco_rising, ref_rising, ratio, guard),
+                                              ref[:-1], ref[1:]):
+        slope, intercept = np.polyfit(position, error, 1)
+        mean.append(float(np.mean(error)))
+        drift.append(float(slope * ratio))
+        before.append(float(intercept + slope * ratio))
+    return np.array(mean), np.array(drift), np.array(before)
+
+
+
+def locked_frequency(dco_rising, ref_rising):
+    """Mean oscillator frequency over whole reference cycles, from the first
+    crossing after the first and after the last reference edge, so that both
+    ends sit at the same place of the cycle's phase pattern."""
+    dco = _sorted_edges(dco_rising, "oscillator crossings", 2)
+    ref = _sorted_edges(ref_rising, "reference edges", 2)
+    first = np.searchsorted(dco, ref[0])
+    last = np.searchsorted(dco, ref[-1])
+    if last >= dco.size or last <= first:
+        raise ValueError("the oscillator crossings do not cover the reference edges")
+    return float((last - first) / (dco[last] - dco[first]))

@@ -34,18 +34,21 @@ T_REF = 1 / deck.F_REF
 KICK = 1e-9
 
 # Tuning run: three segments, each settles then counts
-SEGMENT = 25e-9
-SETTLE = 10e-9
+SEGMENT = 20e-9
+SETTLE = 8e-9
 
 # Injection run: two opposite offsets, each long enough to settle
 OFFSET_PPM = 150
-BETA_SEGMENT = 130e-9
+BETA_SEGMENT = 100e-9
 BETA_CYCLES = 6
 
 # Loop run
 PHASE_ERROR = 50e-12
+PULL_TIME = 100e-9
+BETA_GUESS = 0.35
+RETURN_LSB = 2
 PHASE_STEP = 20e-12
-POLARITY_LSB = 3
+POLARITY_LSB = 4
 STEP_TIME = 0.45e-6
 RUN_TIME = 1.1e-6
 LAST_CYCLES = 50
@@ -57,7 +60,7 @@ TRIM_CENTRE = 8
 TRIM_STEP = 2e-12
 FIRST_PULSE = 11
 ALIGN_TIME = 25e-9
-PROBE_PULSE = "v(xtop.xinj.pulse)"
+PROBE_PULSE = "v(xtop.xinj.gate)"
 
 PROBE_STROBE = "v(xtop.xbbpd.strobe)"
 
@@ -188,62 +191,88 @@ def reference_edges(start, periods):
     return np.array(edges)
 
 
+def wrapped(value, span):
+    """value moved into (-span/2, span/2]."""
+    return (value + span / 2) % span - span / 2
+
+
+def steady_state(rising, edges, last):
+    """Mean error before the pulse and drift over the BETA_CYCLES cycles that
+    end at reference edge index last."""
+    _, drift, before = cycles.cycle_phase(rising, edges[last - BETA_CYCLES - 1:last])
+    return float(before.mean()), float(drift.mean())
+
+
+def edge_delay(data, probe, edges, first, last, vdd, pulse=False):
+    """Mean delay from each reference edge to the probe's next rising edge
+    (or next pulse centre) over edges first..last."""
+    window = (edges[first], edges[last])
+    if pulse:
+        times, _ = measure.pulses(data["time"], data[probe], vdd / 2, window)
+    else:
+        times = measure.crossings(data["time"], data[probe], vdd / 2, "rise", window)
+    return float(np.mean([times[times > edge][0] - edge for edge in edges[first:last]]))
+
+
 def injection(setting, tuning):
-    """Steady states at +/- OFFSET_PPM of the reference against the free
-    oscillator at the integer code nearest the lock code."""
+    """Injection ratio, pulse and strobe timing, and the pull of the pulse.
+
+    The pulse holds a crossing where it makes no correction, near its centre
+    (the null).  Each pulse also delays the tank by a fixed p, so with the
+    oscillator free at 32 x fREF the tank sits p/beta behind the null.  A
+    first run at that frequency finds the lag; the second recentres the
+    reference on it, with a guessed beta, and takes steady states at
+    +/- OFFSET_PPM, from which beta and p follow."""
+    grid = T_REF / deck.RATIO
     code = int(round(tuning["lock_code"]))
     f_free = tuning["f_fine32"] - (code - 32) * tuning["fine_step_hz"]
-    cycles_each = int(BETA_SEGMENT / T_REF)
-    periods = []
-    for sign in (+1, -1):
-        periods += [deck.RATIO / (f_free * (1 + sign * OFFSET_PPM * 1e-6))] * cycles_each
-    edges = reference_edges(2e-9, periods)
     codes = fixed_codes(tuning["band"], code, inj_en=1)
     save = ["v(tankp)", "v(tankn)", "i(vdd)", "v(xtop.div32r)", PROBE_STROBE, PROBE_PULSE]
+
+    # lag at the free frequency
+    count = int(PULL_TIME / T_REF)
+    edges = reference_edges(2e-9, [deck.RATIO / f_free] * count)
+    text = deck.deck("pull of the injection pulse", setting.header, setting.netlist, setting.vdd,
+                     edges[-1] + 1e-9, edges, KICK, codes=codes, save=save)
+    data = measure.read_wrdata(setting.run("pull", text), save)
+    rising = tank_crossings(data)
+    pulse_delay = edge_delay(data, PROBE_PULSE, edges, count - BETA_CYCLES, count, setting.vdd, pulse=True)
+    strobe_delay = edge_delay(data, PROBE_STROBE, edges, count - BETA_CYCLES, count, setting.vdd)
+    null = wrapped(pulse_delay, grid)
+    before, _ = steady_state(rising, edges, count)
+    lag = wrapped(before - null, grid / 2)
+
+    # steady states at opposite offsets about the recentred frequency
+    f_centre = f_free * (1 + BETA_GUESS * lag / T_REF)
+    count = int(BETA_SEGMENT / T_REF)
+    periods = []
+    for sign in (+1, -1):
+        periods += [deck.RATIO / (f_centre * (1 + sign * OFFSET_PPM * 1e-6))] * count
+    edges = reference_edges(2e-9, periods)
     text = deck.deck("injection ratio", setting.header, setting.netlist, setting.vdd,
                      edges[-1] + 1e-9, edges, KICK, codes=codes, save=save)
-    wave = setting.run("injection", text)
-    data = measure.read_wrdata(wave, save)
+    data = measure.read_wrdata(setting.run("injection", text), save)
     rising = tank_crossings(data)
-    states = []
-    for segment in (0, 1):
-        last = (segment + 1) * cycles_each
-        ref = edges[last - BETA_CYCLES - 1:last]
-        _, drift, before = cycles.cycle_phase(rising, ref)
-        states.append((float(before.mean()), float(drift.mean())))
+    slow = steady_state(rising, edges, count)
+    fast = steady_state(rising, edges, 2 * count)
     # the reference runs fast in the first half, so the oscillator is slow there
-    slow, fast = states
     beta, lead = measure.beta_from_steady_state(-fast[0], -slow[0], -fast[1], -slow[1])
-    offset = -lead
-    strobe = measure.crossings(data["time"], data[PROBE_STROBE], setting.vdd / 2, "rise",
-                               (edges[cycles_each - BETA_CYCLES], edges[cycles_each]))
-    ref_in_window = edges[cycles_each - BETA_CYCLES:cycles_each]
-    strobe_delay = float(np.mean([strobe[strobe > edge][0] - edge for edge in ref_in_window]))
-    centres, _ = measure.pulses(data["time"], data[PROBE_PULSE], setting.vdd / 2,
-                                (edges[cycles_each - BETA_CYCLES], edges[cycles_each]))
-    pulse_delay = float(np.mean([centres[centres > edge][0] - edge for edge in ref_in_window]))
-    return {"beta": beta, "lock_offset": offset, "strobe_delay": strobe_delay, "pulse_delay": pulse_delay,
-            "states": states, "code": code, "f_free": f_free}
+    offset = null + wrapped(-lead - null, grid / 2)
+    pull = beta * (offset - null)
+    f_lock = TARGET * (1 + pull / T_REF)
+    return {"beta": beta, "null": null, "offset": offset, "pull_s": pull,
+            "pull_hz": f_lock - TARGET, "pulse_delay": pulse_delay, "strobe_delay": strobe_delay,
+            "lag_s": lag, "states": [slow, fast], "code": code, "f_free": f_free,
+            "lock_code": 32 + (tuning["f_fine32"] - f_lock) / tuning["fine_step_hz"]}
 
 
 # ------------------------------------------------------------------------------
 # Presets and alignment
 # ------------------------------------------------------------------------------
 
-def lock_position(found_injection):
-    """Lock offset of the rising crossing: the injection run gives it modulo
-    half a period, because the switch holds a falling crossing as well as a
-    rising one; the rising one is the place nearest the pulse centre."""
-    half = T_REF / deck.RATIO / 2
-    offset = found_injection["lock_offset"] % half
-    centre = found_injection["pulse_delay"]
-    choices = offset + half * np.arange(-4, 5)
-    return float(choices[np.argmin(np.abs(choices - centre))])
-
-
-def presets(tuning, trim_step):
+def presets(tuning, found_injection, trim_step):
     """Codes of the loop run, before its reference start is known."""
-    start_code = tuning["lock_code"] + POLARITY_LSB
+    start_code = found_injection["lock_code"] + POLARITY_LSB
     fine = int(math.floor(start_code))
     return {"start_code": start_code, "fine": fine,
             "frac": int(round((start_code - fine) * 1024)) % 1024,
@@ -272,7 +301,7 @@ def align(setting, preset, found_injection):
     divider = float(measure.crossings(data["time"], data["v(xtop.div32r)"], setting.vdd / 2, "rise",
                                       (ALIGN_TIME - T_REF - 1e-9, ALIGN_TIME))[-1]) - last
     grid = T_REF / deck.RATIO
-    lock = lock_position(found_injection)
+    lock = found_injection["null"]
     strobe = found_injection["strobe_delay"]
 
     def ref_start(j):
@@ -371,7 +400,8 @@ def figures(setting, wave, edges, tuning, found_injection, preset):
     asserted = bool(np.all(data["v(locked)"][in_window] > setting.vdd / 2))
     verdict = measure.lock_verdict(phase_error * 1e12, frequency, TARGET, asserted)
     code = float(np.mean(data["v(code)"][in_window]))
-    returned = abs(code - tuning["lock_code"]) <= 1.0
+    target = found_injection["lock_code"]
+    returned = abs(code - target) <= RETURN_LSB and abs(code - target) < abs(preset["start_code"] - target) - 1
     window_rising = rising[(rising >= window[0]) & (rising <= window[1])]
     tie = measure.tie(window_rising, TARGET)
     _, spur = measure.spur_dbc(tie, TARGET, deck.F_REF, harmonics=range(1, deck.RATIO // 2))
@@ -385,7 +415,7 @@ def figures(setting, wave, edges, tuning, found_injection, preset):
         "fine_code_mean": code,
         "first_pulse_edge": first_pulse,
         "start_phase_error_ps": float(all_error[first_pulse - 1] * 1e12),
-        "lock_code": tuning["lock_code"],
+        "lock_code": target,
         "ref_spur_dbc": spur,
         "analog_power_mw": power * 1e3,
         "dco_amplitude_v": amplitude,
@@ -433,7 +463,7 @@ def main():
     if "injection" in stages:
         found["injection"] = injection(setting, found["tuning"])
     if "loop" in stages:
-        preset = align(setting, presets(found["tuning"], TRIM_STEP), found["injection"])
+        preset = align(setting, presets(found["tuning"], found["injection"], TRIM_STEP), found["injection"])
         found["preset"] = preset
         wave, edges = loop_run(setting, preset)
         found["loop"] = figures(setting, wave, edges, found["tuning"], found["injection"], preset)
@@ -443,7 +473,8 @@ def main():
     printed = {"beta": found["injection"]["beta"] if "injection" in found else None,
                "dco_amplitude_v": found["tuning"]["amplitude_v"],
                "fine_step_khz": found["tuning"]["fine_step_hz"] / 1e3,
-               "lock_code": found["tuning"]["lock_code"],
+               "lock_code": found["injection"]["lock_code"] if "injection" in found else None,
+               "pull_mhz": found["injection"]["pull_hz"] / 1e6 if "injection" in found else None,
                "cpu_s": sum(setting.cpu.values())}
     if "loop" in found:
         printed.update({key: value for key, value in found["loop"].items() if key != "lock_code"})

@@ -129,7 +129,7 @@ def deck(title, header, netlist, vdd, tstop, ref_edges, kick_time, codes=None, c
     lines += list(initial)
     lines.append(extra)
     vectors = " ".join(save)
-    lines += [f".options method=trap",
+    lines += [f".options method=trap klu",
               f".tran {MAX_STEP:.3e} {tstop:.6e} 0 {MAX_STEP:.3e}",
               ".control",
               f"save {vectors}",

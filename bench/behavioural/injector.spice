@@ -10,8 +10,8 @@ adly1  clkd late1 dly50
 adly2  late1 late2 dly60
 ainv   late2 late2b inv
 aand   [late1 late2b end] pulsed and3
-adac   [pulsed] [pulse] dac
-Sinj   tankp tankn pulse vss sw
+adac   [pulsed] [gate] dac
+Sinj   tankp tankn gate vss sw
 .model adc   adc_bridge (in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model dly50 d_buffer (rise_delay=50e-12 fall_delay=50e-12)
 .model dly60 d_buffer (rise_delay=60e-12 fall_delay=60e-12)

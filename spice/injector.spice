@@ -1,0 +1,80 @@
+* ==============================================================================
+* injector.spice            pulse generator and capacitively coupled tank switch
+* ==============================================================================
+
+.subckt injector ref_clk tankp tankn inj_en width0 width1 vdd vss
+
+* ------------------------------------------------------------------------------
+* Input gate
+* ------------------------------------------------------------------------------
+xenn1   ckb   ref_clk en1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3   $ light load on ref_clk
+xenn2   en1   inj_en  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
+xenp1   ckb   ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenp2   ckb   inj_en  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckn    ck    ckb     vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives NAND and delay stage
+xckp    ck    ckb     vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+
+* ------------------------------------------------------------------------------
+* Width delay
+* ------------------------------------------------------------------------------
+* Two inverters from ckb give a delayed copy of it. The pulse lasts from the
+* rise of ck to the fall of dly, about one stage plus the trim load on dl1.
+xdln1   dl1   ckb     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small, so the trim load counts
+xdlp1   dl1   ckb     vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdln2   dly   dl1     vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ FO4 into the NAND, its fall ends the pulse
+xdlp2   dly   dl1     vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Width trim loads
+* ------------------------------------------------------------------------------
+xcwb    vss   dl1     vss  vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.5  ad=0.33 as=0.33 pd=2.88 ps=2.88    $ gate cap, base width for a full-swing pulse
+xtw0    dl1   width0  tw0  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ ron well below the load reactance
+xcw0    vss   tw0     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42    $ gate cap, one trim step
+xtw1    dl1   width1  tw1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcw1    vss   tw1     vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3  ad=0.24 as=0.24 pd=2.26 ps=2.26    $ two trim steps
+
+* ------------------------------------------------------------------------------
+* Pulse gate and switch driver
+* ------------------------------------------------------------------------------
+xgn1    gb    ck      gm1 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two-stack, balanced to the pull-up
+xgn2    gm1   dly     vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xgp1    gb    ck      vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ gb rise ends the pulse, keep it fast
+xgp2    gb    dly     vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xd1n    p1    gb      vss vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2   $ taper of about 3 a stage
+xd1p    p1    gb      vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.15 nf=4 ad=1.74 as=2.61 pd=13.7 ps=20.6
+xd2n    p2    p1      vss vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=27.4
+xd2p    p2    p1      vdd vdd sky130_fd_pr__pfet_01v8 w=32   l=0.15 nf=8 ad=4.64 as=5.8  pd=34.3 ps=43.0
+xdrn    gate  p2      vss vss sky130_fd_pr__nfet_01v8 w=40   l=0.15 nf=8 ad=5.8  as=7.25 pd=47.0 ps=58.8   $ fall ends the switch on-time
+xdrp    gate  p2      vdd vdd sky130_fd_pr__pfet_01v8 w=80   l=0.15 nf=16 ad=11.6 as=13.1 pd=93 ps=105    $ about FO3 into the switch gate
+
+* ------------------------------------------------------------------------------
+* Tank switch and coupling
+* ------------------------------------------------------------------------------
+* The tank rests at vdd, so the switch sits on its own low bias behind the
+* coupling capacitors and sees about 1.3 V of gate drive.
+xsw     swa   gate    swb vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.9 pd=139 ps=151  $ lvt, ron near 14 ohm at 1.3 V drive
+xccp    tankp swa     sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4                                   $ 4.5 pF, sets beta with the tank
+xccn    tankn swb     sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+
+* ------------------------------------------------------------------------------
+* Channel bias
+* ------------------------------------------------------------------------------
+xrbp    swa   vbias   vss sky130_fd_pr__res_high_po w=3.0 l=3.86  $ 555 ohm, rc with coupling 2.5 ns
+xrbn    swb   vbias   vss sky130_fd_pr__res_high_po w=3.0 l=3.86
+xrtop   vdd   vbias   vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.0  $ divider for 0.5 V at 25 uA
+xrbot   vbias vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.7
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+Cwck    ck    vss  2f   $ wire estimate
+Cwdl1   dl1   vss  1f   $ wire estimate
+Cwdly   dly   vss  1f   $ wire estimate
+Cwgb    gb    vss  2f   $ wire estimate
+Cwp1    p1    vss  3f   $ wire estimate
+Cwp2    p2    vss  6f   $ wire estimate
+Cwgate  gate  vss  10f  $ wire estimate
+Cwswa   swa   vss  4f   $ wire estimate
+Cwswb   swb   vss  4f   $ wire estimate
+Cwbias  vbias vss  3f   $ wire estimate
+.ends injector

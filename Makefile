@@ -31,8 +31,8 @@ test: pytest logic-test reset-test rtl-synth
 # Closed loop at one corner
 # ------------------------------------------------------------------------------
 loop:
-	$(SIGNOFF) sim signoff/hodpulse.toml loop --corner $(CORNER)
-	@cat build/signoff/hodpulse.sim.loop/spec/loop/$(CORNER)/figures.txt
+	$(PYTHON) bench/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
+	@echo "lock transient: build/loop/$(CORNER)/lock_transient.png"
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -4,6 +4,7 @@ fine_pair stepped fine code, frequency from averaged periods
 .include spice/bias.spice
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
+.include spice/band_bank.spice
 
 * ==============================================================================
 * Run plan
@@ -11,9 +12,11 @@ fine_pair stepped fine code, frequency from averaged periods
 * Code 0 runs until tstart, and every later code of the list holds for one
 * window of twin.  Each code is measured after tsettle by timing nper
 * rising differential crossings.
+* Code 0 is read from 29 ns, because amplitude and frequency are still
+* settling from start-up before then.
 
-.param gain=8
-.param tstart=25n twin=16n tedge=100p rdrv=500
+.param gain=8 band=32
+.param tstart=50n twin=16n tedge=100p rdrv=500
 
 * ==============================================================================
 * Supplies
@@ -39,15 +42,14 @@ Xfine  tankp tankn vdd vssf ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61
 + fine62 fine63 fine_pair
 
-* ==============================================================================
-* Tank stand-in
-* ==============================================================================
-* One MIM across the tank stands for band_bank near band 32.  The other
-* blocks load each tank node with their budgets as MIMs to vss, and the
-* injector's coupling capacitor and bias resistor add its loss.
+Xband  tankp tankn vdd vss band0 band1 band2 band3 band4 band5 band_bank
 
-XCtank tankp tankn sky130_fd_pr__cap_mim_m3_1 w={wtank} l={wtank}
-.param wtank=25.8
+* ==============================================================================
+* Stand-in loads of the other blocks
+* ==============================================================================
+* The other blocks load each tank node with their budgets as MIMs to vss,
+* and the injector's coupling capacitor and bias resistor add its loss.
+
 XLIP   tankp vss   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XLIN   tankn vss   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XLDP   tankp vss   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -71,8 +73,9 @@ XLV    ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 * Code drivers
 * ==============================================================================
 * Each driver stands for a logic output, a 100 ps edge behind 500 ohm.
-* Driver n rises at the start of window n and turns on the units that the
-* step from the previous code of the list adds.
+* Every fine bit has its own driver, as in the logic, because the units'
+* gate current flows through it.  The bits that a code of the list adds
+* rise at the start of its window.
 
 .subckt stepbit out tstep=0 level=0
 Vbit   drv  0    PWL(0 0 {tstep} 0 {tstep+tedge} {level})
@@ -84,81 +87,77 @@ Xg1    gain1 stepbit tstep=0.5n level={vdd*(floor(gain/2)%2)}
 Xg2    gain2 stepbit tstep=0.5n level={vdd*(floor(gain/4)%2)}
 Xg3    gain3 stepbit tstep=0.5n level={vdd*(floor(gain/8)%2)}
 
-Xd1    dr1   stepbit tstep={tstart+0*twin} level={vdd}   $ code 1
-Xd2    dr2   stepbit tstep={tstart+1*twin} level={vdd}   $ code 2
-Xd3    dr3   stepbit tstep={tstart+2*twin} level={vdd}   $ code 16
-Xd4    dr4   stepbit tstep={tstart+3*twin} level={vdd}   $ code 32
-Xd5    dr5   stepbit tstep={tstart+4*twin} level={vdd}   $ code 33
-Xd6    dr6   stepbit tstep={tstart+5*twin} level={vdd}   $ code 48
-Xd7    dr7   stepbit tstep={tstart+6*twin} level={vdd}   $ code 62
-Xd8    dr8   stepbit tstep={tstart+7*twin} level={vdd}   $ code 63
-Xd9    dr9   stepbit tstep={tstart+8*twin} level={vdd}   $ code 64
+Xb0    band0 stepbit tstep=0.5n level={vdd*(floor(band/1)%2)}
+Xb1    band1 stepbit tstep=0.5n level={vdd*(floor(band/2)%2)}
+Xb2    band2 stepbit tstep=0.5n level={vdd*(floor(band/4)%2)}
+Xb3    band3 stepbit tstep=0.5n level={vdd*(floor(band/8)%2)}
+Xb4    band4 stepbit tstep=0.5n level={vdd*(floor(band/16)%2)}
+Xb5    band5 stepbit tstep=0.5n level={vdd*(floor(band/32)%2)}
 
-* units of a step share their driver
-Vf0    dr1   fine0   0
-Vf1    dr2   fine1   0
-Vf2    dr3   fine2   0
-Vf3    dr3   fine3   0
-Vf4    dr3   fine4   0
-Vf5    dr3   fine5   0
-Vf6    dr3   fine6   0
-Vf7    dr3   fine7   0
-Vf8    dr3   fine8   0
-Vf9    dr3   fine9   0
-Vf10   dr3   fine10  0
-Vf11   dr3   fine11  0
-Vf12   dr3   fine12  0
-Vf13   dr3   fine13  0
-Vf14   dr3   fine14  0
-Vf15   dr3   fine15  0
-Vf16   dr4   fine16  0
-Vf17   dr4   fine17  0
-Vf18   dr4   fine18  0
-Vf19   dr4   fine19  0
-Vf20   dr4   fine20  0
-Vf21   dr4   fine21  0
-Vf22   dr4   fine22  0
-Vf23   dr4   fine23  0
-Vf24   dr4   fine24  0
-Vf25   dr4   fine25  0
-Vf26   dr4   fine26  0
-Vf27   dr4   fine27  0
-Vf28   dr4   fine28  0
-Vf29   dr4   fine29  0
-Vf30   dr4   fine30  0
-Vf31   dr4   fine31  0
-Vf32   dr5   fine32  0
-Vf33   dr6   fine33  0
-Vf34   dr6   fine34  0
-Vf35   dr6   fine35  0
-Vf36   dr6   fine36  0
-Vf37   dr6   fine37  0
-Vf38   dr6   fine38  0
-Vf39   dr6   fine39  0
-Vf40   dr6   fine40  0
-Vf41   dr6   fine41  0
-Vf42   dr6   fine42  0
-Vf43   dr6   fine43  0
-Vf44   dr6   fine44  0
-Vf45   dr6   fine45  0
-Vf46   dr6   fine46  0
-Vf47   dr6   fine47  0
-Vf48   dr7   fine48  0
-Vf49   dr7   fine49  0
-Vf50   dr7   fine50  0
-Vf51   dr7   fine51  0
-Vf52   dr7   fine52  0
-Vf53   dr7   fine53  0
-Vf54   dr7   fine54  0
-Vf55   dr7   fine55  0
-Vf56   dr7   fine56  0
-Vf57   dr7   fine57  0
-Vf58   dr7   fine58  0
-Vf59   dr7   fine59  0
-Vf60   dr7   fine60  0
-Vf61   dr7   fine61  0
-Vf62   dr8   fine62  0
-Vf63   dr9   fine63  0
+Xf0    fine0   stepbit tstep={tstart+0*twin} level={vdd}
+Xf1    fine1   stepbit tstep={tstart+1*twin} level={vdd}
+Xf2    fine2   stepbit tstep={tstart+2*twin} level={vdd}
+Xf3    fine3   stepbit tstep={tstart+2*twin} level={vdd}
+Xf4    fine4   stepbit tstep={tstart+2*twin} level={vdd}
+Xf5    fine5   stepbit tstep={tstart+2*twin} level={vdd}
+Xf6    fine6   stepbit tstep={tstart+2*twin} level={vdd}
+Xf7    fine7   stepbit tstep={tstart+2*twin} level={vdd}
+Xf8    fine8   stepbit tstep={tstart+2*twin} level={vdd}
+Xf9    fine9   stepbit tstep={tstart+2*twin} level={vdd}
+Xf10   fine10  stepbit tstep={tstart+2*twin} level={vdd}
+Xf11   fine11  stepbit tstep={tstart+2*twin} level={vdd}
+Xf12   fine12  stepbit tstep={tstart+2*twin} level={vdd}
+Xf13   fine13  stepbit tstep={tstart+2*twin} level={vdd}
+Xf14   fine14  stepbit tstep={tstart+2*twin} level={vdd}
+Xf15   fine15  stepbit tstep={tstart+2*twin} level={vdd}
+Xf16   fine16  stepbit tstep={tstart+3*twin} level={vdd}
+Xf17   fine17  stepbit tstep={tstart+3*twin} level={vdd}
+Xf18   fine18  stepbit tstep={tstart+3*twin} level={vdd}
+Xf19   fine19  stepbit tstep={tstart+3*twin} level={vdd}
+Xf20   fine20  stepbit tstep={tstart+3*twin} level={vdd}
+Xf21   fine21  stepbit tstep={tstart+3*twin} level={vdd}
+Xf22   fine22  stepbit tstep={tstart+3*twin} level={vdd}
+Xf23   fine23  stepbit tstep={tstart+3*twin} level={vdd}
+Xf24   fine24  stepbit tstep={tstart+3*twin} level={vdd}
+Xf25   fine25  stepbit tstep={tstart+3*twin} level={vdd}
+Xf26   fine26  stepbit tstep={tstart+3*twin} level={vdd}
+Xf27   fine27  stepbit tstep={tstart+3*twin} level={vdd}
+Xf28   fine28  stepbit tstep={tstart+3*twin} level={vdd}
+Xf29   fine29  stepbit tstep={tstart+3*twin} level={vdd}
+Xf30   fine30  stepbit tstep={tstart+3*twin} level={vdd}
+Xf31   fine31  stepbit tstep={tstart+3*twin} level={vdd}
+Xf32   fine32  stepbit tstep={tstart+4*twin} level={vdd}
+Xf33   fine33  stepbit tstep={tstart+5*twin} level={vdd}
+Xf34   fine34  stepbit tstep={tstart+5*twin} level={vdd}
+Xf35   fine35  stepbit tstep={tstart+5*twin} level={vdd}
+Xf36   fine36  stepbit tstep={tstart+5*twin} level={vdd}
+Xf37   fine37  stepbit tstep={tstart+5*twin} level={vdd}
+Xf38   fine38  stepbit tstep={tstart+5*twin} level={vdd}
+Xf39   fine39  stepbit tstep={tstart+5*twin} level={vdd}
+Xf40   fine40  stepbit tstep={tstart+5*twin} level={vdd}
+Xf41   fine41  stepbit tstep={tstart+5*twin} level={vdd}
+Xf42   fine42  stepbit tstep={tstart+5*twin} level={vdd}
+Xf43   fine43  stepbit tstep={tstart+5*twin} level={vdd}
+Xf44   fine44  stepbit tstep={tstart+5*twin} level={vdd}
+Xf45   fine45  stepbit tstep={tstart+5*twin} level={vdd}
+Xf46   fine46  stepbit tstep={tstart+5*twin} level={vdd}
+Xf47   fine47  stepbit tstep={tstart+5*twin} level={vdd}
+Xf48   fine48  stepbit tstep={tstart+6*twin} level={vdd}
+Xf49   fine49  stepbit tstep={tstart+6*twin} level={vdd}
+Xf50   fine50  stepbit tstep={tstart+6*twin} level={vdd}
+Xf51   fine51  stepbit tstep={tstart+6*twin} level={vdd}
+Xf52   fine52  stepbit tstep={tstart+6*twin} level={vdd}
+Xf53   fine53  stepbit tstep={tstart+6*twin} level={vdd}
+Xf54   fine54  stepbit tstep={tstart+6*twin} level={vdd}
+Xf55   fine55  stepbit tstep={tstart+6*twin} level={vdd}
+Xf56   fine56  stepbit tstep={tstart+6*twin} level={vdd}
+Xf57   fine57  stepbit tstep={tstart+6*twin} level={vdd}
+Xf58   fine58  stepbit tstep={tstart+6*twin} level={vdd}
+Xf59   fine59  stepbit tstep={tstart+6*twin} level={vdd}
+Xf60   fine60  stepbit tstep={tstart+6*twin} level={vdd}
+Xf61   fine61  stepbit tstep={tstart+6*twin} level={vdd}
+Xf62   fine62  stepbit tstep={tstart+7*twin} level={vdd}
+Xf63   fine63  stepbit tstep={tstart+8*twin} level={vdd}
 
 * ==============================================================================
 * Run and measures
@@ -170,7 +169,7 @@ Vf63   dr9   fine63  0
 
 .control
 set codes = ( 0 1 2 16 32 33 48 62 63 64 )
-let tstart = 25n
+let tstart = 50n
 let twin = 16n
 let tsettle = 5n
 let nper = 40
@@ -187,11 +186,11 @@ let index = 0
 foreach value $codes
   let t0 = tstart + (index - 1)*twin + tsettle
   if index = 0
-    let t0 = tstart - 10n
+    let t0 = tstart - 21n
   end
-  let t1 = t0 + 10n
+  let t1 = t0 + nper*0.25n
   meas tran tcross trig vd val=0 td=$&t0 rise=1 targ vd val=0 td=$&t0 rise=$&nrise
-  let th = t0 + 5n
+  let th = t0 + nper*0.125n
   meas tran thalf trig vd val=0 td=$&th rise=1 targ vd val=0 td=$&th rise=$&nhalf
   let fhalf = nper/2/thalf
   meas tran vmax max vd from=$&t0 to=$&t1
@@ -215,5 +214,8 @@ while index < 10
 end
 let range = (freq[0] - freq[9])/1e6
 echo RANGE mhz $&range
+
+* simulation cost
+rusage time trantime tranpoints traniter loadtime
 .endc
 .end

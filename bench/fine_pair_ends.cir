@@ -4,6 +4,7 @@ fine_pair fine range and end steps from averaged periods
 .include spice/bias.spice
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
+.include spice/band_bank.spice
 
 * ==============================================================================
 * Run plan
@@ -11,11 +12,11 @@ fine_pair fine range and end steps from averaged periods
 * Code 0 runs until tstart, and every later code of the list holds for one
 * window of twin.  Each code is measured after tsettle by timing nper
 * rising differential crossings.
-* This run keeps reltol at 1e-4 and 20 periods a code to stay short, so
-* its steps are coarser than those of fine_pair.cir.
+* Code 0 is read from 29 ns, because amplitude and frequency are still
+* settling from start-up before then.
 
-.param gain=8
-.param tstart=30n twin=8.5n tedge=100p rdrv=500
+.param gain=8 band=32
+.param tstart=50n twin=16n tedge=100p rdrv=500
 
 * ==============================================================================
 * Supplies
@@ -41,15 +42,14 @@ Xfine  tankp tankn vdd vssf ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61
 + fine62 fine63 fine_pair
 
-* ==============================================================================
-* Tank stand-in
-* ==============================================================================
-* One MIM across the tank stands for band_bank near band 32.  The other
-* blocks load each tank node with their budgets as MIMs to vss, and the
-* injector's coupling capacitor and bias resistor add its loss.
+Xband  tankp tankn vdd vss band0 band1 band2 band3 band4 band5 band_bank
 
-XCtank tankp tankn sky130_fd_pr__cap_mim_m3_1 w={wtank} l={wtank}
-.param wtank=25.8
+* ==============================================================================
+* Stand-in loads of the other blocks
+* ==============================================================================
+* The other blocks load each tank node with their budgets as MIMs to vss,
+* and the injector's coupling capacitor and bias resistor add its loss.
+
 XLIP   tankp vss   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XLIN   tankn vss   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XLDP   tankp vss   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -73,8 +73,9 @@ XLV    ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 * Code drivers
 * ==============================================================================
 * Each driver stands for a logic output, a 100 ps edge behind 500 ohm.
-* Driver n rises at the start of window n and turns on the units that the
-* step from the previous code of the list adds.
+* Every fine bit has its own driver, as in the logic, because the units'
+* gate current flows through it.  The bits that a code of the list adds
+* rise at the start of its window.
 
 .subckt stepbit out tstep=0 level=0
 Vbit   drv  0    PWL(0 0 {tstep} 0 {tstep+tedge} {level})
@@ -86,90 +87,92 @@ Xg1    gain1 stepbit tstep=0.5n level={vdd*(floor(gain/2)%2)}
 Xg2    gain2 stepbit tstep=0.5n level={vdd*(floor(gain/4)%2)}
 Xg3    gain3 stepbit tstep=0.5n level={vdd*(floor(gain/8)%2)}
 
-Xd1    dr1   stepbit tstep={tstart+0*twin} level={vdd}   $ code 1
-Xd2    dr2   stepbit tstep={tstart+1*twin} level={vdd}   $ code 63
-Xd3    dr3   stepbit tstep={tstart+2*twin} level={vdd}   $ code 64
+Xb0    band0 stepbit tstep=0.5n level={vdd*(floor(band/1)%2)}
+Xb1    band1 stepbit tstep=0.5n level={vdd*(floor(band/2)%2)}
+Xb2    band2 stepbit tstep=0.5n level={vdd*(floor(band/4)%2)}
+Xb3    band3 stepbit tstep=0.5n level={vdd*(floor(band/8)%2)}
+Xb4    band4 stepbit tstep=0.5n level={vdd*(floor(band/16)%2)}
+Xb5    band5 stepbit tstep=0.5n level={vdd*(floor(band/32)%2)}
 
-* units of a step share their driver
-Vf0    dr1   fine0   0
-Vf1    dr2   fine1   0
-Vf2    dr2   fine2   0
-Vf3    dr2   fine3   0
-Vf4    dr2   fine4   0
-Vf5    dr2   fine5   0
-Vf6    dr2   fine6   0
-Vf7    dr2   fine7   0
-Vf8    dr2   fine8   0
-Vf9    dr2   fine9   0
-Vf10   dr2   fine10  0
-Vf11   dr2   fine11  0
-Vf12   dr2   fine12  0
-Vf13   dr2   fine13  0
-Vf14   dr2   fine14  0
-Vf15   dr2   fine15  0
-Vf16   dr2   fine16  0
-Vf17   dr2   fine17  0
-Vf18   dr2   fine18  0
-Vf19   dr2   fine19  0
-Vf20   dr2   fine20  0
-Vf21   dr2   fine21  0
-Vf22   dr2   fine22  0
-Vf23   dr2   fine23  0
-Vf24   dr2   fine24  0
-Vf25   dr2   fine25  0
-Vf26   dr2   fine26  0
-Vf27   dr2   fine27  0
-Vf28   dr2   fine28  0
-Vf29   dr2   fine29  0
-Vf30   dr2   fine30  0
-Vf31   dr2   fine31  0
-Vf32   dr2   fine32  0
-Vf33   dr2   fine33  0
-Vf34   dr2   fine34  0
-Vf35   dr2   fine35  0
-Vf36   dr2   fine36  0
-Vf37   dr2   fine37  0
-Vf38   dr2   fine38  0
-Vf39   dr2   fine39  0
-Vf40   dr2   fine40  0
-Vf41   dr2   fine41  0
-Vf42   dr2   fine42  0
-Vf43   dr2   fine43  0
-Vf44   dr2   fine44  0
-Vf45   dr2   fine45  0
-Vf46   dr2   fine46  0
-Vf47   dr2   fine47  0
-Vf48   dr2   fine48  0
-Vf49   dr2   fine49  0
-Vf50   dr2   fine50  0
-Vf51   dr2   fine51  0
-Vf52   dr2   fine52  0
-Vf53   dr2   fine53  0
-Vf54   dr2   fine54  0
-Vf55   dr2   fine55  0
-Vf56   dr2   fine56  0
-Vf57   dr2   fine57  0
-Vf58   dr2   fine58  0
-Vf59   dr2   fine59  0
-Vf60   dr2   fine60  0
-Vf61   dr2   fine61  0
-Vf62   dr2   fine62  0
-Vf63   dr3   fine63  0
+Xf0    fine0   stepbit tstep={tstart+0*twin} level={vdd}
+Xf1    fine1   stepbit tstep={tstart+1*twin} level={vdd}
+Xf2    fine2   stepbit tstep={tstart+1*twin} level={vdd}
+Xf3    fine3   stepbit tstep={tstart+1*twin} level={vdd}
+Xf4    fine4   stepbit tstep={tstart+1*twin} level={vdd}
+Xf5    fine5   stepbit tstep={tstart+1*twin} level={vdd}
+Xf6    fine6   stepbit tstep={tstart+1*twin} level={vdd}
+Xf7    fine7   stepbit tstep={tstart+1*twin} level={vdd}
+Xf8    fine8   stepbit tstep={tstart+1*twin} level={vdd}
+Xf9    fine9   stepbit tstep={tstart+1*twin} level={vdd}
+Xf10   fine10  stepbit tstep={tstart+1*twin} level={vdd}
+Xf11   fine11  stepbit tstep={tstart+1*twin} level={vdd}
+Xf12   fine12  stepbit tstep={tstart+1*twin} level={vdd}
+Xf13   fine13  stepbit tstep={tstart+1*twin} level={vdd}
+Xf14   fine14  stepbit tstep={tstart+1*twin} level={vdd}
+Xf15   fine15  stepbit tstep={tstart+1*twin} level={vdd}
+Xf16   fine16  stepbit tstep={tstart+1*twin} level={vdd}
+Xf17   fine17  stepbit tstep={tstart+1*twin} level={vdd}
+Xf18   fine18  stepbit tstep={tstart+1*twin} level={vdd}
+Xf19   fine19  stepbit tstep={tstart+1*twin} level={vdd}
+Xf20   fine20  stepbit tstep={tstart+1*twin} level={vdd}
+Xf21   fine21  stepbit tstep={tstart+1*twin} level={vdd}
+Xf22   fine22  stepbit tstep={tstart+1*twin} level={vdd}
+Xf23   fine23  stepbit tstep={tstart+1*twin} level={vdd}
+Xf24   fine24  stepbit tstep={tstart+1*twin} level={vdd}
+Xf25   fine25  stepbit tstep={tstart+1*twin} level={vdd}
+Xf26   fine26  stepbit tstep={tstart+1*twin} level={vdd}
+Xf27   fine27  stepbit tstep={tstart+1*twin} level={vdd}
+Xf28   fine28  stepbit tstep={tstart+1*twin} level={vdd}
+Xf29   fine29  stepbit tstep={tstart+1*twin} level={vdd}
+Xf30   fine30  stepbit tstep={tstart+1*twin} level={vdd}
+Xf31   fine31  stepbit tstep={tstart+1*twin} level={vdd}
+Xf32   fine32  stepbit tstep={tstart+1*twin} level={vdd}
+Xf33   fine33  stepbit tstep={tstart+1*twin} level={vdd}
+Xf34   fine34  stepbit tstep={tstart+1*twin} level={vdd}
+Xf35   fine35  stepbit tstep={tstart+1*twin} level={vdd}
+Xf36   fine36  stepbit tstep={tstart+1*twin} level={vdd}
+Xf37   fine37  stepbit tstep={tstart+1*twin} level={vdd}
+Xf38   fine38  stepbit tstep={tstart+1*twin} level={vdd}
+Xf39   fine39  stepbit tstep={tstart+1*twin} level={vdd}
+Xf40   fine40  stepbit tstep={tstart+1*twin} level={vdd}
+Xf41   fine41  stepbit tstep={tstart+1*twin} level={vdd}
+Xf42   fine42  stepbit tstep={tstart+1*twin} level={vdd}
+Xf43   fine43  stepbit tstep={tstart+1*twin} level={vdd}
+Xf44   fine44  stepbit tstep={tstart+1*twin} level={vdd}
+Xf45   fine45  stepbit tstep={tstart+1*twin} level={vdd}
+Xf46   fine46  stepbit tstep={tstart+1*twin} level={vdd}
+Xf47   fine47  stepbit tstep={tstart+1*twin} level={vdd}
+Xf48   fine48  stepbit tstep={tstart+1*twin} level={vdd}
+Xf49   fine49  stepbit tstep={tstart+1*twin} level={vdd}
+Xf50   fine50  stepbit tstep={tstart+1*twin} level={vdd}
+Xf51   fine51  stepbit tstep={tstart+1*twin} level={vdd}
+Xf52   fine52  stepbit tstep={tstart+1*twin} level={vdd}
+Xf53   fine53  stepbit tstep={tstart+1*twin} level={vdd}
+Xf54   fine54  stepbit tstep={tstart+1*twin} level={vdd}
+Xf55   fine55  stepbit tstep={tstart+1*twin} level={vdd}
+Xf56   fine56  stepbit tstep={tstart+1*twin} level={vdd}
+Xf57   fine57  stepbit tstep={tstart+1*twin} level={vdd}
+Xf58   fine58  stepbit tstep={tstart+1*twin} level={vdd}
+Xf59   fine59  stepbit tstep={tstart+1*twin} level={vdd}
+Xf60   fine60  stepbit tstep={tstart+1*twin} level={vdd}
+Xf61   fine61  stepbit tstep={tstart+1*twin} level={vdd}
+Xf62   fine62  stepbit tstep={tstart+1*twin} level={vdd}
+Xf63   fine63  stepbit tstep={tstart+2*twin} level={vdd}
 
 * ==============================================================================
 * Run and measures
 * ==============================================================================
 
 .ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
-.options klu method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17
+.options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
 .save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vct) i(Vdd)
 
 .control
 set codes = ( 0 1 63 64 )
-let tstart = 30n
-let twin = 8.5n
-let tsettle = 3n
-let nper = 20
+let tstart = 50n
+let twin = 16n
+let tsettle = 5n
+let nper = 40
 let tstop = tstart + 3*twin + 1n
 let nrise = nper + 1
 let nhalf = nper/2 + 1
@@ -184,11 +187,8 @@ let index = 0
 foreach value $codes
   let t0 = tstart + (index - 1)*twin + tsettle
   if index = 0
-    let t0 = tstart - 5n
-    let nper = 20
+    let t0 = tstart - 21n
   end
-  let nrise = nper + 1
-  let nhalf = nper/2 + 1
   let t1 = t0 + nper*0.25n
   meas tran tcross trig vd val=0 td=$&t0 rise=1 targ vd val=0 td=$&t0 rise=$&nrise
   let th = t0 + nper*0.125n
@@ -202,7 +202,6 @@ foreach value $codes
   let code[index] = $value
   let fnow = freq[index]
   echo FINE code $value f_hz $&fnow f_late_hz $&fhalf amp_v $&vmax source_amp_v $&vsmax vsp_v $&vsp i_fine_a $&itail
-  let nper = 20
   let index = index + 1
 end
 
@@ -217,5 +216,8 @@ while index < 4
 end
 let range = (freq[0] - freq[3])/1e6
 echo RANGE mhz $&range
+
+* simulation cost
+rusage time trantime tranpoints traniter loadtime
 .endc
 .end

@@ -14,7 +14,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import corner  # noqa: E402
+from model.measure import crossings, pulses  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "injector.cir"
@@ -34,28 +36,6 @@ PULL = -0.25         # first guess of the pulse's own phase pull a cycle, rad
 # Waveform measures
 # ------------------------------------------------------------------------------
 
-def crossings(time, value, level, rising=True):
-    """Interpolated times where value crosses level in one direction."""
-    shifted = np.asarray(value) - level
-    if rising:
-        index = np.where((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
-    else:
-        index = np.where((shifted[:-1] > 0) & (shifted[1:] <= 0))[0]
-    step = shifted[index + 1] - shifted[index]
-    return time[index] - shifted[index] * (time[index + 1] - time[index]) / step
-
-
-def pulses(time, gate, level):
-    """Centres and widths of the switch gate pulses at level."""
-    rise = crossings(time, gate, level, True)
-    fall = crossings(time, gate, level, False)
-    fall = np.array([fall[fall > edge][0] for edge in rise if np.any(fall > edge)])
-    rise = rise[:len(fall)]
-    if len(rise) == 0:
-        raise ValueError("no gate pulse found")
-    return (rise + fall) / 2, fall - rise
-
-
 def phase_before(tank_rise, centre):
     """Phase (rad) by which the tank's extrapolated rising crossing leads the
     pulse centre, fitted over the free-running stretch before the pulse."""
@@ -70,7 +50,7 @@ def phase_before(tank_rise, centre):
 
 def frequency(time, tank, start):
     """Mean frequency from rising crossings after start."""
-    rise = crossings(time, tank, 0.0)
+    rise = crossings(time, tank, 0.0, "rise")
     rise = rise[rise > start]
     if len(rise) < 20:
         raise ValueError("too few tank crossings for a frequency")
@@ -109,8 +89,8 @@ def simulate(setup, name, fref, inj, code):
 def steady(waves, supply):
     time, tank, gate, ref, _, _ = waves
     centre, width = pulses(time, gate, supply / 2)
-    tank_rise = crossings(time, tank, 0.0)
-    ref_rise = crossings(time, ref, supply / 2)
+    tank_rise = crossings(time, tank, 0.0, "rise")
+    ref_rise = crossings(time, ref, supply / 2, "rise")
     if len(centre) < SETTLED + 2:
         raise ValueError(f"only {len(centre)} pulses found")
     phases, periods = zip(*(phase_before(tank_rise, edge) for edge in centre[-SETTLED:]))

@@ -3,8 +3,10 @@
 # loop.py                   closed loop of the whole IP on transistors
 # ==============================================================================
 """Closed-loop bench.  At the corner it measures the tuning near the lock code
-and the injection ratio on the whole top level, presets the codes, then runs
-the transistor loop with the logic in d_cosim and prints the lock figures.
+and the pulse and strobe timing on the whole top level, presets the codes,
+then runs the transistor loop with the logic in d_cosim and prints the lock
+figures, the injection ratio from the decay of a reference phase step, the
+spur and the analog power.
 
 Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD.  For development, --corner writes its own
@@ -13,6 +15,7 @@ header, and --behavioural swaps named cells for their stand-ins."""
 import argparse
 import json
 import math
+import re
 import os
 import subprocess
 import sys
@@ -44,19 +47,20 @@ BETA_CYCLES = 6
 
 # Loop run
 PHASE_ERROR = 50e-12
-PULL_TIME = 100e-9
-BETA_GUESS = 0.35
-RETURN_LSB = 2
+PULL_PPM = 1700
+TIMING_TIME = 40e-9
 PHASE_STEP = 20e-12
 POLARITY_LSB = 4
-STEP_TIME = 0.45e-6
-RUN_TIME = 1.1e-6
+STEP_TIME = 0.5e-6
+STEP_CYCLES = 30
+RUN_TIME = 1.2e-6
 LAST_CYCLES = 50
 LOCK_COUNT = 16
 FAST_SHIFT = 2
 TRACK_SHIFT = 5
-FAST_CYCLES = 14
+FAST_CYCLES = 24
 TRIM_CENTRE = 8
+WIDTH_CODE = 0
 TRIM_STEP = 2e-12
 FIRST_PULSE = 11
 ALIGN_TIME = 25e-9
@@ -101,12 +105,22 @@ class Setting:
             self.behavioural = []
         self.cpu = {}
 
+    def move_replica(self, shift):
+        """Development runs only: the behavioural detector has no trim, so its
+        replica is moved by the measured offset, as a tuned replica would be."""
+        text = self.netlist.read_text()
+        match = re.search(r"\.param replica=(\S+)", text)
+        if not match:
+            raise RuntimeError("behavioural bbpd has no replica parameter")
+        value = float(match.group(1)) + shift
+        self.netlist.write_text(text.replace(match.group(0), f".param replica={value:.4e}"))
+
     def run(self, name, text):
         self.cpu[name] = deck.run(self.folder / name, text)
         return self.folder / name / "wave.dat"
 
 
-def fixed_codes(band, fine, gain=8, trim=TRIM_CENTRE, width=1, inj_en=0):
+def fixed_codes(band, fine, gain=8, trim=TRIM_CENTRE, width=WIDTH_CODE, inj_en=0):
     codes = {}
     codes.update(deck.bits(band, deck.BAND))
     codes.update(deck.thermometer(fine))
@@ -159,19 +173,26 @@ def tune(setting, band):
     return result
 
 
+def pull_ppm(setting):
+    """Expected pull of the injection pulse; the stand-in switch has none."""
+    return 0 if "injector" in setting.behavioural else PULL_PPM
+
+
 def find_band(setting):
-    """Band whose fine 32 lies nearest 32 x fREF, from at most three tuning runs."""
+    """Band whose fine 32 lies nearest the free frequency that 32 x fREF
+    needs under injection, from at most three tuning runs."""
+    aim = TARGET * (1 + pull_ppm(setting) * 1e-6)
     band, seen = 32, {}
     for _ in range(3):
         result = seen[band] = tune(setting, band)
         if result["band_step_hz"] <= 0:
             raise RuntimeError(f"band {band + 1} is not slower than band {band}: {result}")
-        move = round((result["f_fine32"] - TARGET) / result["band_step_hz"])
+        move = round((result["f_fine32"] - aim) / result["band_step_hz"])
         following = min(max(band + move, 0), 63)
         if following == band or following in seen:
             break
         band = following
-    best = min(seen.values(), key=lambda one: abs(one["f_fine32"] - TARGET))
+    best = min(seen.values(), key=lambda one: abs(one["f_fine32"] - aim))
     lock_code = 32 + (best["f_fine32"] - TARGET) / best["fine_step_hz"]
     if not 1 <= lock_code <= 62:
         raise RuntimeError(f"no band holds 32 x fREF inside the fine range: best {best}, code {lock_code:.2f}")
@@ -214,72 +235,43 @@ def edge_delay(data, probe, edges, first, last, vdd, pulse=False):
     return float(np.mean([times[times > edge][0] - edge for edge in edges[first:last]]))
 
 
-def injection(setting, tuning):
-    """Injection ratio, pulse and strobe timing, and the pull of the pulse.
-
-    The pulse holds a crossing where it makes no correction, near its centre
-    (the null).  Each pulse also delays the tank by a fixed p, so with the
-    oscillator free at 32 x fREF the tank sits p/beta behind the null.  A
-    first run at that frequency finds the lag; the second recentres the
-    reference on it, with a guessed beta, and takes steady states at
-    +/- OFFSET_PPM, from which beta and p follow."""
+def timing(setting, tuning):
+    """Delays from the reference edge to the injection pulse's centre and to
+    the strobe, from a short run with injection on.  The pulse holds the tank
+    crossing near its centre (the null), whichever crossing it is."""
     grid = T_REF / deck.RATIO
     code = int(round(tuning["lock_code"]))
     f_free = tuning["f_fine32"] - (code - 32) * tuning["fine_step_hz"]
     codes = fixed_codes(tuning["band"], code, inj_en=1)
     save = ["v(tankp)", "v(tankn)", "i(vdd)", "v(xtop.div32r)", PROBE_STROBE, PROBE_PULSE]
-
-    # lag at the free frequency
-    count = int(PULL_TIME / T_REF)
+    count = int(TIMING_TIME / T_REF)
     edges = reference_edges(2e-9, [deck.RATIO / f_free] * count)
-    text = deck.deck("pull of the injection pulse", setting.header, setting.netlist, setting.vdd,
+    text = deck.deck("pulse and strobe timing", setting.header, setting.netlist, setting.vdd,
                      edges[-1] + 1e-9, edges, KICK, codes=codes, save=save)
-    data = measure.read_wrdata(setting.run("pull", text), save)
-    rising = tank_crossings(data)
-    pulse_delay = edge_delay(data, PROBE_PULSE, edges, count - BETA_CYCLES, count, setting.vdd, pulse=True)
-    strobe_delay = edge_delay(data, PROBE_STROBE, edges, count - BETA_CYCLES, count, setting.vdd)
-    null = wrapped(pulse_delay, grid)
-    before, _ = steady_state(rising, edges, count)
-    lag = wrapped(before - null, grid / 2)
-
-    # steady states at opposite offsets about the recentred frequency
-    f_centre = f_free * (1 + BETA_GUESS * lag / T_REF)
-    count = int(BETA_SEGMENT / T_REF)
-    periods = []
-    for sign in (+1, -1):
-        periods += [deck.RATIO / (f_centre * (1 + sign * OFFSET_PPM * 1e-6))] * count
-    edges = reference_edges(2e-9, periods)
-    text = deck.deck("injection ratio", setting.header, setting.netlist, setting.vdd,
-                     edges[-1] + 1e-9, edges, KICK, codes=codes, save=save)
-    data = measure.read_wrdata(setting.run("injection", text), save)
-    rising = tank_crossings(data)
-    slow = steady_state(rising, edges, count)
-    fast = steady_state(rising, edges, 2 * count)
-    # the reference runs fast in the first half, so the oscillator is slow there
-    beta, lead = measure.beta_from_steady_state(-fast[0], -slow[0], -fast[1], -slow[1])
-    offset = null + wrapped(-lead - null, grid / 2)
-    pull = beta * (offset - null)
-    f_lock = TARGET * (1 + pull / T_REF)
-    return {"beta": beta, "null": null, "offset": offset, "pull_s": pull,
-            "pull_hz": f_lock - TARGET, "pulse_delay": pulse_delay, "strobe_delay": strobe_delay,
-            "lag_s": lag, "states": [slow, fast], "code": code, "f_free": f_free,
-            "lock_code": 32 + (tuning["f_fine32"] - f_lock) / tuning["fine_step_hz"]}
+    data = measure.read_wrdata(setting.run("timing", text), save)
+    pulse_delay = edge_delay(data, PROBE_PULSE, edges, 1, count, setting.vdd, pulse=True)
+    strobe_delay = edge_delay(data, PROBE_STROBE, edges, 1, count, setting.vdd)
+    return {"null": wrapped(pulse_delay, grid), "pulse_delay": pulse_delay, "strobe_delay": strobe_delay}
 
 
 # ------------------------------------------------------------------------------
 # Presets and alignment
 # ------------------------------------------------------------------------------
 
-def presets(tuning, found_injection, trim_step):
-    """Codes of the loop run, before its reference start is known."""
-    start_code = found_injection["lock_code"] + POLARITY_LSB
+def presets(setting, tuning, trim_step):
+    """Codes of the loop run, before its reference start is known.  The
+    pulse delays the tank a little at every edge, which the FTL takes up by
+    a higher free frequency; PULL_PPM is that shift as measured in the loop
+    at tt, and the start sits POLARITY_LSB above the code it gives."""
+    guess = tuning["lock_code"] - pull_ppm(setting) * 1e-6 * TARGET / tuning["fine_step_hz"]
+    start_code = guess + POLARITY_LSB
     fine = int(math.floor(start_code))
-    return {"start_code": start_code, "fine": fine,
+    return {"start_code": start_code, "guess_code": guess, "fine": fine,
             "frac": int(round((start_code - fine) * 1024)) % 1024,
             "band": tuning["band"], "trim": TRIM_CENTRE, "trim_step": trim_step}
 
 
-def align(setting, preset, found_injection):
+def align(setting, preset, found_timing):
     """Place the reference for the loop run.
 
     The loop deck runs first without a reference for ALIGN_TIME; up to the
@@ -301,8 +293,8 @@ def align(setting, preset, found_injection):
     divider = float(measure.crossings(data["time"], data["v(xtop.div32r)"], setting.vdd / 2, "rise",
                                       (ALIGN_TIME - T_REF - 1e-9, ALIGN_TIME))[-1]) - last
     grid = T_REF / deck.RATIO
-    lock = found_injection["null"]
-    strobe = found_injection["strobe_delay"]
+    lock = found_timing["null"]
+    strobe = found_timing["strobe_delay"]
 
     def ref_start(j):
         return last + j * period - lock + PHASE_ERROR + FIRST_PULSE * (deck.RATIO * period - T_REF)
@@ -315,6 +307,9 @@ def align(setting, preset, found_injection):
     earliest = math.ceil((ALIGN_TIME + 1e-9 - last) / period)
     j = min(range(earliest, earliest + deck.RATIO), key=lambda one: abs(offset(one)))
     residual = offset(j)
+    if "bbpd" in setting.behavioural:
+        setting.move_replica(residual)
+        residual = 0.0
     trim = min(max(TRIM_CENTRE + round(residual / preset["trim_step"]), 0), 15)
     return dict(preset, ref_start=ref_start(j), trim=trim, residual_s=residual, lock_position=lock,
                 free_period=period, strobe_offset_s=residual - (trim - TRIM_CENTRE) * preset["trim_step"])
@@ -354,7 +349,7 @@ def build_logic(setting, preset):
     folder.mkdir(parents=True, exist_ok=True)
     defines = [f"-DPRESET_BAND={preset['band']}", f"-DPRESET_FINE={preset['fine']}",
                f"-DPRESET_FRAC={preset['frac']}", f"-DPRESET_GAIN=8", f"-DPRESET_TRIM={preset['trim']}",
-               f"-DPRESET_WIDTH=1", f"-DLOCK_COUNT={LOCK_COUNT}", f"-DFTL_SHIFT={FAST_SHIFT}",
+               f"-DPRESET_WIDTH={WIDTH_CODE}", f"-DLOCK_COUNT={LOCK_COUNT}", f"-DFTL_SHIFT={FAST_SHIFT}",
                f"-DFTL_SHIFT_LATE={TRACK_SHIFT}", f"-DLATE_CYCLE={FAST_CYCLES}", "-DFAST_CONFIG"]
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     vvp = folder / "hodpulse_cosim.vvp"
@@ -381,41 +376,57 @@ def loop_run(setting, preset):
     return wave, edges
 
 
-def figures(setting, wave, edges, tuning, found_injection, preset):
+def figures(setting, wave, edges, tuning, preset):
+    """Lock figures over the last LAST_CYCLES reference cycles, the injection
+    ratio from the decay of the reference phase step, and the pull that the
+    FTL took up."""
     data = measure.read_wrdata(wave, LOOP_SAVE)
     time = data["time"]
     rising = tank_crossings(data)
+    grid = T_REF / deck.RATIO
+    error, _, _ = cycles.cycle_phase(rising, edges)
+    error = wrapped(error - preset["lock_position"], grid)
+
+    # lock over the last cycles
     window_edges = edges[-LAST_CYCLES - 1:]
     window = (window_edges[0], window_edges[-1])
-    mean_error, drift, _ = cycles.cycle_phase(rising, window_edges)
-    phase_error = ((mean_error - preset["lock_position"] + T_REF / deck.RATIO / 2)
-                   % (T_REF / deck.RATIO) - T_REF / deck.RATIO / 2)
+    last = error[-LAST_CYCLES:]
     frequency = cycles.locked_frequency(rising, window_edges)
-    all_error, _, _ = cycles.cycle_phase(rising, edges)
-    grid = T_REF / deck.RATIO
-    all_error = (all_error - preset["lock_position"] + grid / 2) % grid - grid / 2
-    track = measure.crossings(time, data["v(inj_en)"], setting.vdd / 2, "rise")[0]
-    first_pulse = int(np.searchsorted(edges, track))
     in_window = (time >= window[0]) & (time <= window[1])
     asserted = bool(np.all(data["v(locked)"][in_window] > setting.vdd / 2))
-    verdict = measure.lock_verdict(phase_error * 1e12, frequency, TARGET, asserted)
+    verdict = measure.lock_verdict(last * 1e12, frequency, TARGET, asserted)
+
+    # step response and pull
+    step = int(np.searchsorted(edges, edges[0] + STEP_TIME + PHASE_STEP / 2))
+    try:
+        beta = cycles.decay_ratio(error[step:step + STEP_CYCLES], float(np.mean(last)))
+    except ValueError:
+        if verdict["lock"]:
+            raise
+        beta = None
     code = float(np.mean(data["v(code)"][in_window]))
-    target = found_injection["lock_code"]
-    returned = abs(code - target) <= RETURN_LSB and abs(code - target) < abs(preset["start_code"] - target) - 1
+    pull = (tuning["lock_code"] - code) * tuning["fine_step_hz"]
+
+    # spur, power, amplitude
     window_rising = rising[(rising >= window[0]) & (rising <= window[1])]
     tie = measure.tie(window_rising, TARGET)
     _, spur = measure.spur_dbc(tie, TARGET, deck.F_REF, harmonics=range(1, deck.RATIO // 2))
     power = measure.mean_power(time, -data["i(vdd)"], setting.vdd, window)
     amplitude = measure.amplitude(time, data["v(tankp)"] - data["v(tankn)"], window)
+    track = measure.crossings(time, data["v(inj_en)"], setting.vdd / 2, "rise")[0]
+    first_pulse = int(np.searchsorted(edges, track))
     return {
-        "locked": int(bool(verdict["lock"]) and returned),
+        "locked": int(bool(verdict["lock"])),
         "lock_asserted": int(asserted),
-        "phase_error_max_ps": float(np.max(np.abs(phase_error)) * 1e12),
+        "phase_error_max_ps": float(np.max(np.abs(last)) * 1e12),
+        "phase_error_mean_ps": float(np.mean(last) * 1e12),
         "frequency_error_ppm": (frequency / TARGET - 1) * 1e6,
+        "beta": beta,
+        "fine_code_start": preset["start_code"],
         "fine_code_mean": code,
+        "pull_mhz": pull / 1e6,
         "first_pulse_edge": first_pulse,
-        "start_phase_error_ps": float(all_error[first_pulse - 1] * 1e12),
-        "lock_code": target,
+        "start_phase_error_ps": float(error[first_pulse - 1] * 1e12),
         "ref_spur_dbc": spur,
         "analog_power_mw": power * 1e3,
         "dco_amplitude_v": amplitude,
@@ -454,35 +465,37 @@ def main():
     parser.add_argument("--corner", help="development run at this corner, outside signoff")
     parser.add_argument("--dir", help="run folder for a development run")
     parser.add_argument("--behavioural", help="'all' or a comma list of cells to swap for stand-ins")
-    parser.add_argument("--stages", default="tune,injection,loop")
+    parser.add_argument("--stages", default="tune,loop")
     args = parser.parse_args()
     setting = Setting(args)
     stages = args.stages.split(",")
     found = {}
     found["tuning"] = find_band(setting)
-    if "injection" in stages:
-        found["injection"] = injection(setting, found["tuning"])
+    found["timing"] = timing(setting, found["tuning"])
     if "loop" in stages:
-        preset = align(setting, presets(found["tuning"], found["injection"], TRIM_STEP), found["injection"])
+        preset = align(setting, presets(setting, found["tuning"], TRIM_STEP), found["timing"])
         found["preset"] = preset
         wave, edges = loop_run(setting, preset)
-        found["loop"] = figures(setting, wave, edges, found["tuning"], found["injection"], preset)
+        found["loop"] = figures(setting, wave, edges, found["tuning"], preset)
     found["cpu_s"] = setting.cpu
     (setting.folder / "found.json").write_text(json.dumps(found, indent=2))
 
-    printed = {"beta": found["injection"]["beta"] if "injection" in found else None,
-               "dco_amplitude_v": found["tuning"]["amplitude_v"],
+    printed = {"dco_amplitude_v": found["tuning"]["amplitude_v"],
+               "free_amplitude_v": found["tuning"]["amplitude_v"],
                "fine_step_khz": found["tuning"]["fine_step_hz"] / 1e3,
-               "lock_code": found["injection"]["lock_code"] if "injection" in found else None,
-               "pull_mhz": found["injection"]["pull_hz"] / 1e6 if "injection" in found else None,
+               "band": found["tuning"]["band"],
+               "free_lock_code": found["tuning"]["lock_code"],
                "cpu_s": sum(setting.cpu.values())}
     if "loop" in found:
-        printed.update({key: value for key, value in found["loop"].items() if key != "lock_code"})
+        printed.update(found["loop"])
         printed["strobe_offset_ps"] = found["preset"]["strobe_offset_s"] * 1e12
         plot(setting.folder, wave, edges, preset["lock_position"])
     lines = [f"{name} = {value:.6g}" for name, value in printed.items() if value is not None]
     (setting.folder / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    if "loop" in found and found["loop"]["beta"] is None:
+        print("loop: not locked, so the step response gives no injection ratio", file=sys.stderr)
+        return 1
     return 0
 
 

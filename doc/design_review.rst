@@ -36,8 +36,8 @@ The eleven findings of the first review are listed below.
      - critical
      - The switch is coupled to the tank by two MIM capacitors and its
        channel is biased near 0.5 V by kit resistors.
-     - Injection run of the loop bench, which prints the injection ratio at
-       every corner (loop.beta).
+     - Loop bench, which prints the injection ratio at every corner
+       (loop.beta).
    * - 2
      - Trimming the fine pair's gain after the band search moves the band
        by about 20 MHz, because the reflected fixed part scales with gm².
@@ -154,10 +154,12 @@ exist yet.
      - With the FTL's sign reversed, 69 logic cycles at 1/32 LSB move the
        code only 2.2 LSB, injection absorbs it and the loop run passes.
      - critical
-     - The loop run presets the fine code 3 LSB above the lock code, runs
-       the FTL at 1/4 LSB a cycle for 14 cycles and at 1/32 after, and
-       loop.locked requires the mean code of the last 50 reference cycles
-       within 1 LSB of the measured lock code.
+     - The loop run presets the fine code 4 LSB above the expected lock
+       code, runs the FTL at 1/4 LSB a cycle for 24 cycles and at 1/32 after,
+       and judges the phase error against the pulse centre, not against its
+       own mean. A reversed FTL walks the code further off, and the static
+       phase error it leaves (about 0.86 ps a code over β) leaves the
+       ±12.5 ps window.
      - Loop bench.
    * - 15
      - Charge left on the injector's coupling capacitors opposes the next
@@ -165,11 +167,11 @@ exist yet.
        against 8 ns, so a steady phase error sees about half the single-pulse
        β.
      - major
-     - Bias resistance times coupling capacitance kept below 2.5 ns, and
-       the resistors' loss counted in the tank. β is measured with a
-       continuous pulse train under a steady phase error at two opposite
-       frequency offsets.
-     - Injection run of the loop bench.
+     - Bias resistance times coupling capacitance kept at 2.5 ns, and the
+       resistors' loss counted in the tank. β is measured in the closed
+       loop, with a continuous pulse train, as the fraction of a 20 ps
+       reference phase step that each pulse removes.
+     - Loop bench (loop.beta).
    * - 16
      - The power row reads the loop bench, which leaves out the logic run
        in d_cosim, so 21.2 mW of analog power passes while the IP takes
@@ -180,3 +182,31 @@ exist yet.
        missing.
      - Loop bench. The flow is not built, so the power row stays in
        signoff/pending with the analog figure (loop.analog_power_mw).
+
+4. Found in simulation
+======================
+
+The first closed loops found the fault below, which neither review had
+shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The injector's coupling capacitors (4.5 pF a side) sit in series
+       across the tank while the switch is closed, so every pulse delays the
+       tank by about 13.6 ps at tt. The FTL takes this up with a 6.8 MHz
+       higher free frequency, the tank gains 13.6 ps between pulses and the
+       spur is -25.4 dBc. The fine code also settles 17 codes low.
+     - critical
+     - Not fixed yet. The switch must leave the tank capacitance unchanged
+       while it is closed, or the pull must fall below about 1 ps a cycle.
+       The loop bench aims the band search at the pulled frequency.
+     - Loop bench (loop.ref_spur_dbc, loop.pull_mhz); reference_spur stays
+       open in signoff/pending.

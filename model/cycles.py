@@ -7,6 +7,8 @@ Times are in seconds.  The error of an oscillator rising crossing is its time
 less the ideal grid that starts at the reference edge of its cycle and steps
 by a 32nd of that reference period; positive means the oscillator is late."""
 
+import math
+
 import numpy as np
 
 
@@ -65,3 +67,24 @@ def locked_frequency(dco_rising, ref_rising):
     if last >= dco.size or last <= first:
         raise ValueError("the oscillator crossings do not cover the reference edges")
     return float((last - first) / (dco[last] - dco[first]))
+
+
+def decay_ratio(errors, settled, floor=2e-12, points=12):
+    """Fraction of a phase step that each pulse removes, from the cycle
+    errors that follow the step (errors[0] is the first cycle after it) and
+    the settled error.  A straight line is fitted to log|error - settled|
+    over the first cycles that stay above floor, at most points of them."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)) or not np.isfinite(settled):
+        raise ValueError("cycle errors and the settled error must be finite")
+    distance = np.abs(errors - settled)
+    inside = np.flatnonzero(distance <= floor)
+    count = min(int(inside[0]) if inside.size else distance.size, points)
+    if count < 3:
+        raise ValueError(f"only {count} cycles after the step lie above {floor * 1e12:.1f} ps; "
+                         f"no decay to fit")
+    slope, _ = np.polyfit(np.arange(count), np.log(distance[:count]), 1)
+    ratio = 1 - math.exp(slope)
+    if not 0 < ratio < 1:
+        raise ValueError(f"the step does not decay: ratio {ratio:.3f}")
+    return float(ratio)

@@ -27,466 +27,341 @@ XMtn  sn      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=66.6 l=0.5 nf=18
 + ad=9.66 as=10.7 pd=71.8 ps=79.8       $ 18 fingers of XMref, 0.9 mA
 
 * fixed source capacitance
-XCfix sp      sn      sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ tops Cs(0) up to 149 fF
+XCfix sp      sn      sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ tops Cs(0) up to 149 fF
 
 * ------------------------------------------------------------------------------
 * Varactor array
 * ------------------------------------------------------------------------------
-* Each unit is a varactor pair with its gates on sp and sn and its wells on
-* a local control node, which an inverter pulls low when fine is high.  The
-* well sits on the control node so that its junction capacitance stays out
-* of Cs.  Unit k adds Cs(k+1) - Cs(k), with 1/Cs falling linearly from code
-* 0 (149 fF) to code 64 (358 fF), so every unit moves the tank by the same
-* amount.  The widths come from the varactor C-V at 4 GHz with the gate at
-* the 0.97 V source level of tt.
-
-XMin0   ctl0   fine0   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip0   ctl0   fine0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp0    sp      ctl0   vss  sky130_fd_pr__cap_var_lvt w=1.29 l=0.3 $ 2.74 fF on to off
-XVn0    sn      ctl0   vss  sky130_fd_pr__cap_var_lvt w=1.29 l=0.3 $ matches XVp0
-
-XMin1   ctl1   fine1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip1   ctl1   fine1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp1    sp      ctl1   vss  sky130_fd_pr__cap_var_lvt w=1.32 l=0.3 $ 2.79 fF on to off
-XVn1    sn      ctl1   vss  sky130_fd_pr__cap_var_lvt w=1.32 l=0.3 $ matches XVp1
-
-XMin2   ctl2   fine2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip2   ctl2   fine2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp2    sp      ctl2   vss  sky130_fd_pr__cap_var_lvt w=1.34 l=0.3 $ 2.84 fF on to off
-XVn2    sn      ctl2   vss  sky130_fd_pr__cap_var_lvt w=1.34 l=0.3 $ matches XVp2
-
-XMin3   ctl3   fine3   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip3   ctl3   fine3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp3    sp      ctl3   vss  sky130_fd_pr__cap_var_lvt w=1.37 l=0.3 $ 2.90 fF on to off
-XVn3    sn      ctl3   vss  sky130_fd_pr__cap_var_lvt w=1.37 l=0.3 $ matches XVp3
-
-XMin4   ctl4   fine4   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip4   ctl4   fine4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp4    sp      ctl4   vss  sky130_fd_pr__cap_var_lvt w=1.40 l=0.3 $ 2.95 fF on to off
-XVn4    sn      ctl4   vss  sky130_fd_pr__cap_var_lvt w=1.40 l=0.3 $ matches XVp4
-
-XMin5   ctl5   fine5   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip5   ctl5   fine5   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp5    sp      ctl5   vss  sky130_fd_pr__cap_var_lvt w=1.42 l=0.3 $ 3.01 fF on to off
-XVn5    sn      ctl5   vss  sky130_fd_pr__cap_var_lvt w=1.42 l=0.3 $ matches XVp5
-
-XMin6   ctl6   fine6   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip6   ctl6   fine6   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp6    sp      ctl6   vss  sky130_fd_pr__cap_var_lvt w=1.45 l=0.3 $ 3.07 fF on to off
-XVn6    sn      ctl6   vss  sky130_fd_pr__cap_var_lvt w=1.45 l=0.3 $ matches XVp6
-
-XMin7   ctl7   fine7   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip7   ctl7   fine7   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp7    sp      ctl7   vss  sky130_fd_pr__cap_var_lvt w=1.48 l=0.3 $ 3.13 fF on to off
-XVn7    sn      ctl7   vss  sky130_fd_pr__cap_var_lvt w=1.48 l=0.3 $ matches XVp7
-
-XMin8   ctl8   fine8   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip8   ctl8   fine8   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp8    sp      ctl8   vss  sky130_fd_pr__cap_var_lvt w=1.51 l=0.3 $ 3.19 fF on to off
-XVn8    sn      ctl8   vss  sky130_fd_pr__cap_var_lvt w=1.51 l=0.3 $ matches XVp8
-
-XMin9   ctl9   fine9   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip9   ctl9   fine9   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp9    sp      ctl9   vss  sky130_fd_pr__cap_var_lvt w=1.54 l=0.3 $ 3.26 fF on to off
-XVn9    sn      ctl9   vss  sky130_fd_pr__cap_var_lvt w=1.54 l=0.3 $ matches XVp9
-
-XMin10  ctl10  fine10  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip10  ctl10  fine10  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp10   sp      ctl10  vss  sky130_fd_pr__cap_var_lvt w=1.58 l=0.3 $ 3.32 fF on to off
-XVn10   sn      ctl10  vss  sky130_fd_pr__cap_var_lvt w=1.58 l=0.3 $ matches XVp10
-
-XMin11  ctl11  fine11  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip11  ctl11  fine11  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp11   sp      ctl11  vss  sky130_fd_pr__cap_var_lvt w=1.61 l=0.3 $ 3.39 fF on to off
-XVn11   sn      ctl11  vss  sky130_fd_pr__cap_var_lvt w=1.61 l=0.3 $ matches XVp11
-
-XMin12  ctl12  fine12  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip12  ctl12  fine12  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp12   sp      ctl12  vss  sky130_fd_pr__cap_var_lvt w=1.64 l=0.3 $ 3.46 fF on to off
-XVn12   sn      ctl12  vss  sky130_fd_pr__cap_var_lvt w=1.64 l=0.3 $ matches XVp12
-
-XMin13  ctl13  fine13  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip13  ctl13  fine13  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp13   sp      ctl13  vss  sky130_fd_pr__cap_var_lvt w=1.68 l=0.3 $ 3.53 fF on to off
-XVn13   sn      ctl13  vss  sky130_fd_pr__cap_var_lvt w=1.68 l=0.3 $ matches XVp13
-
-XMin14  ctl14  fine14  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip14  ctl14  fine14  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp14   sp      ctl14  vss  sky130_fd_pr__cap_var_lvt w=1.72 l=0.3 $ 3.61 fF on to off
-XVn14   sn      ctl14  vss  sky130_fd_pr__cap_var_lvt w=1.72 l=0.3 $ matches XVp14
-
-XMin15  ctl15  fine15  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip15  ctl15  fine15  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp15   sp      ctl15  vss  sky130_fd_pr__cap_var_lvt w=1.75 l=0.3 $ 3.68 fF on to off
-XVn15   sn      ctl15  vss  sky130_fd_pr__cap_var_lvt w=1.75 l=0.3 $ matches XVp15
-
-XMin16  ctl16  fine16  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip16  ctl16  fine16  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp16   sp      ctl16  vss  sky130_fd_pr__cap_var_lvt w=1.79 l=0.3 $ 3.76 fF on to off
-XVn16   sn      ctl16  vss  sky130_fd_pr__cap_var_lvt w=1.79 l=0.3 $ matches XVp16
-
-XMin17  ctl17  fine17  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip17  ctl17  fine17  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp17   sp      ctl17  vss  sky130_fd_pr__cap_var_lvt w=1.83 l=0.3 $ 3.84 fF on to off
-XVn17   sn      ctl17  vss  sky130_fd_pr__cap_var_lvt w=1.83 l=0.3 $ matches XVp17
-
-XMin18  ctl18  fine18  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip18  ctl18  fine18  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp18   sp      ctl18  vss  sky130_fd_pr__cap_var_lvt w=1.87 l=0.3 $ 3.93 fF on to off
-XVn18   sn      ctl18  vss  sky130_fd_pr__cap_var_lvt w=1.87 l=0.3 $ matches XVp18
-
-XMin19  ctl19  fine19  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip19  ctl19  fine19  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp19   sp      ctl19  vss  sky130_fd_pr__cap_var_lvt w=1.92 l=0.3 $ 4.02 fF on to off
-XVn19   sn      ctl19  vss  sky130_fd_pr__cap_var_lvt w=1.92 l=0.3 $ matches XVp19
-
-XMin20  ctl20  fine20  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip20  ctl20  fine20  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp20   sp      ctl20  vss  sky130_fd_pr__cap_var_lvt w=1.96 l=0.3 $ 4.11 fF on to off
-XVn20   sn      ctl20  vss  sky130_fd_pr__cap_var_lvt w=1.96 l=0.3 $ matches XVp20
-
-XMin21  ctl21  fine21  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip21  ctl21  fine21  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp21   sp      ctl21  vss  sky130_fd_pr__cap_var_lvt w=2.01 l=0.3 $ 4.20 fF on to off
-XVn21   sn      ctl21  vss  sky130_fd_pr__cap_var_lvt w=2.01 l=0.3 $ matches XVp21
-
-XMin22  ctl22  fine22  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip22  ctl22  fine22  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp22   sp      ctl22  vss  sky130_fd_pr__cap_var_lvt w=2.06 l=0.3 $ 4.30 fF on to off
-XVn22   sn      ctl22  vss  sky130_fd_pr__cap_var_lvt w=2.06 l=0.3 $ matches XVp22
-
-XMin23  ctl23  fine23  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip23  ctl23  fine23  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp23   sp      ctl23  vss  sky130_fd_pr__cap_var_lvt w=2.11 l=0.3 $ 4.40 fF on to off
-XVn23   sn      ctl23  vss  sky130_fd_pr__cap_var_lvt w=2.11 l=0.3 $ matches XVp23
-
-XMin24  ctl24  fine24  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip24  ctl24  fine24  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp24   sp      ctl24  vss  sky130_fd_pr__cap_var_lvt w=2.16 l=0.3 $ 4.50 fF on to off
-XVn24   sn      ctl24  vss  sky130_fd_pr__cap_var_lvt w=2.16 l=0.3 $ matches XVp24
-
-XMin25  ctl25  fine25  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip25  ctl25  fine25  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp25   sp      ctl25  vss  sky130_fd_pr__cap_var_lvt w=2.21 l=0.3 $ 4.61 fF on to off
-XVn25   sn      ctl25  vss  sky130_fd_pr__cap_var_lvt w=2.21 l=0.3 $ matches XVp25
-
-XMin26  ctl26  fine26  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip26  ctl26  fine26  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp26   sp      ctl26  vss  sky130_fd_pr__cap_var_lvt w=2.27 l=0.3 $ 4.72 fF on to off
-XVn26   sn      ctl26  vss  sky130_fd_pr__cap_var_lvt w=2.27 l=0.3 $ matches XVp26
-
-XMin27  ctl27  fine27  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip27  ctl27  fine27  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp27   sp      ctl27  vss  sky130_fd_pr__cap_var_lvt w=2.32 l=0.3 $ 4.84 fF on to off
-XVn27   sn      ctl27  vss  sky130_fd_pr__cap_var_lvt w=2.32 l=0.3 $ matches XVp27
-
-XMin28  ctl28  fine28  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip28  ctl28  fine28  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp28   sp      ctl28  vss  sky130_fd_pr__cap_var_lvt w=2.38 l=0.3 $ 4.96 fF on to off
-XVn28   sn      ctl28  vss  sky130_fd_pr__cap_var_lvt w=2.38 l=0.3 $ matches XVp28
-
-XMin29  ctl29  fine29  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip29  ctl29  fine29  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp29   sp      ctl29  vss  sky130_fd_pr__cap_var_lvt w=2.44 l=0.3 $ 5.08 fF on to off
-XVn29   sn      ctl29  vss  sky130_fd_pr__cap_var_lvt w=2.44 l=0.3 $ matches XVp29
-
-XMin30  ctl30  fine30  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip30  ctl30  fine30  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp30   sp      ctl30  vss  sky130_fd_pr__cap_var_lvt w=2.51 l=0.3 $ 5.21 fF on to off
-XVn30   sn      ctl30  vss  sky130_fd_pr__cap_var_lvt w=2.51 l=0.3 $ matches XVp30
-
-XMin31  ctl31  fine31  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip31  ctl31  fine31  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp31   sp      ctl31  vss  sky130_fd_pr__cap_var_lvt w=2.57 l=0.3 $ 5.34 fF on to off
-XVn31   sn      ctl31  vss  sky130_fd_pr__cap_var_lvt w=2.57 l=0.3 $ matches XVp31
-
-XMin32  ctl32  fine32  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip32  ctl32  fine32  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp32   sp      ctl32  vss  sky130_fd_pr__cap_var_lvt w=2.64 l=0.3 $ 5.48 fF on to off
-XVn32   sn      ctl32  vss  sky130_fd_pr__cap_var_lvt w=2.64 l=0.3 $ matches XVp32
-
-XMin33  ctl33  fine33  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip33  ctl33  fine33  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp33   sp      ctl33  vss  sky130_fd_pr__cap_var_lvt w=2.71 l=0.3 $ 5.63 fF on to off
-XVn33   sn      ctl33  vss  sky130_fd_pr__cap_var_lvt w=2.71 l=0.3 $ matches XVp33
-
-XMin34  ctl34  fine34  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip34  ctl34  fine34  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp34   sp      ctl34  vss  sky130_fd_pr__cap_var_lvt w=2.79 l=0.3 $ 5.78 fF on to off
-XVn34   sn      ctl34  vss  sky130_fd_pr__cap_var_lvt w=2.79 l=0.3 $ matches XVp34
-
-XMin35  ctl35  fine35  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip35  ctl35  fine35  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp35   sp      ctl35  vss  sky130_fd_pr__cap_var_lvt w=2.87 l=0.3 $ 5.94 fF on to off
-XVn35   sn      ctl35  vss  sky130_fd_pr__cap_var_lvt w=2.87 l=0.3 $ matches XVp35
-
-XMin36  ctl36  fine36  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip36  ctl36  fine36  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp36   sp      ctl36  vss  sky130_fd_pr__cap_var_lvt w=2.95 l=0.3 $ 6.10 fF on to off
-XVn36   sn      ctl36  vss  sky130_fd_pr__cap_var_lvt w=2.95 l=0.3 $ matches XVp36
-
-XMin37  ctl37  fine37  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip37  ctl37  fine37  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp37   sp      ctl37  vss  sky130_fd_pr__cap_var_lvt w=3.03 l=0.3 $ 6.27 fF on to off
-XVn37   sn      ctl37  vss  sky130_fd_pr__cap_var_lvt w=3.03 l=0.3 $ matches XVp37
-
-XMin38  ctl38  fine38  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip38  ctl38  fine38  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp38   sp      ctl38  vss  sky130_fd_pr__cap_var_lvt w=3.12 l=0.3 $ 6.45 fF on to off
-XVn38   sn      ctl38  vss  sky130_fd_pr__cap_var_lvt w=3.12 l=0.3 $ matches XVp38
-
-XMin39  ctl39  fine39  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip39  ctl39  fine39  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp39   sp      ctl39  vss  sky130_fd_pr__cap_var_lvt w=3.21 l=0.3 $ 6.63 fF on to off
-XVn39   sn      ctl39  vss  sky130_fd_pr__cap_var_lvt w=3.21 l=0.3 $ matches XVp39
-
-XMin40  ctl40  fine40  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip40  ctl40  fine40  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp40   sp      ctl40  vss  sky130_fd_pr__cap_var_lvt w=3.31 l=0.3 $ 6.83 fF on to off
-XVn40   sn      ctl40  vss  sky130_fd_pr__cap_var_lvt w=3.31 l=0.3 $ matches XVp40
-
-XMin41  ctl41  fine41  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip41  ctl41  fine41  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp41   sp      ctl41  vss  sky130_fd_pr__cap_var_lvt w=3.41 l=0.3 $ 7.03 fF on to off
-XVn41   sn      ctl41  vss  sky130_fd_pr__cap_var_lvt w=3.41 l=0.3 $ matches XVp41
-
-XMin42  ctl42  fine42  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip42  ctl42  fine42  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp42   sp      ctl42  vss  sky130_fd_pr__cap_var_lvt w=3.52 l=0.3 $ 7.24 fF on to off
-XVn42   sn      ctl42  vss  sky130_fd_pr__cap_var_lvt w=3.52 l=0.3 $ matches XVp42
-
-XMin43  ctl43  fine43  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip43  ctl43  fine43  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp43   sp      ctl43  vss  sky130_fd_pr__cap_var_lvt w=3.63 l=0.3 $ 7.46 fF on to off
-XVn43   sn      ctl43  vss  sky130_fd_pr__cap_var_lvt w=3.63 l=0.3 $ matches XVp43
-
-XMin44  ctl44  fine44  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip44  ctl44  fine44  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp44   sp      ctl44  vss  sky130_fd_pr__cap_var_lvt w=3.74 l=0.3 $ 7.69 fF on to off
-XVn44   sn      ctl44  vss  sky130_fd_pr__cap_var_lvt w=3.74 l=0.3 $ matches XVp44
-
-XMin45  ctl45  fine45  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip45  ctl45  fine45  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp45   sp      ctl45  vss  sky130_fd_pr__cap_var_lvt w=3.86 l=0.3 $ 7.93 fF on to off
-XVn45   sn      ctl45  vss  sky130_fd_pr__cap_var_lvt w=3.86 l=0.3 $ matches XVp45
-
-XMin46  ctl46  fine46  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip46  ctl46  fine46  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp46   sp      ctl46  vss  sky130_fd_pr__cap_var_lvt w=3.99 l=0.3 $ 8.18 fF on to off
-XVn46   sn      ctl46  vss  sky130_fd_pr__cap_var_lvt w=3.99 l=0.3 $ matches XVp46
-
-XMin47  ctl47  fine47  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip47  ctl47  fine47  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp47   sp      ctl47  vss  sky130_fd_pr__cap_var_lvt w=4.13 l=0.3 $ 8.45 fF on to off
-XVn47   sn      ctl47  vss  sky130_fd_pr__cap_var_lvt w=4.13 l=0.3 $ matches XVp47
-
-XMin48  ctl48  fine48  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip48  ctl48  fine48  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp48   sp      ctl48  vss  sky130_fd_pr__cap_var_lvt w=4.27 l=0.3 $ 8.73 fF on to off
-XVn48   sn      ctl48  vss  sky130_fd_pr__cap_var_lvt w=4.27 l=0.3 $ matches XVp48
-
-XMin49  ctl49  fine49  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip49  ctl49  fine49  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp49   sp      ctl49  vss  sky130_fd_pr__cap_var_lvt w=4.42 l=0.3 $ 9.02 fF on to off
-XVn49   sn      ctl49  vss  sky130_fd_pr__cap_var_lvt w=4.42 l=0.3 $ matches XVp49
-
-XMin50  ctl50  fine50  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip50  ctl50  fine50  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp50   sp      ctl50  vss  sky130_fd_pr__cap_var_lvt w=4.57 l=0.3 $ 9.33 fF on to off
-XVn50   sn      ctl50  vss  sky130_fd_pr__cap_var_lvt w=4.57 l=0.3 $ matches XVp50
-
-XMin51  ctl51  fine51  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip51  ctl51  fine51  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp51   sp      ctl51  vss  sky130_fd_pr__cap_var_lvt w=4.74 l=0.3 $ 9.65 fF on to off
-XVn51   sn      ctl51  vss  sky130_fd_pr__cap_var_lvt w=4.74 l=0.3 $ matches XVp51
-
-XMin52  ctl52  fine52  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip52  ctl52  fine52  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp52   sp      ctl52  vss  sky130_fd_pr__cap_var_lvt w=4.91 l=0.3 $ 9.99 fF on to off
-XVn52   sn      ctl52  vss  sky130_fd_pr__cap_var_lvt w=4.91 l=0.3 $ matches XVp52
-
-XMin53  ctl53  fine53  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip53  ctl53  fine53  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp53   sp      ctl53  vss  sky130_fd_pr__cap_var_lvt w=5.10 l=0.3 $ 10.35 fF on to off
-XVn53   sn      ctl53  vss  sky130_fd_pr__cap_var_lvt w=5.10 l=0.3 $ matches XVp53
-
-XMin54  ctl54  fine54  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip54  ctl54  fine54  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp54   sp      ctl54  vss  sky130_fd_pr__cap_var_lvt w=5.30 l=0.3 $ 10.73 fF on to off
-XVn54   sn      ctl54  vss  sky130_fd_pr__cap_var_lvt w=5.30 l=0.3 $ matches XVp54
-
-XMin55  ctl55  fine55  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip55  ctl55  fine55  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp55   sp      ctl55  vss  sky130_fd_pr__cap_var_lvt w=5.51 l=0.3 $ 11.12 fF on to off
-XVn55   sn      ctl55  vss  sky130_fd_pr__cap_var_lvt w=5.51 l=0.3 $ matches XVp55
-
-XMin56  ctl56  fine56  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip56  ctl56  fine56  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp56   sp      ctl56  vss  sky130_fd_pr__cap_var_lvt w=5.73 l=0.3 $ 11.55 fF on to off
-XVn56   sn      ctl56  vss  sky130_fd_pr__cap_var_lvt w=5.73 l=0.3 $ matches XVp56
-
-XMin57  ctl57  fine57  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip57  ctl57  fine57  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp57   sp      ctl57  vss  sky130_fd_pr__cap_var_lvt w=5.96 l=0.3 $ 11.99 fF on to off
-XVn57   sn      ctl57  vss  sky130_fd_pr__cap_var_lvt w=5.96 l=0.3 $ matches XVp57
-
-XMin58  ctl58  fine58  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip58  ctl58  fine58  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp58   sp      ctl58  vss  sky130_fd_pr__cap_var_lvt w=6.22 l=0.3 $ 12.47 fF on to off
-XVn58   sn      ctl58  vss  sky130_fd_pr__cap_var_lvt w=6.22 l=0.3 $ matches XVp58
-
-XMin59  ctl59  fine59  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip59  ctl59  fine59  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp59   sp      ctl59  vss  sky130_fd_pr__cap_var_lvt w=6.49 l=0.3 $ 12.97 fF on to off
-XVn59   sn      ctl59  vss  sky130_fd_pr__cap_var_lvt w=6.49 l=0.3 $ matches XVp59
-
-XMin60  ctl60  fine60  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip60  ctl60  fine60  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp60   sp      ctl60  vss  sky130_fd_pr__cap_var_lvt w=6.78 l=0.3 $ 13.50 fF on to off
-XVn60   sn      ctl60  vss  sky130_fd_pr__cap_var_lvt w=6.78 l=0.3 $ matches XVp60
-
-XMin61  ctl61  fine61  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip61  ctl61  fine61  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp61   sp      ctl61  vss  sky130_fd_pr__cap_var_lvt w=7.09 l=0.3 $ 14.07 fF on to off
-XVn61   sn      ctl61  vss  sky130_fd_pr__cap_var_lvt w=7.09 l=0.3 $ matches XVp61
-
-XMin62  ctl62  fine62  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip62  ctl62  fine62  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp62   sp      ctl62  vss  sky130_fd_pr__cap_var_lvt w=7.43 l=0.3 $ 14.67 fF on to off
-XVn62   sn      ctl62  vss  sky130_fd_pr__cap_var_lvt w=7.43 l=0.3 $ matches XVp62
-
-XMin63  ctl63  fine63  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum, drives wells only
-XMip63  ctl63  fine63  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26     $ twice XMin for equal drive
-XVp63   sp      ctl63  vss  sky130_fd_pr__cap_var_lvt w=7.80 l=0.3 $ 15.31 fF on to off
-XVn63   sn      ctl63  vss  sky130_fd_pr__cap_var_lvt w=7.80 l=0.3 $ matches XVp63
+* Each unit is a PMOS varactor pair with its gates on sp and sn, source and
+* drain on its fine line and the well on vdd.  Fine high inverts the channel
+* and fine low leaves only overlap and depletion capacitance.  The lvt device
+* is used because the standard pfet sits at its threshold here and its
+* capacitance moves by a third with the source level.
+
+* Units grow from Cs of 149 fF at code 0 to 301 fF at code 64 for 445 kHz a
+* step.  The shift per fF of Cs falls closer to 1/Cs than to 1/Cs^2 once
+* pair B switches hard, so the grading follows measured single steps.
+* Widths use 2.11 fF per um on to off (l=0.35, gate at 0.97 V, tt).
+
+XVp0    fine0   sp      fine0   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.66 l=0.35
++ ad=0.481 as=0.481 pd=3.90 ps=3.90      $ 3.57 fF on to off
+XVn0    fine0   sn      fine0   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.66 l=0.35
++ ad=0.481 as=0.481 pd=3.90 ps=3.90      $ matches XVp0
+
+XVp1    fine1   sp      fine1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
++ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ 3.59 fF on to off
+XVn1    fine1   sn      fine1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
++ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ matches XVp1
+
+XVp2    fine2   sp      fine2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
++ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ 3.61 fF on to off
+XVn2    fine2   sn      fine2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
++ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ matches XVp2
+
+XVp3    fine3   sp      fine3   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
++ ad=0.487 as=0.487 pd=3.94 ps=3.94      $ 3.62 fF on to off
+XVn3    fine3   sn      fine3   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
++ ad=0.487 as=0.487 pd=3.94 ps=3.94      $ matches XVp3
+
+XVp4    fine4   sp      fine4   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.69 l=0.35
++ ad=0.490 as=0.490 pd=3.96 ps=3.96      $ 3.64 fF on to off
+XVn4    fine4   sn      fine4   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.69 l=0.35
++ ad=0.490 as=0.490 pd=3.96 ps=3.96      $ matches XVp4
+
+XVp5    fine5   sp      fine5   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.70 l=0.35
++ ad=0.493 as=0.493 pd=3.98 ps=3.98      $ 3.66 fF on to off
+XVn5    fine5   sn      fine5   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.70 l=0.35
++ ad=0.493 as=0.493 pd=3.98 ps=3.98      $ matches XVp5
+
+XVp6    fine6   sp      fine6   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.71 l=0.35
++ ad=0.496 as=0.496 pd=4.00 ps=4.00      $ 3.68 fF on to off
+XVn6    fine6   sn      fine6   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.71 l=0.35
++ ad=0.496 as=0.496 pd=4.00 ps=4.00      $ matches XVp6
+
+XVp7    fine7   sp      fine7   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
++ ad=0.499 as=0.499 pd=4.02 ps=4.02      $ 3.70 fF on to off
+XVn7    fine7   sn      fine7   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
++ ad=0.499 as=0.499 pd=4.02 ps=4.02      $ matches XVp7
+
+XVp8    fine8   sp      fine8   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.73 l=0.35
++ ad=0.502 as=0.502 pd=4.04 ps=4.04      $ 3.72 fF on to off
+XVn8    fine8   sn      fine8   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.73 l=0.35
++ ad=0.502 as=0.502 pd=4.04 ps=4.04      $ matches XVp8
+
+XVp9    fine9   sp      fine9   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.74 l=0.35
++ ad=0.505 as=0.505 pd=4.06 ps=4.06      $ 3.74 fF on to off
+XVn9    fine9   sn      fine9   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.74 l=0.35
++ ad=0.505 as=0.505 pd=4.06 ps=4.06      $ matches XVp9
+
+XVp10   fine10  sp      fine10  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35
++ ad=0.507 as=0.507 pd=4.08 ps=4.08      $ 3.77 fF on to off
+XVn10   fine10  sn      fine10  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35
++ ad=0.507 as=0.507 pd=4.08 ps=4.08      $ matches XVp10
+
+XVp11   fine11  sp      fine11  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.76 l=0.35
++ ad=0.510 as=0.510 pd=4.10 ps=4.10      $ 3.79 fF on to off
+XVn11   fine11  sn      fine11  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.76 l=0.35
++ ad=0.510 as=0.510 pd=4.10 ps=4.10      $ matches XVp11
+
+XVp12   fine12  sp      fine12  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.77 l=0.35
++ ad=0.513 as=0.513 pd=4.12 ps=4.12      $ 3.81 fF on to off
+XVn12   fine12  sn      fine12  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.77 l=0.35
++ ad=0.513 as=0.513 pd=4.12 ps=4.12      $ matches XVp12
+
+XVp13   fine13  sp      fine13  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.79 l=0.35
++ ad=0.519 as=0.519 pd=4.16 ps=4.16      $ 3.84 fF on to off
+XVn13   fine13  sn      fine13  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.79 l=0.35
++ ad=0.519 as=0.519 pd=4.16 ps=4.16      $ matches XVp13
+
+XVp14   fine14  sp      fine14  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.80 l=0.35
++ ad=0.522 as=0.522 pd=4.18 ps=4.18      $ 3.87 fF on to off
+XVn14   fine14  sn      fine14  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.80 l=0.35
++ ad=0.522 as=0.522 pd=4.18 ps=4.18      $ matches XVp14
+
+XVp15   fine15  sp      fine15  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.81 l=0.35
++ ad=0.525 as=0.525 pd=4.20 ps=4.20      $ 3.89 fF on to off
+XVn15   fine15  sn      fine15  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.81 l=0.35
++ ad=0.525 as=0.525 pd=4.20 ps=4.20      $ matches XVp15
+
+XVp16   fine16  sp      fine16  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.82 l=0.35
++ ad=0.528 as=0.528 pd=4.22 ps=4.22      $ 3.92 fF on to off
+XVn16   fine16  sn      fine16  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.82 l=0.35
++ ad=0.528 as=0.528 pd=4.22 ps=4.22      $ matches XVp16
+
+XVp17   fine17  sp      fine17  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.84 l=0.35
++ ad=0.534 as=0.534 pd=4.26 ps=4.26      $ 3.95 fF on to off
+XVn17   fine17  sn      fine17  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.84 l=0.35
++ ad=0.534 as=0.534 pd=4.26 ps=4.26      $ matches XVp17
+
+XVp18   fine18  sp      fine18  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.85 l=0.35
++ ad=0.536 as=0.536 pd=4.28 ps=4.28      $ 3.98 fF on to off
+XVn18   fine18  sn      fine18  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.85 l=0.35
++ ad=0.536 as=0.536 pd=4.28 ps=4.28      $ matches XVp18
+
+XVp19   fine19  sp      fine19  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35
++ ad=0.542 as=0.542 pd=4.32 ps=4.32      $ 4.01 fF on to off
+XVn19   fine19  sn      fine19  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35
++ ad=0.542 as=0.542 pd=4.32 ps=4.32      $ matches XVp19
+
+XVp20   fine20  sp      fine20  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.35
++ ad=0.545 as=0.545 pd=4.34 ps=4.34      $ 4.04 fF on to off
+XVn20   fine20  sn      fine20  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.35
++ ad=0.545 as=0.545 pd=4.34 ps=4.34      $ matches XVp20
+
+XVp21   fine21  sp      fine21  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.90 l=0.35
++ ad=0.551 as=0.551 pd=4.38 ps=4.38      $ 4.08 fF on to off
+XVn21   fine21  sn      fine21  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.90 l=0.35
++ ad=0.551 as=0.551 pd=4.38 ps=4.38      $ matches XVp21
+
+XVp22   fine22  sp      fine22  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.91 l=0.35
++ ad=0.554 as=0.554 pd=4.40 ps=4.40      $ 4.11 fF on to off
+XVn22   fine22  sn      fine22  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.91 l=0.35
++ ad=0.554 as=0.554 pd=4.40 ps=4.40      $ matches XVp22
+
+XVp23   fine23  sp      fine23  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.93 l=0.35
++ ad=0.560 as=0.560 pd=4.44 ps=4.44      $ 4.15 fF on to off
+XVn23   fine23  sn      fine23  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.93 l=0.35
++ ad=0.560 as=0.560 pd=4.44 ps=4.44      $ matches XVp23
+
+XVp24   fine24  sp      fine24  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.95 l=0.35
++ ad=0.566 as=0.566 pd=4.48 ps=4.48      $ 4.18 fF on to off
+XVn24   fine24  sn      fine24  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.95 l=0.35
++ ad=0.566 as=0.566 pd=4.48 ps=4.48      $ matches XVp24
+
+XVp25   fine25  sp      fine25  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.97 l=0.35
++ ad=0.571 as=0.571 pd=4.52 ps=4.52      $ 4.22 fF on to off
+XVn25   fine25  sn      fine25  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.97 l=0.35
++ ad=0.571 as=0.571 pd=4.52 ps=4.52      $ matches XVp25
+
+XVp26   fine26  sp      fine26  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.98 l=0.35
++ ad=0.574 as=0.574 pd=4.54 ps=4.54      $ 4.26 fF on to off
+XVn26   fine26  sn      fine26  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.98 l=0.35
++ ad=0.574 as=0.574 pd=4.54 ps=4.54      $ matches XVp26
+
+XVp27   fine27  sp      fine27  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35
++ ad=0.580 as=0.580 pd=4.58 ps=4.58      $ 4.30 fF on to off
+XVn27   fine27  sn      fine27  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35
++ ad=0.580 as=0.580 pd=4.58 ps=4.58      $ matches XVp27
+
+XVp28   fine28  sp      fine28  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.02 l=0.35
++ ad=0.586 as=0.586 pd=4.62 ps=4.62      $ 4.34 fF on to off
+XVn28   fine28  sn      fine28  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.02 l=0.35
++ ad=0.586 as=0.586 pd=4.62 ps=4.62      $ matches XVp28
+
+XVp29   fine29  sp      fine29  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.04 l=0.35
++ ad=0.592 as=0.592 pd=4.66 ps=4.66      $ 4.38 fF on to off
+XVn29   fine29  sn      fine29  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.04 l=0.35
++ ad=0.592 as=0.592 pd=4.66 ps=4.66      $ matches XVp29
+
+XVp30   fine30  sp      fine30  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35
++ ad=0.597 as=0.597 pd=4.70 ps=4.70      $ 4.43 fF on to off
+XVn30   fine30  sn      fine30  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35
++ ad=0.597 as=0.597 pd=4.70 ps=4.70      $ matches XVp30
+
+XVp31   fine31  sp      fine31  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.08 l=0.35
++ ad=0.603 as=0.603 pd=4.74 ps=4.74      $ 4.47 fF on to off
+XVn31   fine31  sn      fine31  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.08 l=0.35
++ ad=0.603 as=0.603 pd=4.74 ps=4.74      $ matches XVp31
+
+XVp32   fine32  sp      fine32  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.11 l=0.35
++ ad=0.612 as=0.612 pd=4.80 ps=4.80      $ 4.52 fF on to off
+XVn32   fine32  sn      fine32  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.11 l=0.35
++ ad=0.612 as=0.612 pd=4.80 ps=4.80      $ matches XVp32
+
+XVp33   fine33  sp      fine33  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.13 l=0.35
++ ad=0.618 as=0.618 pd=4.84 ps=4.84      $ 4.56 fF on to off
+XVn33   fine33  sn      fine33  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.13 l=0.35
++ ad=0.618 as=0.618 pd=4.84 ps=4.84      $ matches XVp33
+
+XVp34   fine34  sp      fine34  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.15 l=0.35
++ ad=0.624 as=0.624 pd=4.88 ps=4.88      $ 4.61 fF on to off
+XVn34   fine34  sn      fine34  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.15 l=0.35
++ ad=0.624 as=0.624 pd=4.88 ps=4.88      $ matches XVp34
+
+XVp35   fine35  sp      fine35  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.18 l=0.35
++ ad=0.632 as=0.632 pd=4.94 ps=4.94      $ 4.66 fF on to off
+XVn35   fine35  sn      fine35  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.18 l=0.35
++ ad=0.632 as=0.632 pd=4.94 ps=4.94      $ matches XVp35
+
+XVp36   fine36  sp      fine36  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.20 l=0.35
++ ad=0.638 as=0.638 pd=4.98 ps=4.98      $ 4.71 fF on to off
+XVn36   fine36  sn      fine36  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.20 l=0.35
++ ad=0.638 as=0.638 pd=4.98 ps=4.98      $ matches XVp36
+
+XVp37   fine37  sp      fine37  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.23 l=0.35
++ ad=0.647 as=0.647 pd=5.04 ps=5.04      $ 4.77 fF on to off
+XVn37   fine37  sn      fine37  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.23 l=0.35
++ ad=0.647 as=0.647 pd=5.04 ps=5.04      $ matches XVp37
+
+XVp38   fine38  sp      fine38  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35
++ ad=0.652 as=0.652 pd=5.08 ps=5.08      $ 4.82 fF on to off
+XVn38   fine38  sn      fine38  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35
++ ad=0.652 as=0.652 pd=5.08 ps=5.08      $ matches XVp38
+
+XVp39   fine39  sp      fine39  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.28 l=0.35
++ ad=0.661 as=0.661 pd=5.14 ps=5.14      $ 4.88 fF on to off
+XVn39   fine39  sn      fine39  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.28 l=0.35
++ ad=0.661 as=0.661 pd=5.14 ps=5.14      $ matches XVp39
+
+XVp40   fine40  sp      fine40  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.31 l=0.35
++ ad=0.670 as=0.670 pd=5.20 ps=5.20      $ 4.94 fF on to off
+XVn40   fine40  sn      fine40  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.31 l=0.35
++ ad=0.670 as=0.670 pd=5.20 ps=5.20      $ matches XVp40
+
+XVp41   fine41  sp      fine41  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
++ ad=0.676 as=0.676 pd=5.24 ps=5.24      $ 5.00 fF on to off
+XVn41   fine41  sn      fine41  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
++ ad=0.676 as=0.676 pd=5.24 ps=5.24      $ matches XVp41
+
+XVp42   fine42  sp      fine42  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.36 l=0.35
++ ad=0.684 as=0.684 pd=5.30 ps=5.30      $ 5.06 fF on to off
+XVn42   fine42  sn      fine42  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.36 l=0.35
++ ad=0.684 as=0.684 pd=5.30 ps=5.30      $ matches XVp42
+
+XVp43   fine43  sp      fine43  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.39 l=0.35
++ ad=0.693 as=0.693 pd=5.36 ps=5.36      $ 5.12 fF on to off
+XVn43   fine43  sn      fine43  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.39 l=0.35
++ ad=0.693 as=0.693 pd=5.36 ps=5.36      $ matches XVp43
+
+XVp44   fine44  sp      fine44  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.43 l=0.35
++ ad=0.705 as=0.705 pd=5.44 ps=5.44      $ 5.19 fF on to off
+XVn44   fine44  sn      fine44  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.43 l=0.35
++ ad=0.705 as=0.705 pd=5.44 ps=5.44      $ matches XVp44
+
+XVp45   fine45  sp      fine45  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.46 l=0.35
++ ad=0.713 as=0.713 pd=5.50 ps=5.50      $ 5.26 fF on to off
+XVn45   fine45  sn      fine45  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.46 l=0.35
++ ad=0.713 as=0.713 pd=5.50 ps=5.50      $ matches XVp45
+
+XVp46   fine46  sp      fine46  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.49 l=0.35
++ ad=0.722 as=0.722 pd=5.56 ps=5.56      $ 5.33 fF on to off
+XVn46   fine46  sn      fine46  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.49 l=0.35
++ ad=0.722 as=0.722 pd=5.56 ps=5.56      $ matches XVp46
+
+XVp47   fine47  sp      fine47  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35
++ ad=0.731 as=0.731 pd=5.62 ps=5.62      $ 5.40 fF on to off
+XVn47   fine47  sn      fine47  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35
++ ad=0.731 as=0.731 pd=5.62 ps=5.62      $ matches XVp47
+
+XVp48   fine48  sp      fine48  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.35
++ ad=0.742 as=0.742 pd=5.70 ps=5.70      $ 5.47 fF on to off
+XVn48   fine48  sn      fine48  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.35
++ ad=0.742 as=0.742 pd=5.70 ps=5.70      $ matches XVp48
+
+XVp49   fine49  sp      fine49  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.60 l=0.35
++ ad=0.754 as=0.754 pd=5.78 ps=5.78      $ 5.55 fF on to off
+XVn49   fine49  sn      fine49  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.60 l=0.35
++ ad=0.754 as=0.754 pd=5.78 ps=5.78      $ matches XVp49
+
+XVp50   fine50  sp      fine50  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.63 l=0.35
++ ad=0.763 as=0.763 pd=5.84 ps=5.84      $ 5.63 fF on to off
+XVn50   fine50  sn      fine50  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.63 l=0.35
++ ad=0.763 as=0.763 pd=5.84 ps=5.84      $ matches XVp50
+
+XVp51   fine51  sp      fine51  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35
++ ad=0.774 as=0.774 pd=5.92 ps=5.92      $ 5.71 fF on to off
+XVn51   fine51  sn      fine51  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35
++ ad=0.774 as=0.774 pd=5.92 ps=5.92      $ matches XVp51
+
+XVp52   fine52  sp      fine52  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.71 l=0.35
++ ad=0.786 as=0.786 pd=6.00 ps=6.00      $ 5.80 fF on to off
+XVn52   fine52  sn      fine52  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.71 l=0.35
++ ad=0.786 as=0.786 pd=6.00 ps=6.00      $ matches XVp52
+
+XVp53   fine53  sp      fine53  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35
++ ad=0.798 as=0.798 pd=6.08 ps=6.08      $ 5.89 fF on to off
+XVn53   fine53  sn      fine53  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35
++ ad=0.798 as=0.798 pd=6.08 ps=6.08      $ matches XVp53
+
+XVp54   fine54  sp      fine54  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.80 l=0.35
++ ad=0.812 as=0.812 pd=6.18 ps=6.18      $ 5.98 fF on to off
+XVn54   fine54  sn      fine54  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.80 l=0.35
++ ad=0.812 as=0.812 pd=6.18 ps=6.18      $ matches XVp54
+
+XVp55   fine55  sp      fine55  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
++ ad=0.824 as=0.824 pd=6.26 ps=6.26      $ 6.07 fF on to off
+XVn55   fine55  sn      fine55  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
++ ad=0.824 as=0.824 pd=6.26 ps=6.26      $ matches XVp55
+
+XVp56   fine56  sp      fine56  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.89 l=0.35
++ ad=0.838 as=0.838 pd=6.36 ps=6.36      $ 6.17 fF on to off
+XVn56   fine56  sn      fine56  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.89 l=0.35
++ ad=0.838 as=0.838 pd=6.36 ps=6.36      $ matches XVp56
+
+XVp57   fine57  sp      fine57  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.94 l=0.35
++ ad=0.853 as=0.853 pd=6.46 ps=6.46      $ 6.27 fF on to off
+XVn57   fine57  sn      fine57  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.94 l=0.35
++ ad=0.853 as=0.853 pd=6.46 ps=6.46      $ matches XVp57
+
+XVp58   fine58  sp      fine58  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.99 l=0.35
++ ad=0.867 as=0.867 pd=6.56 ps=6.56      $ 6.37 fF on to off
+XVn58   fine58  sn      fine58  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.99 l=0.35
++ ad=0.867 as=0.867 pd=6.56 ps=6.56      $ matches XVp58
+
+XVp59   fine59  sp      fine59  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.04 l=0.35
++ ad=0.882 as=0.882 pd=6.66 ps=6.66      $ 6.48 fF on to off
+XVn59   fine59  sn      fine59  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.04 l=0.35
++ ad=0.882 as=0.882 pd=6.66 ps=6.66      $ matches XVp59
+
+XVp60   fine60  sp      fine60  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.09 l=0.35
++ ad=0.896 as=0.896 pd=6.76 ps=6.76      $ 6.59 fF on to off
+XVn60   fine60  sn      fine60  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.09 l=0.35
++ ad=0.896 as=0.896 pd=6.76 ps=6.76      $ matches XVp60
+
+XVp61   fine61  sp      fine61  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.14 l=0.35
++ ad=0.911 as=0.911 pd=6.86 ps=6.86      $ 6.71 fF on to off
+XVn61   fine61  sn      fine61  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.14 l=0.35
++ ad=0.911 as=0.911 pd=6.86 ps=6.86      $ matches XVp61
+
+XVp62   fine62  sp      fine62  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.20 l=0.35
++ ad=0.928 as=0.928 pd=6.98 ps=6.98      $ 6.83 fF on to off
+XVn62   fine62  sn      fine62  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.20 l=0.35
++ ad=0.928 as=0.928 pd=6.98 ps=6.98      $ matches XVp62
+
+XVp63   fine63  sp      fine63  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.26 l=0.35
++ ad=0.945 as=0.945 pd=7.10 ps=7.10      $ 6.95 fF on to off
+XVn63   fine63  sn      fine63  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.26 l=0.35
++ ad=0.945 as=0.945 pd=7.10 ps=7.10      $ matches XVp63
 
 * ------------------------------------------------------------------------------
 * Wire estimates

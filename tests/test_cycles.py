@@ -86,3 +86,27 @@ def test_locked_frequency_of_a_free_oscillator():
 def test_locked_frequency_needs_crossings_after_the_last_edge():
     with pytest.raises(ValueError):
         cycles.locked_frequency(np.arange(0, 64) * T_REF / 32, np.arange(5) * T_REF)
+
+
+@pytest.mark.parametrize("beta", [0.19, 0.32, 0.45])
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+def test_decay_ratio_of_a_step(beta, step):
+    settled = 3e-12
+    errors = settled + step * (1 - beta) ** np.arange(30)
+    assert cycles.decay_ratio(errors, settled) == pytest.approx(beta, rel=1e-6)
+
+
+def test_decay_ratio_with_dither():
+    rng = np.random.default_rng(7)
+    errors = 20e-12 * (1 - 0.32) ** np.arange(30) + rng.uniform(-0.3e-12, 0.3e-12, 30)
+    assert cycles.decay_ratio(errors, 0.0) == pytest.approx(0.32, abs=0.03)
+
+
+def test_no_step_fails():
+    with pytest.raises(ValueError):
+        cycles.decay_ratio(np.full(30, 1e-12), 0.0)
+
+
+def test_growing_error_fails():
+    with pytest.raises(ValueError):
+        cycles.decay_ratio(20e-12 * 1.1 ** np.arange(30), 0.0)

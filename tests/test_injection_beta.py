@@ -14,15 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import injection_beta as bench  # noqa: E402
 
 
-def test_crossings_find_known_edges():
-    time = np.linspace(0, 0.99e-9, 19801)
-    wave = np.sin(2 * math.pi * 4e9 * time)
-    rise = bench.crossings(time, wave, 0.0)
-    fall = bench.crossings(time, wave, 0.0, rising=False)
-    assert rise == pytest.approx([250e-12, 500e-12, 750e-12], abs=1e-14)
-    assert fall == pytest.approx([125e-12, 375e-12, 625e-12, 875e-12], abs=1e-14)
-
-
 def test_phase_sign_and_size():
     period = 250e-12
     tank_rise = 1e-9 + period * np.arange(40)

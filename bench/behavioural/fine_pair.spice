@@ -9,7 +9,8 @@
 + fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44
 + fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55
 + fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
-.param cunit=0.314f
+.param cunit=0.314f itail=1.9m vlin=0.15
+Bneg   tankn tankp I = {itail}*tanh((v(tankp)-v(tankn))/{vlin})
 Cf0   tankp xf0 {cunit}
 Sf0   xf0 tankn fine0 vss sw
 Cf1   tankp xf1 {cunit}

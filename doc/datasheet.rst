@@ -1,0 +1,155 @@
+=====================================
+hodpulse 4.0 GHz clock multiplier
+=====================================
+
+1. Description
+==============
+
+hodpulse multiplies a 125 MHz reference by 32 for the transmitter of a
+serial-link PHY on SKY130 at 1.8 V. An LC oscillator is realigned at every
+reference edge by a pulse that closes an NMOS switch across its tank, so its
+phase follows the reference with an injection bandwidth near fREF/10. A
+bang-bang frequency-tracking loop (FTL) holds the free-running frequency on
+32 × fREF through a fine array based on capacitive degeneration, and a 6-bit
+MIM bank covers process and temperature.
+
+Every figure below names the run that made it and whether it comes from the
+schematic, the model or an extracted layout. No figure comes from an
+extracted layout yet, and the phase-domain model is not built yet.
+
+2. Pins
+=======
+
+The top level spice/hodpulse.spice has the pins listed below. The logic's
+pins connect to the control logic (rtl/hodpulse_logic.sv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ref
+     - in
+     - reference clock, 121.9 to 128.1 MHz, CMOS levels, from 50 Ω
+   * - tankp, tankn
+     - inout
+     - tank pads to the off-chip coil, whose centre tap is at vdd
+   * - outp, outn
+     - out
+     - CML output, 50 fF load on each side
+   * - clk_logic
+     - out
+     - reference divided by 2, clock of the logic
+   * - early
+     - out
+     - bang-bang detector decision, 1 when div32r leads the strobe
+   * - phase0 … phase8
+     - out
+     - divider phase code (eight Johnson bits and d2), one snapshot
+   * - band0 … band5
+     - in
+     - band bank code, a higher code adds capacitance
+   * - fine0 … fine63
+     - in
+     - fine array, thermometer coded, a set bit adds capacitance
+   * - gain0 … gain3
+     - in
+     - fine pair tail current trim, about 7 % a code
+   * - trim0 … trim3
+     - in
+     - strobe delay trim
+   * - width0, width1
+     - in
+     - injection pulse width trim, a higher code narrows the bandwidth
+   * - inj_en
+     - in
+     - injection enable
+   * - div_rst
+     - in
+     - divider reset, released on a reference edge
+   * - vdd, vss
+     - supply
+     - 1.8 V ± 5 %
+
+3. Blocks and budgets
+=====================
+
+Each block was designed against the budget of the architecture. The table
+gives the budget, the schematic figure from the block's own testbench at the
+typical corner (tt, 1.8 V, 27 °C) and the margin it keeps. Power is the
+mean supply power in the block's testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
+
+   * - Block
+     - Budget
+     - Schematic, tt (testbench)
+     - Margin and misses
+   * - bias
+     - 0.5 mW, 4-bit gain trim of about 10 % in gm² a code
+     - 0.46 mW with 50.9 µA on each output, ib_fine 22.0 / 50.9 / 76.0 µA at
+       gain 0 / 8 / 15 (dco_bias)
+     - 8 % on power at gain 8; over budget at gain 15 (0.51 mW) and at fast
+       (0.50 to 0.55 mW)
+   * - dco_core with fine_pair
+     - 10.5 mW, 0.5 to 1.0 V differential peak, start-up margin 2 at slow
+     - 9.50 mW, 0.82 to 0.90 V at band 32, start-up margin 2.7 (dco,
+       dco_margin, first fine_pair cut)
+     - 10 % on power; amplitude reaches 1.08 to 1.17 V at band 0 and 1.05 V
+       at fast, over the window; start-up margin 2.0 at slow and 3.7 GHz
+   * - band_bank
+     - 3.66 to 4.34 GHz, largest step 14 MHz at slow
+     - 3.635 to 4.345 GHz over band and fine codes, steps 12.1 to 13.1 MHz
+       near 4.0 GHz (dco)
+     - step 14.4 MHz at slow, 3 % over; the tank moves -5.8 % at slow and
+       +6.3 % at fast against ±4.5 % planned
+   * - fine_pair
+     - fine range 21 to 30 MHz, step 330 to 480 kHz equal within 5 %
+     - 28.1 MHz, steps 399 to 455 kHz, monotonic (fine_pair, PMOS
+       varactors, gain 8)
+     - steps spread -9 % to +4 %; 23.6 MHz and a 255 kHz first step at slow,
+       34.2 MHz and 544 kHz steps at fast before any gain trim
+   * - ref_rx and injector
+     - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre)
+     - 0.30 mW, β 0.41 at width 0 (10.4 MHz), pulse 73 ps (injector,
+       stand-in oscillator)
+     - β 0.31 at slow and 0.42 at fast, inside 4 to 12.5 MHz at width 0 only;
+       the pulse pulls the tank by -5.5 MHz, which the FTL must take up
+   * - div2
+     - 2.5 mW, 25 fF on each tank node, works at 0.5 V at slow
+     - 2.14 mW, 5.3 fF and 67 kΩ on each tank node (div_chain)
+     - 14 % on power; at slow with 0.5 V it divides at 3.9 and 4.0 GHz but not
+       at 4.4 GHz
+   * - div16
+     - 1.5 mW
+     - 1.94 mW, phase code 0 to 31 in every passing run (div_chain)
+     - 29 % over budget at tt, 2.25 mW at fast
+   * - bbpd
+     - with ref_rx and injector 1.0 mW, strobe trim about 2 ps a step
+     - 0.125 mW, trim 1.7 to 1.8 ps a step over 26 ps, sampler time constant
+       about 30 ps (bbpd, bbpd_meta)
+     - the strobe replica matches the pulse and divider path at tt but is
+       35 ps early at fast and 95 ps early at slow, beyond the trim
+   * - out_buffer
+     - 2.5 mW, 30 fF on each tank node
+     - 2.22 mW, 0.88 to 0.96 V differential swing into 50 fF, rise 42 ps,
+       18 fF on each tank node (out_buffer)
+     - 11 % on power, 40 % on load
+
+The sum of the analog blocks' testbench figures at tt is about 16.7 mW
+against the 18.5 mW that the analog blocks share. The logic's power from the
+flow report is not available yet.
+
+4. Closed loop
+==============
+
+LOOP_TABLE
+
+5. Open items
+=============
+
+Every row of the specification that is not met, and every part not built
+yet, is listed in signoff/pending with its reason.

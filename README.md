@@ -1,0 +1,66 @@
+# hodpulse
+
+hodpulse is a 4.0 GHz injection-locked clock multiplier for the transmitter of a serial-link PHY on SKY130 at 1.8 V. It multiplies a 125 MHz reference (121.9 to 128.1 MHz) by 32. At every reference edge a narrow pulse closes an NMOS switch across the LC tank and pulls the oscillator's phase toward the reference. A bang-bang frequency-tracking loop (FTL) holds the free-running frequency on 32 × fREF, so that the pulse corrects phase and not frequency. Fine tuning uses capacitive degeneration: a second cross-coupled pair carries part of the core's gm, and 64 graded PMOS varactor pairs between its sources reach the tank scaled by (gm/2ωCs)². A 6-bit MIM bank covers process and temperature. The coil is off-chip, modelled as a pi network with Q = 10.
+
+## 1. Block diagram
+
+```
+ ref ─50Ω─► ref_rx ──┬──► injector ─MIM═ switch ═MIM─ tankp/tankn
+                     ├──► bbpd (strobe replica, trim) ──► early
+                     └──► clk_logic = ref/2                 ▲
+ coil (pi, Q=10, off-chip) ═ tankp/tankn                    │ div32r
+ tank ─► dco_core, fine_pair (64 graded varactor pairs), band_bank
+ tank ─► div2 ─► clk4, d2 ─► div16 (Johnson) ─► div32r ─────┘
+                              └─► phase[8:0] ──► logic ◄── early
+ tank ─► out_buffer ─► outp/outn (50 fF each)   logic ─► band, fine[63:0], trims
+ bias ─► tails of dco_core, fine_pair, out_buffer, div2 input stage
+```
+
+Each analog block is a hand-written SPICE subcircuit under spice/, sized from the gm/ID and delay tables that sizing/tables.py makes ngspice generate (sizing/tables/). The top level spice/hodpulse.spice wires them. The control logic is SystemVerilog under rtl/ (register map in rtl/README.md). The coil fixture is bench/coil.spice.
+
+## 2. Results
+
+The table below gives the figures measured so far at the typical corner (tt, 1.8 V, 27 °C). Every figure is from the schematic, in the testbench named beside it; none comes from the model (not built yet) or from an extracted layout (none drawn yet). The datasheet (doc/datasheet.rst) has the corners and each block's margin against its budget.
+
+| quantity | figure at tt | run | limit |
+|---|---|---|---|
+| tuning span over band and fine codes | 3.635 to 4.345 GHz | bench/dco.cir | 3.90 to 4.10 GHz |
+| band step near 4.0 GHz | 12.1 to 13.1 MHz | bench/dco.cir | |
+| fine range at band 32, gain 8 | 28.1 MHz | bench/fine_pair.cir | at least 1.5 band steps |
+| fine step | 399 to 455 kHz, monotonic | bench/fine_pair.cir | at most 500 kHz |
+| DCO amplitude at band 32 | 0.82 to 0.90 V differential peak | bench/dco.cir | 0.5 to 1.0 V (plan) |
+| injection ratio at width 0 | 0.41 (10.4 MHz) | bench/injector.cir, stand-in oscillator | 4 to 12.5 MHz |
+| analog power, sum of block testbenches | about 16.7 mW | block testbenches | 22 mW with the logic |
+| logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
+| logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
+| closed loop on behavioural stand-ins | locked, 6.7 ps worst phase error, -41 dBc spur | bench/loop.py --behavioural all | development only |
+| closed loop on transistors | LOOP_RESULT | make loop | locked |
+
+The closed loop on transistors is not yet a sign-off bench: it costs about 4 s of CPU per simulated nanosecond here, so the 1.2 us run takes over an hour a corner (doc/notes/loop-run-cost.md). Its rows stand in signoff/pending.
+
+## 3. Use
+
+The project needs the following tools, all on the machine it was built on: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3.11 (packages in requirements.txt) and the SKY130 PDK under $PDK_ROOT. Sign-off uses the machine's `signoff` command (`signoff run signoff/hodpulse.toml`). Only a run whose last line is SIGNOFF PASS is signed off; today the run ends SIGNOFF OPEN, with every row not met listed in signoff/pending.
+
+The main job, the closed loop at the typical corner (over an hour of one core), prints the lock figures and writes a lock-transient plot to build/loop/tt/lock_transient.png:
+
+    make loop
+
+The tests and the whole sign-off run, as CI runs them:
+
+    make ci
+
+`make test` runs the unit tests alone (measurement code, logic tests in cocotb on Icarus, the reset test and a Yosys synthesis check). Development benches of single blocks run through `python3 bench/corner.py bench/NAME.cir --corner tt`.
+
+## 4. Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | leaf cells and the top level |
+| bench/ | coil fixture, block benches, the loop and logic benches, behavioural stand-ins of the cells (bench/behavioural/) |
+| rtl/ | control logic |
+| model/ | waveform measurements and the phase model of the logic tests |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| sizing/ | gm/ID and delay table generator and its tables |
+| doc/ | datasheet, design review table, design notes |
+| tests/ | unit tests, logic tests, test cases |

@@ -146,7 +146,58 @@ flow report is not available yet.
 4. Closed loop
 ==============
 
-LOOP_TABLE
+The loop bench (bench/loop.py) measures the tuning near the lock code at the
+corner, places the reference so that the tank reaches its first pulse about
+50 ps from lock, presets the codes 4 fine codes above the expected lock code
+and runs 1.2 us with the logic in d_cosim, lock count 16 and a 20 ps
+reference phase step at 0.5 us. Lock is judged over the last 50 reference
+cycles. The table gives the runs at tt, each with the groups of blocks on
+transistors and the rest on behavioural stand-ins (schematic, development
+runs, doc/notes/loop-swaps.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Locked
+     - Worst phase error
+     - β (bandwidth)
+     - Reference spur
+     - Pull taken up by the FTL
+   * - bias, dco_core, band_bank
+     - yes
+     - 4.6 ps
+     - 0.53 (15.0 MHz)
+     - -43.4 dBc
+     - -0.9 MHz
+   * - and ref_rx, injector
+     - yes
+     - 1.6 ps
+     - 0.52 (14.6 MHz)
+     - -25.4 dBc
+     - 6.8 MHz
+   * - and div2, div16
+     - yes
+     - 2.1 ps
+     - 0.51 (14.2 MHz)
+     - -25.4 dBc
+     - 6.8 MHz
+   * - all blocks
+     - LOOP_ALL
+     -
+     -
+     -
+     -
+
+β is the fraction of the reference step that each pulse removes, and the
+bandwidth is -ln(1-β)·fREF/2π. In the loop β is 0.51 to 0.53, higher than
+the 0.41 of the injector's own testbench with its stand-in oscillator, so the
+bandwidth is above the 12.5 MHz limit at tt. The model row that judges it is
+not built yet. The reference spur misses the -40 dBc limit because every injection pulse
+delays the tank by about 13.6 ps, which the FTL takes up as a frequency
+offset (doc/notes/loop-pull-spur.md). The whole transistor loop is not a
+sign-off bench yet, because it costs over an hour of CPU a corner
+(doc/notes/loop-run-cost.md).
 
 5. Open items
 =============

@@ -210,3 +210,13 @@ shown.
        The loop bench aims the band search at the pulled frequency.
      - Loop bench (loop.ref_spur_dbc, loop.pull_mhz); reference_spur stays
        open in signoff/pending.
+   * - 18
+     - In the closed loop at tt each pulse removes 0.51 to 0.53 of a
+       reference phase step, against 0.41 in the injector's testbench with a
+       stand-in oscillator, so the injection bandwidth is 14 to 15 MHz,
+       above 12.5 MHz. Width code 0 is already the narrowest pulse.
+     - major
+     - Not fixed yet. β must come down, for example with smaller coupling
+       capacitors, which also lowers the pull of finding 17.
+     - Loop bench (loop.beta); injection_bandwidth stays open until the
+       model bench exists.

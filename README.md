@@ -34,7 +34,8 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
 | closed loop on behavioural stand-ins | locked, 6.7 ps worst phase error, -41 dBc spur | bench/loop.py --behavioural all | development only |
-| closed loop on transistors | LOOP_RESULT | make loop | locked |
+| closed loop, every block on transistors except fine_pair, bbpd and out_buffer | locked, 2.1 ps worst phase error, β 0.51, spur -25.4 dBc | bench/loop.py --behavioural bbpd,out_buffer,fine_pair | locked, -40 dBc |
+| closed loop, every block on transistors | LOOP_RESULT | make loop | locked |
 
 The closed loop on transistors is not yet a sign-off bench: it costs about 4 s of CPU per simulated nanosecond here, so the 1.2 us run takes over an hour a corner (doc/notes/loop-run-cost.md). Its rows stand in signoff/pending.
 

@@ -182,18 +182,34 @@ runs, doc/notes/loop-swaps.md).
      - 0.51 (14.2 MHz)
      - -25.4 dBc
      - 6.8 MHz
+   * - and bbpd, out_buffer (all but fine_pair)
+     - yes
+     - 8.5 ps
+     - 0.34 (8.2 MHz)
+     - -29.3 dBc
+     - 4.3 MHz
    * - all blocks
-     - LOOP_ALL
-     -
-     -
-     -
-     -
+     - yes
+     - 5.8 ps
+     - 0.32 (7.6 MHz)
+     - -28.7 dBc
+     - 4.2 MHz
 
 β is the fraction of the reference step that each pulse removes, and the
-bandwidth is -ln(1-β)·fREF/2π. In the loop β is 0.51 to 0.53, higher than
-the 0.41 of the injector's own testbench with its stand-in oscillator, so the
-bandwidth is above the 12.5 MHz limit at tt. The model row that judges it is
-not built yet. The reference spur misses the -40 dBc limit because every injection pulse
+bandwidth is -ln(1-β)·fREF/2π. With the behavioural detector, whose replica
+was moved onto the path, β is 0.51 to 0.53 (14 to 15 MHz, above the 12.5 MHz
+limit). With the transistor detector the strobe offset holds the tank 5 to
+8 ps from the pulse centre and β falls to 0.32 to 0.34. The model row that
+judges the bandwidth is not built yet. With every block on transistors the loop at tt settled with a mean
+frequency 7.2 ppm from 32 × fREF, 16.6 mW of analog supply power, a 0.65 V
+differential amplitude and a strobe offset of 34 ps that the trim could not
+take up; the run took 109 minutes of CPU, 96 of them in the loop run. The
+figure below is its lock transient (bench/loop.py --corner tt, schematic): phase error against the pulse centre for each reference cycle,
+and the fine code with the logic's lock flag.
+
+.. image:: lock_transient_tt.png
+
+The reference spur misses the -40 dBc limit because every injection pulse
 delays the tank by about 13.6 ps, which the FTL takes up as a frequency
 offset (doc/notes/loop-pull-spur.md). The whole transistor loop is not a
 sign-off bench yet, because it costs over an hour of CPU a corner

@@ -34,10 +34,10 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
 | closed loop on behavioural stand-ins | locked, 6.7 ps worst phase error, -41 dBc spur | bench/loop.py --behavioural all | development only |
-| closed loop, every block on transistors except fine_pair, bbpd and out_buffer | locked, 2.1 ps worst phase error, β 0.51, spur -25.4 dBc | bench/loop.py --behavioural bbpd,out_buffer,fine_pair | locked, -40 dBc |
-| closed loop, every block on transistors | LOOP_RESULT | make loop | locked |
+| closed loop, every block on transistors but fine_pair | locked, 8.5 ps worst phase error, β 0.34, spur -29.3 dBc | bench/loop.py --behavioural fine_pair | locked, -40 dBc |
+| closed loop, every block on transistors | locked, 5.8 ps worst phase error, -7.2 ppm, β 0.32 (7.6 MHz), spur -28.7 dBc, 16.6 mW analog, 0.65 V amplitude, 109 min of CPU | bench/loop.py --corner tt (as make loop) | locked, -40 dBc, 22 mW |
 
-The closed loop on transistors is not yet a sign-off bench: it costs about 4 s of CPU per simulated nanosecond here, so the 1.2 us run takes over an hour a corner (doc/notes/loop-run-cost.md). Its rows stand in signoff/pending.
+The closed loop on transistors locks at tt, but it is not yet a sign-off bench: it costs about 4.8 s of CPU per simulated nanosecond here, so the 1.2 us run took 96 minutes at tt (doc/notes/loop-run-cost.md). Its rows stand in signoff/pending.
 
 ## 3. Use
 

@@ -40,11 +40,6 @@ KICK = 1e-9
 SEGMENT = 20e-9
 SETTLE = 8e-9
 
-# Injection run: two opposite offsets, each long enough to settle
-OFFSET_PPM = 150
-BETA_SEGMENT = 100e-9
-BETA_CYCLES = 6
-
 # Loop run
 PHASE_ERROR = 50e-12
 PULL_PPM = 1700
@@ -201,7 +196,7 @@ def find_band(setting):
 
 
 # ------------------------------------------------------------------------------
-# Injection ratio and lock position
+# Pulse and strobe timing
 # ------------------------------------------------------------------------------
 
 def reference_edges(start, periods):
@@ -215,13 +210,6 @@ def reference_edges(start, periods):
 def wrapped(value, span):
     """value moved into (-span/2, span/2]."""
     return (value + span / 2) % span - span / 2
-
-
-def steady_state(rising, edges, last):
-    """Mean error before the pulse and drift over the BETA_CYCLES cycles that
-    end at reference edge index last."""
-    _, drift, before = cycles.cycle_phase(rising, edges[last - BETA_CYCLES - 1:last])
-    return float(before.mean()), float(drift.mean())
 
 
 def edge_delay(data, probe, edges, first, last, vdd, pulse=False):

@@ -8,6 +8,8 @@ import os
 import subprocess
 from pathlib import Path
 
+import corner
+
 ROOT = Path(__file__).resolve().parent.parent
 
 F_REF = 125e6
@@ -25,13 +27,7 @@ WIDTH = ["width0", "width1"]
 TOP_PORTS = (["ref", "tankp", "tankn", "outp", "outn", "clk_logic", "early"] + PHASE + BAND + FINE
              + GAIN + TRIM + WIDTH + ["inj_en", "div_rst", "vdd", "0"])
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
+SPICEINIT = corner.SPICEINIT
 
 
 def wrap(words, prefix="+ ", width=100):

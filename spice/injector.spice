@@ -5,12 +5,31 @@
 .subckt injector ref_clk tankp tankn inj_en width0 width1 vdd vss
 
 * ------------------------------------------------------------------------------
+* Enable latch
+* ------------------------------------------------------------------------------
+* inj_en is taken only while ref_clk is low.  The logic changes it just after
+* a reference edge, while ref_clk is high, and the input gate then fired a
+* pulse at that moment instead of at the next edge.
+xrbn    refb  ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, latch clocks only
+xrbp    refb  ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlp1    lp1   ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13  $ open while ref_clk is low
+xlp2    enb   inj_en  lp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+xln2    enb   inj_en  ln1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
+xln1    ln1   refb    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
+xeon    enl   enb     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeop    enl   enb     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkp1    kp1   refb    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.12 as=0.06 pd=1.42 ps=0.71  $ weak keeper, closed while ref_clk is high
+xkp2    enb   enl     kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.12 as=0.06 pd=1.42 ps=0.71
+xkn2    enb   enl     kn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.12 as=0.06 pd=1.42 ps=0.71
+xkn1    kn1   ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.06 as=0.12 pd=0.71 ps=1.42
+
+* ------------------------------------------------------------------------------
 * Input gate
 * ------------------------------------------------------------------------------
 xenn1   ckb   ref_clk en1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3   $ light load on ref_clk
-xenn2   en1   inj_en  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
+xenn2   en1   enl     vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
 xenp1   ckb   ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenp2   ckb   inj_en  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenp2   ckb   enl     vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckn    ck    ckb     vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives NAND and delay stage
 xckp    ck    ckb     vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
@@ -67,6 +86,9 @@ xrbot   vbias vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.7
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
+Cwrefb  refb  vss  1f   $ wire estimate
+Cwenb   enb   vss  1f   $ wire estimate
+Cwenl   enl   vss  1f   $ wire estimate
 Cwck    ck    vss  2f   $ wire estimate
 Cwdl1   dl1   vss  1f   $ wire estimate
 Cwdly   dly   vss  1f   $ wire estimate

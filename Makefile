@@ -7,7 +7,7 @@ CORNER  ?= tt
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all tables test pytest loop signoff ci clean
+.PHONY: all tables test pytest loop loop-runs signoff ci clean
 
 all: test
 
@@ -31,8 +31,12 @@ test: pytest logic-test reset-test rtl-synth
 # Closed loop at one corner
 # ------------------------------------------------------------------------------
 loop:
-	$(PYTHON) bench/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
+	$(PYTHON) bench/loop.py --whole --corner $(CORNER) --dir build/loop/$(CORNER)
 	@echo "lock transient: build/loop/$(CORNER)/lock_transient.png"
+
+loop-runs:
+	$(PYTHON) bench/loop.py --corner $(CORNER) --dir build/loop-runs/$(CORNER)
+	@echo "lock transient of the settling run: build/loop-runs/$(CORNER)/lock_transient.png"
 
 # ------------------------------------------------------------------------------
 # Sign-off

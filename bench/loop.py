@@ -2,11 +2,16 @@
 # ==============================================================================
 # loop.py                   closed loop of the whole IP on transistors
 # ==============================================================================
-"""Closed-loop bench.  At the corner it measures the tuning near the lock code
-and the pulse and strobe timing on the whole top level, presets the codes,
-then runs the transistor loop with the logic in d_cosim and prints the lock
-figures, the injection ratio from the decay of a reference phase step, the
-spur and the analog power.
+"""Closed-loop bench, in two runs at each corner.
+
+The settling run has the behavioural oscillator and dividers, fitted to the
+transistor tuning run at the corner, every other block on transistors and the
+logic in d_cosim; it starts near lock with a phase error and gives lock and
+the settled codes.  The transistor run has every block on transistors, starts
+in lock from those codes and runs twelve reference cycles: six in steady lock
+(count, phase, spur, power), then a reference phase step (sign and injection
+ratio).  loop.locked is 1 only when both runs pass.  --whole runs the single
+1.2 us transistor loop instead (make loop).
 
 Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD.  For development, --corner writes its own
@@ -34,34 +39,46 @@ CELLS = ["bias", "dco_core", "fine_pair", "band_bank", "ref_rx", "injector", "di
          "bbpd", "out_buffer"]
 TARGET = deck.RATIO * deck.F_REF
 T_REF = 1 / deck.F_REF
+GRID = T_REF / deck.RATIO
 KICK = 1e-9
 
-# Tuning run: three segments, each settles then counts
+# Tuning run: segments that each settle, then count
 SEGMENT = 20e-9
 SETTLE = 8e-9
 
-# Loop run
+# Presets and alignment
 PHASE_ERROR = 50e-12
 PULL_PPM = 1700
 TIMING_TIME = 40e-9
-PHASE_STEP = 20e-12
 POLARITY_LSB = 4
-STEP_TIME = 0.5e-6
-STEP_CYCLES = 30
-RUN_TIME = 1.2e-6
-LAST_CYCLES = 50
 LOCK_COUNT = 16
 FAST_SHIFT = 2
 TRACK_SHIFT = 5
 FAST_CYCLES = 24
 TRIM_CENTRE = 8
+TRIM_TOP = 15
 WIDTH_CODE = 0
 TRIM_STEP = 2e-12
 FIRST_PULSE = 8
 ALIGN_TIME = 25e-9
+LOCK_WINDOW = 12.5e-12
 PROBE_PULSE = "v(xtop.xinj.gate)"
-
 PROBE_STROBE = "v(xtop.xbbpd.strobe)"
+
+# Settling run
+SETTLE_TIME = 0.85e-6
+LAST_CYCLES = 50
+
+# Transistor run
+TRANSISTOR_ALIGN = 12e-9
+STEADY_CYCLES = 6
+AFTER_STEP = 6
+PHASE_STEP = 20e-12
+
+# Whole transistor loop (make loop)
+WHOLE_TIME = 1.2e-6
+WHOLE_STEP = 0.5e-6
+STEP_CYCLES = 30
 
 
 # ------------------------------------------------------------------------------
@@ -100,15 +117,15 @@ class Setting:
             self.behavioural = []
         self.cpu = {}
 
-    def move_replica(self, shift):
+    def move_replica(self, netlist, shift):
         """Development runs only: the behavioural detector has no trim, so its
         replica is moved by the measured offset, as a tuned replica would be."""
-        text = self.netlist.read_text()
+        text = netlist.read_text()
         match = re.search(r"\.param replica=(\S+)", text)
         if not match:
             raise RuntimeError("behavioural bbpd has no replica parameter")
         value = float(match.group(1)) + shift
-        self.netlist.write_text(text.replace(match.group(0), f".param replica={value:.4e}"))
+        netlist.write_text(text.replace(match.group(0), f".param replica={value:.4e}"))
 
     def run(self, name, text):
         self.cpu[name] = deck.run(self.folder / name, text)
@@ -131,41 +148,60 @@ def tank_crossings(data):
     return measure.differential_crossings(data["time"], data["v(tankp)"], data["v(tankn)"], "rise")
 
 
+def wrapped(value, span):
+    """value moved into (-span/2, span/2]."""
+    return (value + span / 2) % span - span / 2
+
+
 # ------------------------------------------------------------------------------
 # Tuning near the lock code
 # ------------------------------------------------------------------------------
 
-def tune(setting, band):
-    """Frequencies at (band, fine 16), (band, fine 48) and (band + 1, fine 16)."""
-    segments = [(band, 16), (band, 48), (min(band + 1, 63), 16)]
+def tune(setting, netlist, band, name, next_band=True):
+    """Frequencies at (band, fine 16), (band, fine 48) and, with next_band,
+    (band + 1, fine 16); amplitude, power and the place of div32r on the
+    tank's grid at the first."""
+    segments = [(band, 16), (band, 48)] + ([(min(band + 1, 63), 16)] if next_band else [])
     changes = [(index * SEGMENT, fixed_codes(*segment)) for index, segment in enumerate(segments)][1:]
-    text = deck.deck(f"tuning at band {band}", setting.header, setting.netlist, setting.vdd,
+    save = ["v(tankp)", "v(tankn)", "i(vdd)", "v(xtop.div32r)"]
+    text = deck.deck(f"tuning at band {band}", setting.header, netlist, setting.vdd,
                      len(segments) * SEGMENT, [], KICK, codes=fixed_codes(*segments[0]), changes=changes,
-                     save=["v(tankp)", "v(tankn)", "i(vdd)", "v(xtop.div32r)"])
-    wave = setting.run(f"tune_band{band}", text)
-    data = measure.read_wrdata(wave, ["v(tankp)", "v(tankn)", "i(vdd)", "v(xtop.div32r)"])
+                     save=save)
+    data = measure.read_wrdata(setting.run(name, text), save)
     rising = tank_crossings(data)
-    frequency = []
-    for index in range(len(segments)):
-        window = (index * SEGMENT + SETTLE, (index + 1) * SEGMENT)
-        frequency.append(measure.mean_frequency(rising, window))
+    frequency = [measure.mean_frequency(rising, (index * SEGMENT + SETTLE, (index + 1) * SEGMENT))
+                 for index in range(len(segments))]
     window = (SETTLE, SEGMENT)
     vdiff = data["v(tankp)"] - data["v(tankn)"]
     result = {
         "band": band,
-        "f_fine16": frequency[0], "f_fine48": frequency[1], "f_next_band": frequency[2],
+        "f_fine16": frequency[0], "f_fine48": frequency[1],
         "fine_step_hz": (frequency[0] - frequency[1]) / 32,
-        "band_step_hz": frequency[0] - frequency[2],
         "amplitude_v": measure.amplitude(data["time"], vdiff, window),
         "power_w": measure.mean_power(data["time"], -data["i(vdd)"], setting.vdd, window),
-        "first_crossing": float(rising[0]),
-        "div32r_rising": [float(t) for t in measure.crossings(data["time"], data["v(xtop.div32r)"],
-                                                             setting.vdd / 2, "rise", (0, SEGMENT))],
     }
+    result.update(divider_place(data, rising, setting.vdd))
     if result["fine_step_hz"] <= 0:
         raise RuntimeError(f"fine code 48 is not slower than 16 at band {band}: {result}")
     result["f_fine32"] = frequency[0] - 16 * result["fine_step_hz"]
+    if next_band:
+        result["f_next_band"] = frequency[2]
+        result["band_step_hz"] = frequency[0] - frequency[2]
     return result
+
+
+def divider_place(data, rising, vdd):
+    """Place of div32r on the tank's grid over the two fine segments, and
+    its coherence; a divider that misses or adds counts has no place."""
+    divider = np.concatenate([
+        measure.crossings(data["time"], data["v(xtop.div32r)"], vdd / 2, "rise",
+                          (index * SEGMENT + SETTLE, (index + 1) * SEGMENT)) for index in (0, 1)])
+    coherence = cycles.grid_coherence(rising, divider)
+    try:
+        place = cycles.grid_phase(rising, divider)[0]
+    except ValueError:
+        place = None
+    return {"divider_phase": place, "divider_coherence": coherence}
 
 
 def pull_ppm(setting):
@@ -175,11 +211,11 @@ def pull_ppm(setting):
 
 def find_band(setting):
     """Band whose fine 32 lies nearest the free frequency that 32 x fREF
-    needs under injection, from at most three tuning runs."""
+    needs under injection, from at most three tuning runs on the netlist."""
     aim = TARGET * (1 + pull_ppm(setting) * 1e-6)
     band, seen = 32, {}
     for _ in range(3):
-        result = seen[band] = tune(setting, band)
+        result = seen[band] = tune(setting, setting.netlist, band, f"tune_band{band}")
         if result["band_step_hz"] <= 0:
             raise RuntimeError(f"band {band + 1} is not slower than band {band}: {result}")
         move = round((result["f_fine32"] - aim) / result["band_step_hz"])
@@ -207,11 +243,6 @@ def reference_edges(start, periods):
     return np.array(edges)
 
 
-def wrapped(value, span):
-    """value moved into (-span/2, span/2]."""
-    return (value + span / 2) % span - span / 2
-
-
 def edge_delay(data, probe, edges, first, last, vdd, pulse=False):
     """Mean delay from each reference edge to the probe's next rising edge
     (or next pulse centre) over edges first..last."""
@@ -223,92 +254,159 @@ def edge_delay(data, probe, edges, first, last, vdd, pulse=False):
     return float(np.mean([times[times > edge][0] - edge for edge in edges[first:last]]))
 
 
-def timing(setting, tuning):
+def timing(setting, netlist, tuning, name):
     """Delays from the reference edge to the injection pulse's centre and to
-    the strobe, from a short run with injection on.  The pulse holds the tank
-    crossing near its centre (the null), whichever crossing it is."""
-    grid = T_REF / deck.RATIO
+    the strobe, from a short run with injection on, and the sampler's balance
+    point.  The pulse holds the tank crossing near its centre (the null),
+    whichever crossing it is."""
     code = int(round(tuning["lock_code"]))
     f_free = tuning["f_fine32"] - (code - 32) * tuning["fine_step_hz"]
     codes = fixed_codes(tuning["band"], code, inj_en=1)
     save = ["v(tankp)", "v(tankn)", "i(vdd)", "v(xtop.div32r)", PROBE_STROBE, PROBE_PULSE]
     count = int(TIMING_TIME / T_REF)
     edges = reference_edges(2e-9, [deck.RATIO / f_free] * count)
-    text = deck.deck("pulse and strobe timing", setting.header, setting.netlist, setting.vdd,
+    text = deck.deck("pulse and strobe timing", setting.header, netlist, setting.vdd,
                      edges[-1] + 1e-9, edges, KICK, codes=codes, save=save)
-    data = measure.read_wrdata(setting.run("timing", text), save)
+    data = measure.read_wrdata(setting.run(name, text), save)
     pulse_delay = edge_delay(data, PROBE_PULSE, edges, 1, count, setting.vdd, pulse=True)
     strobe_delay = edge_delay(data, PROBE_STROBE, edges, 1, count, setting.vdd)
-    return {"null": wrapped(pulse_delay, grid), "pulse_delay": pulse_delay, "strobe_delay": strobe_delay}
+    balance = 0.0 if "bbpd" in setting.behavioural else sampler_balance(setting)
+    return {"null": wrapped(pulse_delay, GRID), "pulse_delay": pulse_delay, "strobe_delay": strobe_delay,
+            "balance": balance}
+
+
+def sampler_balance(setting):
+    """div32r minus strobe at which the StrongARM decides either way, at
+    trim code 8, from the circuit of the balance testbench (bbpd_meta) and
+    a bisection of 14 steps on the div32r edge."""
+    circuit = (ROOT / "bench" / "bbpd_meta.cir").read_text().split("\n.control")[0]
+    for old, new in ((".include header.spice", f".include {setting.header}"),
+                     (".include spice/bbpd.spice", f".include {setting.netlist}")):
+        if old not in circuit:
+            raise RuntimeError(f"bbpd_meta.cir has no line {old}")
+        circuit = circuit.replace(old, new)
+    control = """
+.control
+set noaskquit
+tran 0.5p 2.95n 0 1p
+let half = v(vdd)[0] / 2
+meas tran tstb WHEN v(xpd.strobe)=$&half RISE=1
+meas tran tdv WHEN v(div32r)=$&half RISE=1
+let lo = tstb - (tdv - 1.3e-9) - 100e-12
+let hi = tstb - (tdv - 1.3e-9) + 150e-12
+set lov = "$&lo"
+set hiv = "$&hi"
+repeat 14
+  let mid = ($lov + $hiv) / 2
+  set midv = "$&mid"
+  alterparam tdiv = $midv
+  reset
+  tran 0.5p 2.95n 0 1p
+  let half = v(vdd)[0] / 2
+  meas tran qend FIND v(xpd.q) AT=2.9n
+  if qend > half
+    set lov = "$midv"
+  else
+    set hiv = "$midv"
+  end
+end
+let balance = ($lov + $hiv) / 2
+alterparam tdiv = $&balance
+reset
+tran 0.5p 2.95n 0 1p
+let half = v(vdd)[0] / 2
+meas tran strobe_at_balance WHEN v(xpd.strobe)=$&half RISE=1
+meas tran div32r_at_balance WHEN v(div32r)=$&half RISE=1
+.endc
+.end
+"""
+    folder = setting.folder / "balance"
+    setting.cpu["balance"] = deck.run(folder, "* sampler balance\n" + circuit + control, wave=False)
+    found = measure.read_measures((folder / "run.log").read_text(),
+                                  ["strobe_at_balance", "div32r_at_balance"])
+    return found["div32r_at_balance"] - found["strobe_at_balance"]
 
 
 # ------------------------------------------------------------------------------
 # Presets and alignment
 # ------------------------------------------------------------------------------
 
-def presets(setting, tuning, trim_step):
-    """Codes of the loop run, before its reference start is known.  The
+def presets(setting, tuning):
+    """Codes of the settling run, before its reference start is known.  The
     pulse delays the tank a little at every edge, which the FTL takes up by
     a higher free frequency; PULL_PPM is that shift as measured in the loop
     at tt, and the start sits POLARITY_LSB above the code it gives."""
     guess = tuning["lock_code"] - pull_ppm(setting) * 1e-6 * TARGET / tuning["fine_step_hz"]
-    start_code = guess + POLARITY_LSB
-    fine = int(math.floor(start_code))
-    return {"start_code": start_code, "guess_code": guess, "fine": fine,
-            "frac": int(round((start_code - fine) * 1024)) % 1024,
-            "band": tuning["band"], "trim": TRIM_CENTRE, "trim_step": trim_step}
+    return code_preset(guess + POLARITY_LSB, tuning["band"], TRIM_CENTRE, PHASE_ERROR,
+                       shift=FAST_SHIFT, fast_cycles=FAST_CYCLES, guess_code=guess)
 
 
-def align(setting, preset, found_timing):
-    """Place the reference for the loop run.
+def code_preset(code, band, trim, phase_error, shift, fast_cycles, **more):
+    fine = int(math.floor(code))
+    return dict(more, start_code=code, fine=fine, frac=int(round((code - fine) * 1024)) % 1024, band=band,
+                trim=trim, phase_error=phase_error, shift=shift, fast_cycles=fast_cycles)
 
-    The loop deck runs first without a reference for ALIGN_TIME; up to the
+
+def align(setting, netlist, preset, found_timing, name, align_time, trim_free=True, first_pulse=FIRST_PULSE):
+    """Place the reference for a loop run.
+
+    The loop deck runs first without a reference for align_time; up to the
     reference start the loop run is the same simulation.  The tank then runs
-    free at the preset code until the logic enters TRACK, FIRST_PULSE edges
-    after the reference starts.  The reference is placed so that at that edge
-    a rising tank crossing sits PHASE_ERROR ahead of the lock position and,
-    among those places, so that div32r rises next to the strobe once locked.
-    What the trim cannot take up stays as a strobe offset."""
-    vvp = build_logic(setting, preset)
+    free at the preset code until the logic enters TRACK, and the first pulse
+    belongs to the reference edge first_pulse after the start.  The reference
+    is placed so that at that edge a rising tank crossing sits
+    preset["phase_error"] behind the pulse centre
+    and, among those places, so that div32r rises next to the strobe once
+    locked.  With trim_free the trim takes up what it can of the rest, which
+    stays as a strobe offset; otherwise the preset's trim is kept."""
+    vvp = build_logic(setting, preset, name)
     save = ["v(tankp)", "v(tankn)", "v(xtop.div32r)"]
-    text = deck.deck("closed loop, reference held", setting.header, setting.netlist, setting.vdd, ALIGN_TIME,
+    text = deck.deck("closed loop, reference held", setting.header, netlist, setting.vdd, align_time,
                      [], KICK, cosim=cosim_lines(vvp, setting.vdd), save=save)
-    wave = setting.run("align", text)
-    data = measure.read_wrdata(wave, save)
+    data = measure.read_wrdata(setting.run(name + "_align", text), save)
     rising = tank_crossings(data)
-    period = 1 / measure.mean_frequency(rising, (ALIGN_TIME - 15e-9, ALIGN_TIME))
+    period = 1 / measure.mean_frequency(rising, (align_time / 2, align_time))
     last = float(rising[-1])
-    divider = float(measure.crossings(data["time"], data["v(xtop.div32r)"], setting.vdd / 2, "rise",
-                                      (ALIGN_TIME - T_REF - 1e-9, ALIGN_TIME))[-1]) - last
-    grid = T_REF / deck.RATIO
+    divider = measure.crossings(data["time"], data["v(xtop.div32r)"], setting.vdd / 2, "rise",
+                                (align_time - T_REF - 1e-9, align_time), minimum=0)
     lock = found_timing["null"]
-    strobe = found_timing["strobe_delay"]
+    strobe = found_timing["strobe_delay"] + found_timing["balance"]
 
     def ref_start(j):
-        return last + j * period - lock + PHASE_ERROR + FIRST_PULSE * (deck.RATIO * period - T_REF)
+        return (last + j * period - lock - preset["phase_error"]
+                + first_pulse * (deck.RATIO * period - T_REF))
 
-    # div32r minus strobe once locked: div32r follows the crossing `divider`
-    # after the last one, which then sits on the lock position
+    # div32r minus the sampler's decision point once locked: div32r follows
+    # the crossing `divider` after the last one, which then sits on the lock
+    # position
     def offset(j):
-        return (divider - j * grid + lock - strobe + T_REF / 2) % T_REF - T_REF / 2
+        return (divider[-1] - last - j * GRID + lock - strobe + T_REF / 2) % T_REF - T_REF / 2
 
-    earliest = math.ceil((ALIGN_TIME + 1e-9 - last) / period)
+    # A divider that gives no div32r leaves nothing to place it by; the run
+    # then goes on and its counts show the failure.
+    earliest = math.ceil((align_time + 1e-9 - last) / period)
+    if not divider.size:
+        return dict(preset, ref_start=ref_start(earliest), residual_s=None, lock_position=lock,
+                    pulse_delay=found_timing["pulse_delay"], free_period=period, strobe_offset_s=None)
     j = min(range(earliest, earliest + deck.RATIO), key=lambda one: abs(offset(one)))
     residual = offset(j)
     if "bbpd" in setting.behavioural:
-        setting.move_replica(residual)
+        setting.move_replica(netlist, residual)
         residual = 0.0
-    trim = min(max(TRIM_CENTRE + round(residual / preset["trim_step"]), 0), 15)
+    trim = preset["trim"]
+    if trim_free:
+        trim = min(max(TRIM_CENTRE + round(residual / TRIM_STEP), 0), TRIM_TOP)
     return dict(preset, ref_start=ref_start(j), trim=trim, residual_s=residual, lock_position=lock,
-                free_period=period, strobe_offset_s=residual - (trim - TRIM_CENTRE) * preset["trim_step"])
+                pulse_delay=found_timing["pulse_delay"], free_period=period,
+                strobe_offset_s=residual - (trim - TRIM_CENTRE) * TRIM_STEP)
 
 
 # ------------------------------------------------------------------------------
-# Loop run
+# Loop runs
 # ------------------------------------------------------------------------------
 
 LOOP_SAVE = ["v(tankp)", "v(tankn)", "i(vdd)", "v(locked)", "v(code)", "v(xtop.div32r)", "v(early)",
-             "v(inj_en)", PROBE_STROBE]
+             "v(inj_en)", PROBE_STROBE, PROBE_PULSE]
 LOGIC_IN = ["clk_logic", "rstn", "early"] + deck.PHASE
 LOGIC_OUT = deck.BAND + deck.FINE + deck.GAIN + deck.TRIM + deck.WIDTH + ["inj_en", "div_rst_logic", "locked"]
 
@@ -332,13 +430,15 @@ def cosim_lines(vvp, vdd):
     ])
 
 
-def build_logic(setting, preset):
-    folder = setting.folder / "logic"
+def build_logic(setting, preset, name):
+    folder = setting.folder / f"logic_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     defines = [f"-DPRESET_BAND={preset['band']}", f"-DPRESET_FINE={preset['fine']}",
-               f"-DPRESET_FRAC={preset['frac']}", f"-DPRESET_GAIN=8", f"-DPRESET_TRIM={preset['trim']}",
-               f"-DPRESET_WIDTH={WIDTH_CODE}", f"-DLOCK_COUNT={LOCK_COUNT}", f"-DFTL_SHIFT={FAST_SHIFT}",
-               f"-DFTL_SHIFT_LATE={TRACK_SHIFT}", f"-DLATE_CYCLE={FAST_CYCLES}", "-DFAST_CONFIG"]
+               f"-DPRESET_FRAC={preset['frac']}", "-DPRESET_GAIN=8", f"-DPRESET_TRIM={preset['trim']}",
+               f"-DPRESET_WIDTH={WIDTH_CODE}", f"-DLOCK_COUNT={LOCK_COUNT}", f"-DFTL_SHIFT={preset['shift']}",
+               "-DFAST_CONFIG"]
+    if preset["fast_cycles"]:
+        defines += [f"-DFTL_SHIFT_LATE={TRACK_SHIFT}", f"-DLATE_CYCLE={preset['fast_cycles']}"]
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     vvp = folder / "hodpulse_cosim.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-s", "hodpulse_cosim", *defines, "-o", str(vvp),
@@ -349,103 +449,258 @@ def build_logic(setting, preset):
     return vvp
 
 
-def loop_run(setting, preset):
-    vvp = build_logic(setting, preset)
-    periods = []
-    start = preset["ref_start"]
-    count = int((RUN_TIME - start) / T_REF)
-    edges = start + np.arange(count) * T_REF
-    edges[edges > start + STEP_TIME] += PHASE_STEP
-    save = LOOP_SAVE
-    code_probe = "Bcode code 0 V = (" + "+".join(f"v({name})" for name in deck.FINE) + f")/{setting.vdd}"
-    text = deck.deck("closed loop", setting.header, setting.netlist, setting.vdd, RUN_TIME, edges, KICK,
-                     cosim=cosim_lines(vvp, setting.vdd), save=save, extra=code_probe)
-    wave = setting.run("loop", text)
-    return wave, edges
+def loop_run(setting, netlist, preset, name, count, step_edge=None):
+    """Loop deck with count reference edges from the preset's start; edges
+    from step_edge on come PHASE_STEP late."""
+    vvp = build_logic(setting, preset, name)
+    edges = preset["ref_start"] + np.arange(count) * T_REF
+    if step_edge is not None:
+        edges[step_edge:] += PHASE_STEP
+    code_probe = "Bcode code 0 V = (" + "+".join(f"v({bit})" for bit in deck.FINE) + f")/{setting.vdd}"
+    text = deck.deck("closed loop", setting.header, netlist, setting.vdd, edges[-1] + GRID, edges, KICK,
+                     cosim=cosim_lines(vvp, setting.vdd), save=LOOP_SAVE, extra=code_probe)
+    wave = setting.run(name, text)
+    return measure.read_wrdata(wave, LOOP_SAVE), edges
 
 
-def figures(setting, wave, edges, tuning, preset):
-    """Lock figures over the last LAST_CYCLES reference cycles, the injection
-    ratio from the decay of the reference phase step, and the pull that the
-    FTL took up."""
-    data = measure.read_wrdata(wave, LOOP_SAVE)
-    time = data["time"]
+def cycle_errors(data, edges, preset, vdd):
+    """Mean phase error of every reference cycle against the pulse centre,
+    and the index of the reference edge whose pulse comes first.  inj_en
+    rises after a reference edge but can still let that edge's pulse
+    through, so the pulse itself is found."""
     rising = tank_crossings(data)
-    grid = T_REF / deck.RATIO
     error, _, _ = cycles.cycle_phase(rising, edges)
-    error = wrapped(error - preset["lock_position"], grid)
+    centres, _ = measure.pulses(data["time"], data[PROBE_PULSE], vdd / 2)
+    first = int(np.argmin(np.abs(edges - (centres[0] - preset["pulse_delay"]))))
+    return rising, wrapped(error - preset["lock_position"], GRID), first
 
-    # lock over the last cycles
+
+def before_pulse(data, edges, preset, cycles_count):
+    """Mean error just before each pulse over the last cycles, where the
+    transistor run's first pulse must find the tank."""
+    _, _, before = cycles.cycle_phase(tank_crossings(data), edges)
+    return float(np.mean(wrapped(before[-cycles_count:] - preset["lock_position"], GRID)))
+
+
+def settling_figures(setting, data, edges, preset):
+    """Lock over the last LAST_CYCLES reference cycles, and the settled codes."""
+    time = data["time"]
+    rising, error, first_pulse = cycle_errors(data, edges, preset, setting.vdd)
     window_edges = edges[-LAST_CYCLES - 1:]
     window = (window_edges[0], window_edges[-1])
     last = error[-LAST_CYCLES:]
     frequency = cycles.locked_frequency(rising, window_edges)
-    in_window = (time >= window[0]) & (time <= window[1])
-    asserted = bool(np.all(data["v(locked)"][in_window] > setting.vdd / 2))
+    inside = (time >= window[0]) & (time <= window[1])
+    asserted = bool(np.all(data["v(locked)"][inside] > setting.vdd / 2))
     verdict = measure.lock_verdict(last * 1e12, frequency, TARGET, asserted)
-
-    # step response and pull
-    step = int(np.searchsorted(edges, edges[0] + STEP_TIME + PHASE_STEP / 2))
-    try:
-        beta = cycles.decay_ratio(error[step:step + STEP_CYCLES], float(np.mean(last)))
-    except ValueError:
-        if verdict["lock"]:
-            raise
-        beta = None
-    code = float(np.mean(data["v(code)"][in_window]))
-    pull = (tuning["lock_code"] - code) * tuning["fine_step_hz"]
-
-    # spur, power, amplitude
     window_rising = rising[(rising >= window[0]) & (rising <= window[1])]
-    tie = measure.tie(window_rising, TARGET)
-    _, spur = measure.spur_dbc(tie, TARGET, deck.F_REF, harmonics=range(1, deck.RATIO // 2))
-    power = measure.mean_power(time, -data["i(vdd)"], setting.vdd, window)
-    amplitude = measure.amplitude(time, data["v(tankp)"] - data["v(tankn)"], window)
-    track = measure.crossings(time, data["v(inj_en)"], setting.vdd / 2, "rise")[0]
-    first_pulse = int(np.searchsorted(edges, track))
+    _, spur = measure.spur_dbc(measure.tie(window_rising, TARGET), TARGET, deck.F_REF,
+                               harmonics=range(1, deck.RATIO // 2))
     return {
         "locked": int(bool(verdict["lock"])),
         "lock_asserted": int(asserted),
         "phase_error_max_ps": float(np.max(np.abs(last)) * 1e12),
         "phase_error_mean_ps": float(np.mean(last) * 1e12),
+        "phase_error_before_ps": before_pulse(data, edges, preset, LAST_CYCLES) * 1e12,
         "frequency_error_ppm": (frequency / TARGET - 1) * 1e6,
-        "beta": beta,
         "fine_code_start": preset["start_code"],
-        "fine_code_mean": code,
-        "pull_mhz": pull / 1e6,
+        "fine_code_mean": float(np.mean(data["v(code)"][inside])),
         "first_pulse_edge": first_pulse,
         "start_phase_error_ps": float(error[first_pulse - 1] * 1e12),
         "ref_spur_dbc": spur,
-        "analog_power_mw": power * 1e3,
-        "dco_amplitude_v": amplitude,
     }
 
 
-def plot(folder, wave, edges, lock):
-    """Lock transient: phase error per reference cycle and the fine code."""
+def transistor_figures(setting, data, edges, preset, step_edge):
+    """Count, phase, spur and power over the steady cycles, and the sign and
+    decay of the response to the reference step."""
+    time = data["time"]
+    rising, error, first_pulse = cycle_errors(data, edges, preset, setting.vdd)
+    if step_edge - first_pulse < STEADY_CYCLES - 2:
+        raise RuntimeError(f"injection started at edge {first_pulse}, too close to the step at edge {step_edge}")
+    steady_edges = edges[first_pulse:step_edge + 1]
+    window = (steady_edges[0], steady_edges[-1])
+    steady = error[first_pulse:step_edge]
+    after = error[step_edge:step_edge + AFTER_STEP]
+    settled = float(np.mean(steady))
+
+    # counts a cycle, taken half a tank period away from the held crossing
+    shift = preset["lock_position"] + GRID / 2
+    tank_count = cycles.cycle_counts(rising, steady_edges, shift)
+    divider = measure.crossings(time, data["v(xtop.div32r)"], setting.vdd / 2, "rise", minimum=0)
+    divider_count = cycles.cycle_counts(divider, steady_edges, shift)
+    count_right = bool(np.all(tank_count == deck.RATIO) and np.all(divider_count == 1))
+    in_window = bool(np.max(np.abs(steady)) <= LOCK_WINDOW)
+
+    response = cycles.step_response(after, settled, PHASE_STEP)
+    try:
+        beta = cycles.decay_ratio(after, settled)
+    except ValueError:
+        beta = None
+    window_rising = rising[(rising >= window[0]) & (rising <= window[1])]
+    _, spur = measure.spur_dbc(measure.tie(window_rising, TARGET), TARGET, deck.F_REF,
+                               harmonics=range(1, deck.RATIO // 2))
+    return {
+        "passed": int(count_right and in_window and response["right_sign"] and beta is not None),
+        "count_right": int(count_right),
+        "tank_cycles_min": int(tank_count.min()), "tank_cycles_max": int(tank_count.max()),
+        "div32r_edges_min": int(divider_count.min()), "div32r_edges_max": int(divider_count.max()),
+        "phase_error_max_ps": float(np.max(np.abs(steady)) * 1e12),
+        "phase_error_mean_ps": settled * 1e12,
+        "step_first_ps": response["first"] * 1e12,
+        "step_correction_ps": response["correction"] * 1e12,
+        "right_sign": int(response["right_sign"]),
+        "beta": beta,
+        "ref_spur_dbc": spur,
+        "analog_power_mw": measure.mean_power(time, -data["i(vdd)"], setting.vdd, window) * 1e3,
+        "dco_amplitude_v": measure.amplitude(time, data["v(tankp)"] - data["v(tankn)"], window),
+        "first_pulse_edge": first_pulse,
+    }
+
+
+def whole_figures(setting, data, edges, tuning, preset):
+    """The 1.2 us transistor loop: lock over the last cycles, the injection
+    ratio from the decay of the reference step, the pull, spur and power."""
+    figures = settling_figures(setting, data, edges, preset)
+    _, error, _ = cycle_errors(data, edges, preset, setting.vdd)
+    step = int(np.searchsorted(edges, edges[0] + WHOLE_STEP + PHASE_STEP / 2))
+    try:
+        beta = cycles.decay_ratio(error[step:step + STEP_CYCLES], figures["phase_error_mean_ps"] * 1e-12)
+    except ValueError:
+        if figures["locked"]:
+            raise
+        beta = None
+    window = (edges[-LAST_CYCLES - 1], edges[-1])
+    figures.update(
+        beta=beta,
+        pull_mhz=(tuning["lock_code"] - figures["fine_code_mean"]) * tuning["fine_step_hz"] / 1e6,
+        analog_power_mw=measure.mean_power(data["time"], -data["i(vdd)"], setting.vdd, window) * 1e3,
+        dco_amplitude_v=measure.amplitude(data["time"], data["v(tankp)"] - data["v(tankn)"], window))
+    return figures
+
+
+def plot(folder, data, edges, lock, title):
+    """Lock transient: phase error per reference cycle, the fine code and the
+    lock flag, each on its own axis."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    data = measure.read_wrdata(wave, LOOP_SAVE)
     rising = tank_crossings(data)
     mean_error, _, _ = cycles.cycle_phase(rising, edges)
-    grid = T_REF / deck.RATIO
-    error = ((mean_error - lock + grid / 2) % grid - grid / 2) * 1e12
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=100)
+    error = wrapped(mean_error - lock, GRID) * 1e12
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True, dpi=100,
+                                                 gridspec_kw={"height_ratios": [3, 3, 1]})
     top.plot(edges[:-1] * 1e6, error, lw=1)
-    top.axhline(12.5, color="grey", lw=0.6, ls="--")
-    top.axhline(-12.5, color="grey", lw=0.6, ls="--")
+    top.axhline(LOCK_WINDOW * 1e12, color="grey", lw=0.6, ls="--")
+    top.axhline(-LOCK_WINDOW * 1e12, color="grey", lw=0.6, ls="--")
     top.set_ylabel("phase error (ps)")
-    bottom.plot(data["time"] * 1e6, data["v(code)"], lw=1, label="fine code")
-    bottom.plot(data["time"] * 1e6, data["v(locked)"] / data["v(locked)"].max() * 4 + data["v(code)"].min() - 6,
-                lw=1, label="locked")
+    top.set_title(title, fontsize=9)
+    middle.plot(data["time"] * 1e6, data["v(code)"], lw=1)
+    middle.set_ylabel("fine code")
+    bottom.plot(data["time"] * 1e6, (data["v(locked)"] > np.max(data["v(inj_en)"]) / 2).astype(int), lw=1)
+    bottom.set_ylim(-0.2, 1.2)
+    bottom.set_yticks([0, 1])
+    bottom.set_ylabel("locked")
     bottom.set_xlabel("time (us)")
-    bottom.set_ylabel("fine code")
-    bottom.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "lock_transient.png")
     plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Runs at one corner
+# ------------------------------------------------------------------------------
+
+def two_runs(setting, found):
+    """Settling run on the fitted stand-ins, then the transistor run."""
+    import fitted
+
+    tuning = found["tuning"]
+
+    def fit_tune(netlist, name):
+        return tune(setting, netlist, tuning["band"], name, next_band=False)
+
+    mixed, params, history = fitted.fit(fit_tune, tuning, setting.netlist.read_text(), setting.vdd,
+                                        setting.folder)
+    found["fit"] = {"params": params, "history": history}
+
+    # settling run
+    found["timing"] = timing(setting, mixed, tuning, "timing")
+    preset = align(setting, mixed, presets(setting, tuning), found["timing"], "settle", ALIGN_TIME)
+    count = int((SETTLE_TIME - preset["ref_start"]) / T_REF)
+    data, edges = loop_run(setting, mixed, preset, "settle", count)
+    settle = found["settle"] = settling_figures(setting, data, edges, preset)
+    found["settle_preset"] = preset
+    plot(setting.folder, data, edges, preset["lock_position"], f"settling run at {setting.corner}")
+
+    # transistor run, from the settled codes at the settled phase
+    start = code_preset(settle["fine_code_mean"], preset["band"], preset["trim"],
+                        settle["phase_error_before_ps"] * 1e-12, shift=TRACK_SHIFT, fast_cycles=0)
+    start = align(setting, setting.netlist, start, found["timing"], "transistor", TRANSISTOR_ALIGN,
+                  trim_free=False, first_pulse=settle["first_pulse_edge"])
+    found["transistor_preset"] = start
+    step_edge = settle["first_pulse_edge"] + STEADY_CYCLES
+    data, edges = loop_run(setting, setting.netlist, start, "transistor", step_edge + AFTER_STEP + 1, step_edge)
+    found["transistor"] = transistor_figures(setting, data, edges, start, step_edge)
+
+
+def whole_run(setting, found):
+    """The 1.2 us loop with every block on transistors."""
+    tuning = found["tuning"]
+    found["timing"] = timing(setting, setting.netlist, tuning, "timing")
+    preset = align(setting, setting.netlist, presets(setting, tuning), found["timing"], "loop", ALIGN_TIME)
+    count = int((WHOLE_TIME - preset["ref_start"]) / T_REF)
+    step_edge = int(np.ceil(WHOLE_STEP / T_REF))
+    data, edges = loop_run(setting, setting.netlist, preset, "loop", count, step_edge)
+    found["preset"] = preset
+    found["loop"] = whole_figures(setting, data, edges, tuning, preset)
+    plot(setting.folder, data, edges, preset["lock_position"], f"whole transistor loop at {setting.corner}")
+
+
+def none_or(value, scale):
+    return None if value is None else value * scale
+
+
+def printed_figures(found, cpu):
+    printed = {"free_amplitude_v": found["tuning"]["amplitude_v"],
+               "fine_step_khz": found["tuning"]["fine_step_hz"] / 1e3,
+               "band": found["tuning"]["band"],
+               "free_lock_code": found["tuning"]["lock_code"],
+               "divider_coherence": found["tuning"]["divider_coherence"]}
+    if "transistor" in found:
+        settle, transistor = found["settle"], found["transistor"]
+        printed.update({
+            "locked": int(settle["locked"] and transistor["passed"]),
+            "settle_locked": settle["locked"],
+            "settle_phase_error_max_ps": settle["phase_error_max_ps"],
+            "settle_frequency_error_ppm": settle["frequency_error_ppm"],
+            "settle_fine_code": settle["fine_code_mean"],
+            "settle_spur_dbc": settle["ref_spur_dbc"],
+            "transistor_passed": transistor["passed"],
+            "tank_cycles_min": transistor["tank_cycles_min"],
+            "tank_cycles_max": transistor["tank_cycles_max"],
+            "div32r_edges_min": transistor["div32r_edges_min"],
+            "div32r_edges_max": transistor["div32r_edges_max"],
+            "phase_error_max_ps": transistor["phase_error_max_ps"],
+            "right_sign": transistor["right_sign"],
+            "beta": transistor["beta"],
+            "ref_spur_dbc": transistor["ref_spur_dbc"],
+            "analog_power_mw": transistor["analog_power_mw"],
+            "dco_amplitude_v": transistor["dco_amplitude_v"],
+            "sampler_balance_ps": found["timing"]["balance"] * 1e12,
+            "strobe_offset_ps": none_or(found["settle_preset"]["strobe_offset_s"], 1e12),
+            "transistor_strobe_offset_ps": none_or(found["transistor_preset"]["strobe_offset_s"], 1e12),
+            "fit_frequency_ppm": found["fit"]["history"][-1]["frequency_ppm"],
+            "fit_divider_ps": found["fit"]["history"][-1]["divider_ps"],
+            "settle_cpu_s": cpu["settle"],
+            "transistor_cpu_s": cpu["transistor"] + cpu["transistor_align"],
+        })
+    if "loop" in found:
+        printed.update(found["loop"])
+        printed["strobe_offset_ps"] = found["preset"]["strobe_offset_s"] * 1e12
+    printed["cpu_s"] = sum(cpu.values())
+    return printed
 
 
 def main():
@@ -453,37 +708,22 @@ def main():
     parser.add_argument("--corner", help="development run at this corner, outside signoff")
     parser.add_argument("--dir", help="run folder for a development run")
     parser.add_argument("--behavioural", help="'all' or a comma list of cells to swap for stand-ins")
-    parser.add_argument("--stages", default="tune,loop")
+    parser.add_argument("--whole", action="store_true", help="the 1.2 us loop with every block on transistors")
     args = parser.parse_args()
     setting = Setting(args)
-    stages = args.stages.split(",")
-    found = {}
-    found["tuning"] = find_band(setting)
-    found["timing"] = timing(setting, found["tuning"])
-    if "loop" in stages:
-        preset = align(setting, presets(setting, found["tuning"], TRIM_STEP), found["timing"])
-        found["preset"] = preset
-        wave, edges = loop_run(setting, preset)
-        found["loop"] = figures(setting, wave, edges, found["tuning"], preset)
-    found["cpu_s"] = setting.cpu
-    (setting.folder / "found.json").write_text(json.dumps(found, indent=2))
+    found = {"tuning": find_band(setting)}
+    try:
+        (whole_run if args.whole else two_runs)(setting, found)
+    finally:
+        found["cpu_s"] = setting.cpu
+        (setting.folder / "found.json").write_text(json.dumps(found, indent=2, default=float))
 
-    printed = {"dco_amplitude_v": found["tuning"]["amplitude_v"],
-               "free_amplitude_v": found["tuning"]["amplitude_v"],
-               "fine_step_khz": found["tuning"]["fine_step_hz"] / 1e3,
-               "band": found["tuning"]["band"],
-               "free_lock_code": found["tuning"]["lock_code"],
-               "cpu_s": sum(setting.cpu.values())}
-    if "loop" in found:
-        printed.update(found["loop"])
-        printed["strobe_offset_ps"] = found["preset"]["strobe_offset_s"] * 1e12
-        plot(setting.folder, wave, edges, preset["lock_position"])
+    printed = printed_figures(found, setting.cpu)
     lines = [f"{name} = {value:.6g}" for name, value in printed.items() if value is not None]
     (setting.folder / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    if "loop" in found and found["loop"]["beta"] is None:
-        print("loop: not locked, so the step response gives no injection ratio", file=sys.stderr)
-        return 1
+    if printed.get("beta") is None:
+        print("loop: the step response gives no injection ratio", file=sys.stderr)
     return 0
 
 

@@ -140,8 +140,9 @@ def deck(title, header, netlist, vdd, tstop, ref_edges, kick_time, codes=None, c
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(folder, text):
-    """Run a deck in its own folder, one thread; fail on any ngspice error."""
+def run(folder, text, wave=True):
+    """Run a deck in its own folder, one thread; fail on any ngspice error,
+    and, with wave, where it wrote no wave.dat."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
@@ -155,6 +156,6 @@ def run(folder, text):
     errors = [line for line in text.splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
               or "timestep too small" in line.lower()]
-    if done.returncode != 0 or errors or not (folder / "wave.dat").exists():
+    if done.returncode != 0 or errors or (wave and not (folder / "wave.dat").exists()):
         raise RuntimeError(f"ngspice failed in {folder}: exit {done.returncode}, {errors[:3]}")
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)

@@ -88,3 +88,64 @@ def decay_ratio(errors, settled, floor=2e-12, points=12):
     if not 0 < ratio < 1:
         raise ValueError(f"the step does not decay: ratio {ratio:.3f}")
     return float(ratio)
+
+
+def _grid_angles(grid_rising, edges):
+    grid = _sorted_edges(grid_rising, "grid crossings", 3)
+    times = _sorted_edges(edges, "edges", 1)
+    if times[0] <= grid[0] or times[-1] >= grid[-1]:
+        raise ValueError("the edges do not lie inside the grid crossings")
+    before = grid[np.searchsorted(grid, times, side="right") - 1]
+    after = grid[np.searchsorted(grid, times, side="right")]
+    return 2 * np.pi * (times - before) / (after - before), float(np.mean(np.diff(grid)))
+
+
+def grid_coherence(grid_rising, edges):
+    """Length of the mean of the edges' places on the grid, as unit vectors:
+    1 for edges that sit at one place of the grid period, near 0 for edges
+    spread over it."""
+    angle, _ = _grid_angles(grid_rising, edges)
+    return float(abs(np.mean(np.exp(1j * angle))))
+
+
+def grid_phase(grid_rising, edges, coherence=0.9):
+    """Where edges fall on the grid of grid_rising crossings, as the time
+    from the last crossing before each edge, averaged on the circle of one
+    grid period, so that edges just before and just after a crossing do not
+    average to half a period.  Returns (phase in [0, period), period)."""
+    angle, period = _grid_angles(grid_rising, edges)
+    mean = complex(np.mean(np.exp(1j * angle)))
+    if abs(mean) < coherence:
+        raise ValueError(f"the edges are spread over the grid period (coherence {abs(mean):.2f})")
+    return float(np.angle(mean) % (2 * np.pi) / (2 * np.pi) * period), period
+
+
+def cycle_counts(times, ref_rising, offset=0.0):
+    """Number of times (edges of some signal) in each reference cycle, the
+    cycles running from each reference edge plus offset to the next."""
+    ref = _sorted_edges(ref_rising, "reference edges", 2) + offset
+    edges = np.sort(np.asarray(times, dtype=float))
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edge times must be finite")
+    return np.diff(np.searchsorted(edges, ref))
+
+
+def step_response(errors, settled, step):
+    """Sign checks of the response to a reference phase step.
+
+    errors[0] is the mean error of the first cycle after a reference step of
+    step seconds (positive: the reference moves later).  The crossings then
+    stand early against the reference, so errors[0] - settled must have the
+    sign opposite to step, and each pulse must move the error back toward
+    settled, so errors[1] - errors[0] has the sign of step.  Returns a dict
+    with the two deviations and the verdict under "right_sign"."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("at least two finite cycle errors after the step are needed")
+    if not (np.isfinite(settled) and np.isfinite(step) and step != 0):
+        raise ValueError("the settled error must be finite and the step non-zero")
+    first = float(errors[0] - settled)
+    correction = float(errors[1] - errors[0])
+    right = bool(np.sign(first) == -np.sign(step) and np.sign(correction) == np.sign(step)
+                 and abs(errors[1] - settled) < abs(first))
+    return {"first": first, "correction": correction, "right_sign": right}

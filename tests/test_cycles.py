@@ -110,3 +110,103 @@ def test_no_step_fails():
 def test_growing_error_fails():
     with pytest.raises(ValueError):
         cycles.decay_ratio(20e-12 * 1.1 ** np.arange(30), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Place on the tank's grid, counts a cycle, step response
+# ------------------------------------------------------------------------------
+
+GRID = T_REF / 32
+
+
+@pytest.mark.parametrize("place", [3e-12, 80e-12, 247e-12])
+def test_grid_phase_finds_the_place(place):
+    tank = np.arange(200) * GRID
+    edges = np.arange(1, 5) * T_REF + place
+    found, period = cycles.grid_phase(tank, edges)
+    assert period == pytest.approx(GRID, rel=1e-9)
+    assert found == pytest.approx(place, abs=1e-15)
+
+
+def test_grid_phase_averages_across_the_crossing():
+    tank = np.arange(200) * GRID
+    edges = np.array([T_REF + 1e-12, 2 * T_REF - 1e-12, 3 * T_REF + 1e-12, 4 * T_REF - 1e-12])
+    found, _ = cycles.grid_phase(tank, edges)
+    assert min(found, GRID - found) < 0.01e-12
+
+
+def test_grid_phase_refuses_spread_edges():
+    tank = np.arange(200) * GRID
+    edges = np.array([T_REF, 2 * T_REF + GRID / 2])
+    with pytest.raises(ValueError):
+        cycles.grid_phase(tank, edges + 1e-12)
+
+
+def test_grid_phase_refuses_edges_outside_the_grid():
+    with pytest.raises(ValueError):
+        cycles.grid_phase(np.arange(20) * GRID, [30 * GRID])
+
+
+def test_cycle_counts_of_a_locked_oscillator():
+    tank = np.arange(0, 10 * T_REF, GRID) + 40e-12
+    counts = cycles.cycle_counts(tank, np.arange(8) * T_REF, 40e-12 + GRID / 2)
+    assert list(counts) == [32] * 7
+
+
+def test_cycle_counts_sees_a_missing_and_a_doubled_edge():
+    tank = list(np.arange(0, 10 * T_REF, GRID) + 40e-12)
+    del tank[40]
+    tank.append(3 * T_REF + 100e-12)
+    counts = cycles.cycle_counts(tank, np.arange(8) * T_REF, 40e-12 + GRID / 2)
+    assert list(counts) == [32, 31, 33, 32, 32, 32, 32]
+
+
+def test_cycle_counts_refuses_garbage():
+    with pytest.raises(ValueError):
+        cycles.cycle_counts([1e-9, float("nan")], np.arange(3) * T_REF)
+    with pytest.raises(ValueError):
+        cycles.cycle_counts([1e-9], [T_REF])
+
+
+def decay(beta, step, settled=3e-12, count=6):
+    """Cycle errors after a reference step in an ideal injection-locked loop."""
+    return settled - step * (1 - beta) ** np.arange(1, count + 1)
+
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+def test_step_response_right_sign(step):
+    response = cycles.step_response(decay(0.32, step), 3e-12, step)
+    assert response["right_sign"]
+    assert response["first"] == pytest.approx(-0.68 * step, rel=1e-9)
+    assert response["correction"] == pytest.approx(0.68 * 0.32 * step, rel=1e-9)
+
+
+def test_step_response_catches_a_swapped_sign():
+    assert not cycles.step_response(decay(0.32, -20e-12), 3e-12, 20e-12)["right_sign"]
+
+
+def test_step_response_catches_a_growing_error():
+    errors = 3e-12 - 20e-12 * 1.3 ** np.arange(1, 7)
+    assert not cycles.step_response(errors, 3e-12, 20e-12)["right_sign"]
+
+
+def test_step_response_refuses_garbage():
+    with pytest.raises(ValueError):
+        cycles.step_response([1e-12], 0.0, 20e-12)
+    with pytest.raises(ValueError):
+        cycles.step_response([1e-12, float("nan")], 0.0, 20e-12)
+    with pytest.raises(ValueError):
+        cycles.step_response([1e-12, 2e-12], 0.0, 0.0)
+
+
+@pytest.mark.parametrize("beta", [0.19, 0.32, 0.45])
+def test_decay_ratio_after_a_short_step(beta):
+    assert cycles.decay_ratio(decay(beta, 20e-12), 3e-12) == pytest.approx(beta, rel=1e-6)
+
+
+def test_grid_coherence_of_steady_and_spread_edges():
+    tank = np.arange(200) * GRID
+    steady = np.arange(1, 5) * T_REF + 60e-12
+    spread = np.arange(1, 5) * T_REF + np.array([0, 0.25, 0.5, 0.75]) * GRID + 1e-12
+    assert cycles.grid_coherence(tank, steady) == pytest.approx(1.0, abs=1e-9)
+    assert cycles.grid_coherence(tank, spread) < 0.01

@@ -146,74 +146,94 @@ flow report is not available yet.
 4. Closed loop
 ==============
 
-The loop bench (bench/loop.py) measures the tuning near the lock code at the
-corner, places the reference so that the tank reaches its first pulse about
-50 ps from lock, presets the codes 4 fine codes above the expected lock code
-and runs 1.2 us with the logic in d_cosim, lock count 16 and a 20 ps
-reference phase step at 0.5 us. Lock is judged over the last 50 reference
-cycles. The table gives the runs at tt, each with the groups of blocks on
-transistors and the rest on behavioural stand-ins (schematic, development
-runs, doc/notes/loop-swaps.md).
+The loop bench (bench/loop.py, the loop bench of sign-off) runs two runs at
+each corner in place of a whole transistor loop, which cost 96 minutes of
+CPU for 1.2 us at tt (doc/notes/loop-two-run.md). It first runs the tuning
+deck of the whole top level on transistors, fits behavioural stand-ins of
+the oscillator and dividers to it (frequency within 20 ppm, fine step and
+amplitude within 5 %, div32r's place on the tank within 3 ps), and measures
+the pulse and strobe delays and the StrongARM's balance point. The settling
+run (stand-ins for the oscillator and dividers, every other block on
+transistors, logic in d_cosim, lock count 16) starts about 50 ps from lock
+and runs 0.85 us. Lock is a phase error within ±12.5 ps of the pulse centre
+and a mean frequency within 10 ppm over its last 50 reference cycles, with
+lock asserted by the logic throughout. The transistor run (every block on
+transistors, logic in d_cosim) starts in lock from the settled codes, runs
+six steady reference cycles and then six after a 20 ps reference step. It
+passes when every steady cycle holds 32 tank cycles and one div32r edge
+within ±12.5 ps, and the step is corrected with the right sign. The table
+gives the figures of the sign-off run at each corner (schematic).
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 22 22 22
 
-   * - Blocks on transistors
-     - Locked
-     - Worst phase error
-     - β (bandwidth)
-     - Reference spur
-     - Pull taken up by the FTL
-   * - bias, dco_core, band_bank
-     - yes
-     - 4.6 ps
-     - 0.53 (15.0 MHz)
-     - -43.4 dBc
-     - -0.9 MHz
-   * - and ref_rx, injector
-     - yes
-     - 1.6 ps
-     - 0.52 (14.6 MHz)
-     - -25.4 dBc
-     - 6.8 MHz
-   * - and div2, div16
-     - yes
-     - 2.1 ps
-     - 0.51 (14.2 MHz)
-     - -25.4 dBc
-     - 6.8 MHz
-   * - and bbpd, out_buffer (all but fine_pair)
-     - yes
-     - 8.5 ps
-     - 0.34 (8.2 MHz)
-     - -29.3 dBc
-     - 4.3 MHz
-   * - all blocks
-     - yes
-     - 5.8 ps
-     - 0.32 (7.6 MHz)
-     - -28.7 dBc
-     - 4.2 MHz
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Band, fine step near lock
+     - 34, 483 kHz
+     - 15, 429 kHz
+     - 60, 544 kHz
+   * - Settling run: worst phase error, frequency error
+     - 3.1 ps, -0.4 ppm
+     - 3.7 ps, 9.6 ppm
+     - 5.7 ps, 10.3 ppm
+   * - Settling run: lock asserted, locked
+     - yes, yes
+     - no, no
+     - no, no
+   * - Sampler balance, strobe offset left after trim
+     - 42.0 ps, 0.3 ps
+     - 77.0 ps, 78.5 ps
+     - 22.2 ps, 27.2 ps
+   * - Transistor run: tank cycles and div32r edges a cycle
+     - 32 and 1
+     - 32 and 1 to 2
+     - 32 and 1
+   * - Transistor run: worst steady phase error
+     - 7.6 ps
+     - 13.9 ps
+     - 18.8 ps
+   * - Transistor run: step sign, β (bandwidth)
+     - right, 0.43 (11.1 MHz)
+     - right, 0.21 (4.7 MHz)
+     - right, 0.22 (5.0 MHz)
+   * - Reference spur (transistor run)
+     - -26.5 dBc
+     - -24.4 dBc
+     - -23.4 dBc
+   * - Analog power, DCO amplitude (transistor run)
+     - 16.6 mW, 0.68 V
+     - 15.3 mW, 0.70 V
+     - 18.0 mW, 0.64 V
+   * - CPU: settling run, transistor run, whole bench
+     - 21, 13, 45 min
+     - 20, 11, 45 min
+     - 21, 14, 52 min
+   * - loop.locked
+     - 1
+     - 0
+     - 0
 
-β is the fraction of the reference step that each pulse removes, and the
-bandwidth is -ln(1-β)·fREF/2π. With the behavioural detector, whose replica
-was moved onto the path, β is 0.51 to 0.53 (14 to 15 MHz, above the 12.5 MHz
-limit). With the transistor detector the strobe offset holds the tank 5 to
-8 ps from the pulse centre and β falls to 0.32 to 0.34. The model row that
-judges the bandwidth is not built yet. With every block on transistors the loop at tt settled with a mean
-frequency 7.2 ppm from 32 × fREF, 16.6 mW of analog supply power, a 0.65 V
-differential amplitude and a strobe offset of 34 ps that the trim could not
-take up; the run took 109 minutes of CPU, 96 of them in the loop run. The
-figure below is its lock transient (bench/loop.py --corner tt, schematic): phase error against the pulse centre for each reference cycle,
-and the fine code with the logic's lock flag.
+The figure below is the settling run's lock transient at tt: the phase
+error against the pulse centre for each reference cycle, the fine code and
+the logic's lock flag.
 
 .. image:: lock_transient_tt.png
 
-The reference spur misses the -40 dBc limit because every injection pulse
-delays the tank by about 13.6 ps, which the FTL takes up as a frequency
-offset (doc/notes/loop-pull-spur.md). The whole transistor loop is not a
-sign-off bench yet, because it costs over an hour of CPU a corner
-(doc/notes/loop-run-cost.md).
+At slow and fast the strobe replica misses the sampler's decision point by
+more than the 4-bit trim reaches, so early holds one value and the fine code
+walks, and the logic never asserts lock. At slow, div16's sampling clock also
+fails near 4.0 GHz and gives two div32r edges in one reference cycle
+(doc/notes/div-slow-4ghz.md). The reference spur misses the -40 dBc limit at
+every corner, because each pulse of the capacitively coupled injector delays
+the tank by about 13.6 ps, which the FTL takes up as a frequency offset
+(doc/notes/loop-pull-spur.md). β at tt is 0.43, against 0.32 in the first
+whole-loop run, which measured it with the strobe trim set the wrong way
+(doc/notes/loop-strobe-balance.md). The analog power is the mean supply power of the
+transistor run over its steady cycles, without the logic.
 
 5. Open items
 =============

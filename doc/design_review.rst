@@ -91,8 +91,13 @@ The eleven findings of the first review are listed below.
      - The logic asserts lock after 64 cycles (1.02 us), and a run long
        enough took 37 to 46 minutes a corner.
      - critical
-     - The loop run sets the lock count to 16 by register and lasts 1.1 us.
-     - Loop bench at every corner (lock_typical, lock_corners).
+     - The loop run sets the lock count to 16 by register. The whole
+       transistor loop then cost 96 minutes at tt, so the loop bench runs
+       the specification's two runs: a 0.85 us settling run on fitted
+       stand-ins of the oscillator and dividers, then twelve reference
+       cycles on transistors.
+     - Loop bench at every corner (lock_typical, lock_corners), with the CPU
+       of each run printed (loop.settle_cpu_s, loop.transistor_cpu_s).
    * - 9
      - β of 0.18 gives 3.95 MHz, below 4 MHz, and β of 0.42 takes the
        detector term to 1.7 ps and the spur to -39.5 dBc.
@@ -186,7 +191,7 @@ exist yet.
 4. Found in simulation
 ======================
 
-The first closed loops found the fault below, which neither review had
+The first closed loops found the faults below, which neither review had
 shown.
 
 .. list-table::
@@ -220,3 +225,25 @@ shown.
        capacitors, which also lowers the pull of finding 17.
      - Loop bench (loop.beta); injection_bandwidth stays open until the
        model bench exists.
+   * - 19
+     - The loop bench aimed div32r at the strobe's own edge, but the
+       StrongARM balances with div32r 42 ps after it at tt. The bench set
+       the trim to its top code, the wrong way, early stayed at 1 and the
+       fine code walked on at 1/32 LSB a cycle, so the first loop's lock
+       verdict was taken before its equilibrium.
+     - critical
+     - The loop bench measures the sampler's balance point at the corner
+       and aims div32r at the strobe plus that point
+       (doc/notes/loop-strobe-balance.md).
+     - Loop bench (loop.sampler_balance_ps, loop.strobe_offset_ps).
+   * - 20
+     - At the slow corner near 4.0 GHz, the last stages of div16's
+       sampling-clock chain lose swing, so the retiming flop and the phase
+       snapshot miss counts and div32r has no steady place on the tank
+       (doc/notes/div-slow-4ghz.md).
+     - critical
+     - Not fixed yet. Each stage of the chain from its third on must drive
+       a fan-out of 2 or less, and the dividers bench must take its current
+       from the bias block.
+     - Loop bench at slow (loop.divider_coherence); lock_corners stays open
+       in signoff/pending.

@@ -33,19 +33,20 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | analog power, sum of block testbenches | about 16.7 mW | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
-| closed loop on behavioural stand-ins | locked, 6.7 ps worst phase error, -41 dBc spur | bench/loop.py --behavioural all | development only |
-| closed loop, every block on transistors but fine_pair | locked, 8.5 ps worst phase error, β 0.34, spur -29.3 dBc | bench/loop.py --behavioural fine_pair | locked, -40 dBc |
-| closed loop, every block on transistors | locked, 5.8 ps worst phase error, -7.2 ppm, β 0.32 (7.6 MHz), spur -28.7 dBc, 16.6 mW analog, 0.65 V amplitude, 109 min of CPU | bench/loop.py --corner tt (as make loop) | locked, -40 dBc, 22 mW |
+| closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 3.1 ps worst phase error, -0.4 ppm, lock asserted, 21 min of CPU | loop bench (signoff, settling run) | ±12.5 ps, 10 ppm |
+| closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 7.6 ps worst phase error, step corrected with the right sign, β 0.43 (11.1 MHz), spur -26.5 dBc, 16.6 mW analog, 0.68 V amplitude, 13 min of CPU | loop bench (signoff, transistor run) | locked, -40 dBc, 22 mW |
 
-The closed loop on transistors locks at tt, but it is not yet a sign-off bench: it costs about 4.8 s of CPU per simulated nanosecond here, so the 1.2 us run took 96 minutes at tt (doc/notes/loop-run-cost.md). Its rows stand in signoff/pending.
+The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The lock verdict of that run (5.8 ps) was taken with the strobe trim set the wrong way and the fine code still walking (doc/notes/loop-strobe-balance.md), so it is not quoted as a result. At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
 
 ## 3. Use
 
 The project needs the following tools, all on the machine it was built on: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3.11 (packages in requirements.txt) and the SKY130 PDK under $PDK_ROOT. Sign-off uses the machine's `signoff` command (`signoff run signoff/hodpulse.toml`). Only a run whose last line is SIGNOFF PASS is signed off; today the run ends SIGNOFF OPEN, with every row not met listed in signoff/pending.
 
-The main job, the closed loop at the typical corner (over an hour of one core), prints the lock figures and writes a lock-transient plot to build/loop/tt/lock_transient.png:
+The main job, the closed loop at the typical corner in its two runs (about 45 minutes of one core), prints the lock figures and writes the settling run's lock-transient plot to build/loop-runs/tt/lock_transient.png:
 
-    make loop
+    make loop-runs
+
+`make loop` runs the whole transistor loop for 1.2 us instead (over an hour and a half of one core), and CORNER=slow or CORNER=fast moves either to another corner.
 
 The tests and the whole sign-off run, as CI runs them:
 

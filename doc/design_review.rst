@@ -229,8 +229,9 @@ shown.
      - The loop bench aimed div32r at the strobe's own edge, but the
        StrongARM balances with div32r 42 ps after it at tt. The bench set
        the trim to its top code, the wrong way, early stayed at 1 and the
-       fine code walked on at 1/32 LSB a cycle, so the first loop's lock
-       verdict was taken before its equilibrium.
+       fine code walked on at 1/32 LSB a cycle in the settling run. The
+       first loop's 1.2 us run made the same choice, so its lock verdict
+       does not show an equilibrium.
      - critical
      - The loop bench measures the sampler's balance point at the corner
        and aims div32r at the strobe plus that point

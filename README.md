@@ -36,7 +36,7 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 3.1 ps worst phase error, -0.4 ppm, lock asserted, 21 min of CPU | loop bench (signoff, settling run) | ±12.5 ps, 10 ppm |
 | closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 7.6 ps worst phase error, step corrected with the right sign, β 0.43 (11.1 MHz), spur -26.5 dBc, 16.6 mW analog, 0.68 V amplitude, 13 min of CPU | loop bench (signoff, transistor run) | locked, -40 dBc, 22 mW |
 
-The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The lock verdict of that run (5.8 ps) was taken with the strobe trim set the wrong way and the fine code still walking (doc/notes/loop-strobe-balance.md), so it is not quoted as a result. At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
+The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The lock verdict of that run (5.8 ps) was taken with the strobe trim set the wrong way, the choice that left the fine code walking in the settling run (doc/notes/loop-strobe-balance.md), so it is not quoted as a result. At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
 
 ## 3. Use
 

@@ -9,6 +9,8 @@ import math
 import re
 from pathlib import Path
 
+from model.cycles import wrapped
+
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = ROOT / "bench" / "behavioural"
 SWAPPED = ["dco_core", "fine_pair", "band_bank", "div2", "div16"]
@@ -71,10 +73,6 @@ def mixed_netlist(transistor_text, params, vdd):
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
-
-def wrapped(value, span):
-    return (value + span / 2) % span - span / 2
-
 
 def misfit(found, aim):
     """Relative and absolute errors of a stand-in run against the transistors.

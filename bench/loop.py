@@ -34,6 +34,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import loopdeck as deck  # noqa: E402
 from model import cycles, measure  # noqa: E402
+from model.cycles import wrapped  # noqa: E402
 
 CELLS = ["bias", "dco_core", "fine_pair", "band_bank", "ref_rx", "injector", "div2", "div16",
          "bbpd", "out_buffer"]
@@ -146,11 +147,6 @@ def fixed_codes(band, fine, gain=8, trim=TRIM_CENTRE, width=WIDTH_CODE, inj_en=0
 
 def tank_crossings(data):
     return measure.differential_crossings(data["time"], data["v(tankp)"], data["v(tankn)"], "rise")
-
-
-def wrapped(value, span):
-    """value moved into (-span/2, span/2]."""
-    return (value + span / 2) % span - span / 2
 
 
 # ------------------------------------------------------------------------------
@@ -465,27 +461,28 @@ def loop_run(setting, netlist, preset, name, count, step_edge=None):
 
 def cycle_errors(data, edges, preset, vdd):
     """Mean phase error of every reference cycle against the pulse centre,
-    and the index of the reference edge whose pulse comes first.  inj_en
-    rises after a reference edge but can still let that edge's pulse
-    through, so the pulse itself is found."""
+    the error just before the next pulse, and the index of the reference
+    edge whose pulse comes first.  inj_en rises after a reference edge but
+    can still let that edge's pulse through, so the pulse itself is found."""
     rising = tank_crossings(data)
-    error, _, _ = cycles.cycle_phase(rising, edges)
+    error, _, before = cycles.cycle_phase(rising, edges)
     centres, _ = measure.pulses(data["time"], data[PROBE_PULSE], vdd / 2)
     first = int(np.argmin(np.abs(edges - (centres[0] - preset["pulse_delay"]))))
-    return rising, wrapped(error - preset["lock_position"], GRID), first
+    lock = preset["lock_position"]
+    return rising, wrapped(error - lock, GRID), wrapped(before - lock, GRID), first
 
 
-def before_pulse(data, edges, preset, cycles_count):
-    """Mean error just before each pulse over the last cycles, where the
-    transistor run's first pulse must find the tank."""
-    _, _, before = cycles.cycle_phase(tank_crossings(data), edges)
-    return float(np.mean(wrapped(before[-cycles_count:] - preset["lock_position"], GRID)))
+def window_spur(rising, window):
+    """Largest reference spur of the crossings inside the window."""
+    inside = rising[(rising >= window[0]) & (rising <= window[1])]
+    return measure.spur_dbc(measure.tie(inside, TARGET), TARGET, deck.F_REF,
+                            harmonics=range(1, deck.RATIO // 2))[1]
 
 
 def settling_figures(setting, data, edges, preset):
     """Lock over the last LAST_CYCLES reference cycles, and the settled codes."""
     time = data["time"]
-    rising, error, first_pulse = cycle_errors(data, edges, preset, setting.vdd)
+    rising, error, before, first_pulse = cycle_errors(data, edges, preset, setting.vdd)
     window_edges = edges[-LAST_CYCLES - 1:]
     window = (window_edges[0], window_edges[-1])
     last = error[-LAST_CYCLES:]
@@ -493,21 +490,18 @@ def settling_figures(setting, data, edges, preset):
     inside = (time >= window[0]) & (time <= window[1])
     asserted = bool(np.all(data["v(locked)"][inside] > setting.vdd / 2))
     verdict = measure.lock_verdict(last * 1e12, frequency, TARGET, asserted)
-    window_rising = rising[(rising >= window[0]) & (rising <= window[1])]
-    _, spur = measure.spur_dbc(measure.tie(window_rising, TARGET), TARGET, deck.F_REF,
-                               harmonics=range(1, deck.RATIO // 2))
     return {
         "locked": int(bool(verdict["lock"])),
         "lock_asserted": int(asserted),
         "phase_error_max_ps": float(np.max(np.abs(last)) * 1e12),
         "phase_error_mean_ps": float(np.mean(last) * 1e12),
-        "phase_error_before_ps": before_pulse(data, edges, preset, LAST_CYCLES) * 1e12,
+        "phase_error_before_ps": float(np.mean(before[-LAST_CYCLES:]) * 1e12),
         "frequency_error_ppm": (frequency / TARGET - 1) * 1e6,
         "fine_code_start": preset["start_code"],
         "fine_code_mean": float(np.mean(data["v(code)"][inside])),
         "first_pulse_edge": first_pulse,
         "start_phase_error_ps": float(error[first_pulse - 1] * 1e12),
-        "ref_spur_dbc": spur,
+        "ref_spur_dbc": window_spur(rising, window),
     }
 
 
@@ -515,7 +509,7 @@ def transistor_figures(setting, data, edges, preset, step_edge):
     """Count, phase, spur and power over the steady cycles, and the sign and
     decay of the response to the reference step."""
     time = data["time"]
-    rising, error, first_pulse = cycle_errors(data, edges, preset, setting.vdd)
+    rising, error, _, first_pulse = cycle_errors(data, edges, preset, setting.vdd)
     if step_edge - first_pulse < STEADY_CYCLES - 2:
         raise RuntimeError(f"injection started at edge {first_pulse}, too close to the step at edge {step_edge}")
     steady_edges = edges[first_pulse:step_edge + 1]
@@ -537,9 +531,6 @@ def transistor_figures(setting, data, edges, preset, step_edge):
         beta = cycles.decay_ratio(after, settled)
     except ValueError:
         beta = None
-    window_rising = rising[(rising >= window[0]) & (rising <= window[1])]
-    _, spur = measure.spur_dbc(measure.tie(window_rising, TARGET), TARGET, deck.F_REF,
-                               harmonics=range(1, deck.RATIO // 2))
     return {
         "passed": int(count_right and in_window and response["right_sign"] and beta is not None),
         "count_right": int(count_right),
@@ -551,7 +542,7 @@ def transistor_figures(setting, data, edges, preset, step_edge):
         "step_correction_ps": response["correction"] * 1e12,
         "right_sign": int(response["right_sign"]),
         "beta": beta,
-        "ref_spur_dbc": spur,
+        "ref_spur_dbc": window_spur(rising, window),
         "analog_power_mw": measure.mean_power(time, -data["i(vdd)"], setting.vdd, window) * 1e3,
         "dco_amplitude_v": measure.amplitude(time, data["v(tankp)"] - data["v(tankn)"], window),
         "first_pulse_edge": first_pulse,
@@ -562,7 +553,7 @@ def whole_figures(setting, data, edges, tuning, preset):
     """The 1.2 us transistor loop: lock over the last cycles, the injection
     ratio from the decay of the reference step, the pull, spur and power."""
     figures = settling_figures(setting, data, edges, preset)
-    _, error, _ = cycle_errors(data, edges, preset, setting.vdd)
+    _, error, _, _ = cycle_errors(data, edges, preset, setting.vdd)
     step = int(np.searchsorted(edges, edges[0] + WHOLE_STEP + PHASE_STEP / 2))
     try:
         beta = cycles.decay_ratio(error[step:step + STEP_CYCLES], figures["phase_error_mean_ps"] * 1e-12)

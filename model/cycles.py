@@ -90,6 +90,11 @@ def decay_ratio(errors, settled, floor=2e-12, points=12):
     return float(ratio)
 
 
+def wrapped(value, span):
+    """value moved into [-span/2, span/2)."""
+    return (value + span / 2) % span - span / 2
+
+
 def _grid_angles(grid_rising, edges):
     grid = _sorted_edges(grid_rising, "grid crossings", 3)
     times = _sorted_edges(edges, "edges", 1)

@@ -210,3 +210,9 @@ def test_grid_coherence_of_steady_and_spread_edges():
     spread = np.arange(1, 5) * T_REF + np.array([0, 0.25, 0.5, 0.75]) * GRID + 1e-12
     assert cycles.grid_coherence(tank, steady) == pytest.approx(1.0, abs=1e-9)
     assert cycles.grid_coherence(tank, spread) < 0.01
+
+
+@pytest.mark.parametrize("value, wrapped", [(130e-12, -120e-12), (-130e-12, 120e-12), (10e-12, 10e-12),
+                                            (-10e-12, -10e-12), (125e-12, -125e-12)])
+def test_wrapped_moves_into_one_grid_period(value, wrapped):
+    assert cycles.wrapped(value, GRID) == pytest.approx(wrapped, abs=1e-18)

@@ -9,7 +9,7 @@ import math
 import re
 from pathlib import Path
 
-from model.cycles import wrapped
+from cycles import wrapped
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = ROOT / "bench" / "behavioural"

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import corner  # noqa: E402
-from model.measure import crossings, pulses  # noqa: E402
+from measure import crossings, pulses  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "injector.cir"

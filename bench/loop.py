@@ -33,8 +33,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loopdeck as deck  # noqa: E402
-from model import cycles, measure  # noqa: E402
-from model.cycles import wrapped  # noqa: E402
+import cycles  # noqa: E402
+import measure  # noqa: E402
+from cycles import wrapped  # noqa: E402
 
 CELLS = ["bias", "dco_core", "fine_pair", "band_bank", "ref_rx", "injector", "div2", "div16",
          "bbpd", "out_buffer"]

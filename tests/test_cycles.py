@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from model import cycles, measure
+import cycles  # noqa: E402
+import measure  # noqa: E402
 
 T_REF = 8e-9
 

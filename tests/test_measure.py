@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 TANK = CASES / "tank.txt"

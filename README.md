@@ -59,9 +59,9 @@ The tests and the whole sign-off run, as CI runs them:
 | folder | contents |
 |---|---|
 | spice/ | leaf cells and the top level |
-| bench/ | coil fixture, block benches, the loop and logic benches, behavioural stand-ins of the cells (bench/behavioural/) |
+| bench/ | coil fixture, block benches, the loop and logic benches, waveform measurements (measure.py, cycles.py), behavioural stand-ins of the cells (bench/behavioural/) |
 | rtl/ | control logic |
-| model/ | waveform measurements and the phase model of the logic tests |
+| model/ | phase model of the logic tests |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | sizing/ | gm/ID and delay table generator and its tables |
 | doc/ | datasheet, design review table, design notes |

@@ -25,10 +25,18 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
+# Development crossings, run outside signoff
+CROSSINGS = [
+    {"name": "slow_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "fast_hot", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+]
+
+
 def corners():
     with open(LIMITS, "rb") as stream:
         table = tomllib.load(stream)
-    return {corner["name"]: corner for corner in table["corner"]}
+    found = {corner["name"]: corner for corner in table["corner"]}
+    return found | {corner["name"]: corner for corner in CROSSINGS}
 
 
 def header(name, seed=1):

@@ -90,6 +90,40 @@ def decay_ratio(errors, settled, floor=2e-12, points=12):
     return float(ratio)
 
 
+def pulse_phases(dco_rising, centres, period, ratio=32):
+    """Tank phase at each pulse after the first, as the error of its rising
+    crossings against the grid of the pulse centres, extrapolated to the
+    pulse; modulo half a tank period, because a symmetric switch can hold
+    either crossing.  Unwrapped, so a slipping tank shows its motion."""
+    if not period > 0:
+        raise ValueError("the tank period must be positive")
+    _, _, before = cycle_phase(dco_rising, centres, ratio)
+    half = period / 2
+    return np.unwrap(before * (2 * math.pi / half)) * (half / (2 * math.pi))
+
+
+def held_offset(dco_rising, centres, period, last=4, spread=2e-12, ratio=32):
+    """Offset from the pulse centre at which the tank is held, the mean over
+    the last pulses.  A tank that still moves by more than spread over them
+    has no held offset."""
+    phases = pulse_phases(dco_rising, centres, period, ratio)
+    if phases.size < last:
+        raise ValueError(f"only {phases.size} pulses, {last} needed")
+    tail = phases[-last:]
+    if np.ptp(tail) > spread:
+        raise ValueError(f"the tank is not held: its phase moves {np.ptp(tail) * 1e12:.2f} ps "
+                         f"over the last {last} pulses")
+    return float(wrapped(np.mean(tail), period / 2))
+
+
+def slip_rate(dco_rising, centres, period, ratio=32):
+    """Mean motion of the tank's phase a reference cycle, positive later."""
+    phases = pulse_phases(dco_rising, centres, period, ratio)
+    if phases.size < 2:
+        raise ValueError("a slip rate needs two pulses or more")
+    return float((phases[-1] - phases[0]) / (phases.size - 1))
+
+
 def wrapped(value, span):
     """value moved into [-span/2, span/2)."""
     return (value + span / 2) % span - span / 2

@@ -70,6 +70,13 @@ def mixed_netlist(transistor_text, params, vdd):
     return text
 
 
+def detune(params, share, frequency):
+    """Parameters with the stand-in core's fixed capacitance moved so that
+    the free frequency rises by share (a fraction) at the given frequency."""
+    total = 1 / ((2 * math.pi * frequency) ** 2 * L_COIL)
+    return dict(params, cfix=params["cfix"] + total * ((1 + share) ** -2 - 1))
+
+
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------

@@ -34,6 +34,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import loopdeck as deck  # noqa: E402
 import cycles  # noqa: E402
+import fitted  # noqa: E402
 import measure  # noqa: E402
 from cycles import wrapped  # noqa: E402
 
@@ -49,10 +50,15 @@ SEGMENT = 20e-9
 SETTLE = 8e-9
 
 # Presets and alignment
-PHASE_ERROR = 50e-12
-PULL_PPM = 1700
-TIMING_TIME = 40e-9
-POLARITY_LSB = 4
+PHASE_ERROR = -40e-12
+HOLD_MARGIN = 8e-12
+HOLD_CYCLES = 20
+NULL_CYCLES = 4
+NULL_SPREAD = 2e-12
+NULL_MATCH = 1e-12
+NULL_ATTEMPTS = 8
+BETA_GUESS = 0.2
+POLARITY_LSB = -2
 LOCK_COUNT = 16
 FAST_SHIFT = 2
 TRACK_SHIFT = 5
@@ -68,7 +74,7 @@ PROBE_PULSE = "v(xtop.xinj.gate)"
 PROBE_STROBE = "v(xtop.xbbpd.strobe)"
 
 # Settling run
-SETTLE_TIME = 0.85e-6
+SETTLE_TIME = 1.0e-6
 LAST_CYCLES = 50
 
 # Transistor run
@@ -201,15 +207,11 @@ def divider_place(data, rising, vdd):
     return {"divider_phase": place, "divider_coherence": coherence}
 
 
-def pull_ppm(setting):
-    """Expected pull of the injection pulse; the stand-in switch has none."""
-    return 0 if "injector" in setting.behavioural else PULL_PPM
-
-
 def find_band(setting):
-    """Band whose fine 32 lies nearest the free frequency that 32 x fREF
-    needs under injection, from at most three tuning runs on the netlist."""
-    aim = TARGET * (1 + pull_ppm(setting) * 1e-6)
+    """Band whose fine 32 lies nearest 32 x fREF, from at most three tuning
+    runs on the netlist.  With the tank held at the pulse's null the FTL
+    settles at the free-running code for 32 x fREF."""
+    aim = TARGET
     band, seen = 32, {}
     for _ in range(3):
         result = seen[band] = tune(setting, setting.netlist, band, f"tune_band{band}")
@@ -251,25 +253,76 @@ def edge_delay(data, probe, edges, first, last, vdd, pulse=False):
     return float(np.mean([times[times > edge][0] - edge for edge in edges[first:last]]))
 
 
-def timing(setting, netlist, tuning, name):
-    """Delays from the reference edge to the injection pulse's centre and to
-    the strobe, from a short run with injection on, and the sampler's balance
-    point.  The pulse holds the tank crossing near its centre (the null),
-    whichever crossing it is."""
+def hold_run(setting, netlist, tuning, name):
+    """Injection on at the free-running code nearest 32 x fREF, with the
+    reference at that code's free-running frequency over 32, so the tank
+    settles where a pulse corrects nothing."""
     code = int(round(tuning["lock_code"]))
     f_free = tuning["f_fine32"] - (code - 32) * tuning["fine_step_hz"]
     codes = fixed_codes(tuning["band"], code, inj_en=1)
     save = ["v(tankp)", "v(tankn)", "i(vdd)", "v(xtop.div32r)", PROBE_STROBE, PROBE_PULSE]
-    count = int(TIMING_TIME / T_REF)
-    edges = reference_edges(2e-9, [deck.RATIO / f_free] * count)
-    text = deck.deck("pulse and strobe timing", setting.header, netlist, setting.vdd,
+    edges = reference_edges(2e-9, [deck.RATIO / f_free] * HOLD_CYCLES)
+    text = deck.deck("pulse and strobe timing, tank held", setting.header, netlist, setting.vdd,
                      edges[-1] + 1e-9, edges, KICK, codes=codes, save=save)
     data = measure.read_wrdata(setting.run(name, text), save)
-    pulse_delay = edge_delay(data, PROBE_PULSE, edges, 1, count, setting.vdd, pulse=True)
-    strobe_delay = edge_delay(data, PROBE_STROBE, edges, 1, count, setting.vdd)
+    centres, _ = measure.pulses(data["time"], data[PROBE_PULSE], setting.vdd / 2)
+    return data, edges, centres, 1 / f_free
+
+
+def timing(setting, tuning):
+    """Delays from the reference edge to the injection pulse's centre and to
+    the strobe, the pulse's null and the sampler's balance point, on the
+    transistors.  The null is the place, taken from the pulse centre, at
+    which the tank is held with the reference at its free-running frequency
+    over 32.
+
+    The loop is aimed HOLD_MARGIN early of the null.  The coupled switch
+    holds the stand-in only to about 5 ps late of its null, and the sampler
+    decides about 5 ps later in the loop than the balance testbench gives,
+    so a loop aimed at the null itself slips."""
+    data, edges, centres, period = hold_run(setting, setting.netlist, tuning, "hold")
+    pulse_delay = edge_delay(data, PROBE_PULSE, edges, 1, HOLD_CYCLES, setting.vdd, pulse=True)
+    strobe_delay = edge_delay(data, PROBE_STROBE, edges, 1, HOLD_CYCLES, setting.vdd)
+    null = cycles.held_offset(tank_crossings(data), centres, period, NULL_CYCLES, NULL_SPREAD)
     balance = 0.0 if "bbpd" in setting.behavioural else sampler_balance(setting)
-    return {"null": wrapped(pulse_delay, GRID), "pulse_delay": pulse_delay, "strobe_delay": strobe_delay,
-            "balance": balance}
+    return {"lock": wrapped(pulse_delay + null - HOLD_MARGIN, GRID), "null": null, "pulse_delay": pulse_delay,
+            "strobe_delay": strobe_delay, "balance": balance}
+
+
+def match_null(setting, params, tuning, found_timing):
+    """Stand-in core detuned until it is held at the transistors' null.
+
+    The stand-in lacks the transistor core's response to the pulse, so at
+    the same code a pulse moves it by a different amount.  Its free
+    frequency is shifted by the share that makes up that difference, so the
+    settling run settles at the code and place where the transistors
+    would.  A stand-in that slips is moved by its slip rate first."""
+    share, history = 0.0, []
+    for attempt in range(NULL_ATTEMPTS):
+        netlist = setting.folder / f"mixed_null{attempt}.spice"
+        netlist.write_text(fitted.mixed_netlist(setting.netlist.read_text(),
+                                                fitted.detune(params, share, tuning["f_fine32"]),
+                                                setting.vdd))
+        data, _, centres, period = hold_run(setting, netlist, tuning, f"hold_stand_in{attempt}")
+        rising = tank_crossings(data)
+        try:
+            offset = cycles.held_offset(rising, centres, period, NULL_CYCLES, NULL_SPREAD)
+        except ValueError:
+            rate = cycles.slip_rate(rising, centres, period)
+            history.append({"share": share, "slip_ps": rate * 1e12})
+            share += rate / T_REF
+            continue
+        error = offset - found_timing["null"]
+        history.append({"share": share, "offset_ps": offset * 1e12})
+        if abs(error) <= NULL_MATCH:
+            return netlist, {"share_ppm": share * 1e6, "offset_ps": offset * 1e12, "history": history}
+        held = [one for one in history if "offset_ps" in one]
+        if len(held) >= 2 and held[-1]["offset_ps"] != held[-2]["offset_ps"]:
+            slope = (held[-1]["share"] - held[-2]["share"]) / ((held[-1]["offset_ps"] - held[-2]["offset_ps"]) * 1e-12)
+        else:
+            slope = -BETA_GUESS / T_REF
+        share -= error * slope
+    raise RuntimeError(f"the stand-in was not held at the null in {NULL_ATTEMPTS} runs: {history}")
 
 
 def sampler_balance(setting):
@@ -330,10 +383,12 @@ meas tran div32r_at_balance WHEN v(div32r)=$&half RISE=1
 
 def presets(setting, tuning):
     """Codes of the settling run, before its reference start is known.  The
-    pulse delays the tank a little at every edge, which the FTL takes up by
-    a higher free frequency; PULL_PPM is that shift as measured in the loop
-    at tt, and the start sits POLARITY_LSB above the code it gives."""
-    guess = tuning["lock_code"] - pull_ppm(setting) * 1e-6 * TARGET / tuning["fine_step_hz"]
+    start sits POLARITY_LSB from the free-running code for 32 x fREF, on the
+    fast side, and the tank starts PHASE_ERROR early of the null.  A slow
+    tank, or one that starts late of the null, lies where the pulse delays
+    it more than it corrects, and slips a whole tank period, which moves
+    div32r off the strobe for good."""
+    guess = tuning["lock_code"]
     return code_preset(guess + POLARITY_LSB, tuning["band"], TRIM_CENTRE, PHASE_ERROR,
                        shift=FAST_SHIFT, fast_cycles=FAST_CYCLES, guess_code=guess)
 
@@ -352,7 +407,7 @@ def align(setting, netlist, preset, found_timing, name, align_time, trim_free=Tr
     free at the preset code until the logic enters TRACK, and the first pulse
     belongs to the reference edge first_pulse after the start.  The reference
     is placed so that at that edge a rising tank crossing sits
-    preset["phase_error"] behind the pulse centre
+    preset["phase_error"] behind the pulse's null
     and, among those places, so that div32r rises next to the strobe once
     locked.  With trim_free the trim takes up what it can of the rest, which
     stays as a strobe offset; otherwise the preset's trim is kept."""
@@ -366,7 +421,7 @@ def align(setting, netlist, preset, found_timing, name, align_time, trim_free=Tr
     last = float(rising[-1])
     divider = measure.crossings(data["time"], data["v(xtop.div32r)"], setting.vdd / 2, "rise",
                                 (align_time - T_REF - 1e-9, align_time), minimum=0)
-    lock = found_timing["null"]
+    lock = found_timing["lock"]
     strobe = found_timing["strobe_delay"] + found_timing["balance"]
 
     def ref_start(j):
@@ -461,7 +516,7 @@ def loop_run(setting, netlist, preset, name, count, step_edge=None):
 
 
 def cycle_errors(data, edges, preset, vdd):
-    """Mean phase error of every reference cycle against the pulse centre,
+    """Mean phase error of every reference cycle against the lock position (the null),
     the error just before the next pulse, and the index of the reference
     edge whose pulse comes first.  inj_en rises after a reference edge but
     can still let that edge's pulse through, so the pulse itself is found."""
@@ -606,8 +661,6 @@ def plot(folder, data, edges, lock, title):
 
 def two_runs(setting, found):
     """Settling run on the fitted stand-ins, then the transistor run."""
-    import fitted
-
     tuning = found["tuning"]
 
     def fit_tune(netlist, name):
@@ -618,7 +671,12 @@ def two_runs(setting, found):
     found["fit"] = {"params": params, "history": history}
 
     # settling run
-    found["timing"] = timing(setting, mixed, tuning, "timing")
+    try:
+        found["timing"] = timing(setting, tuning)
+        mixed, found["stand_in_null"] = match_null(setting, params, tuning, found["timing"])
+    except (RuntimeError, ValueError) as error:
+        found["no_null"] = str(error)
+        return
     preset = align(setting, mixed, presets(setting, tuning), found["timing"], "settle", ALIGN_TIME)
     count = int((SETTLE_TIME - preset["ref_start"]) / T_REF)
     data, edges = loop_run(setting, mixed, preset, "settle", count)
@@ -640,7 +698,7 @@ def two_runs(setting, found):
 def whole_run(setting, found):
     """The 1.2 us loop with every block on transistors."""
     tuning = found["tuning"]
-    found["timing"] = timing(setting, setting.netlist, tuning, "timing")
+    found["timing"] = timing(setting, tuning)
     preset = align(setting, setting.netlist, presets(setting, tuning), found["timing"], "loop", ALIGN_TIME)
     count = int((WHOLE_TIME - preset["ref_start"]) / T_REF)
     step_edge = int(np.ceil(WHOLE_STEP / T_REF))
@@ -660,6 +718,8 @@ def printed_figures(found, cpu):
                "band": found["tuning"]["band"],
                "free_lock_code": found["tuning"]["lock_code"],
                "divider_coherence": found["tuning"]["divider_coherence"]}
+    if "no_null" in found:
+        printed.update({"locked": 0, "null_found": 0})
     if "transistor" in found:
         settle, transistor = found["settle"], found["transistor"]
         printed.update({
@@ -681,6 +741,11 @@ def printed_figures(found, cpu):
             "analog_power_mw": transistor["analog_power_mw"],
             "dco_amplitude_v": transistor["dco_amplitude_v"],
             "sampler_balance_ps": found["timing"]["balance"] * 1e12,
+            "null_offset_ps": found["timing"]["null"] * 1e12,
+            "stand_in_share_ppm": found["stand_in_null"]["share_ppm"],
+            "settle_code_from_free": settle["fine_code_mean"] - found["tuning"]["lock_code"],
+            "settle_from_null_ps": settle["phase_error_before_ps"] - HOLD_MARGIN * 1e12,
+            "transistor_from_null_ps": transistor["phase_error_mean_ps"] - HOLD_MARGIN * 1e12,
             "strobe_offset_ps": none_or(found["settle_preset"]["strobe_offset_s"], 1e12),
             "transistor_strobe_offset_ps": none_or(found["transistor_preset"]["strobe_offset_s"], 1e12),
             "fit_frequency_ppm": found["fit"]["history"][-1]["frequency_ppm"],
@@ -714,7 +779,9 @@ def main():
     lines = [f"{name} = {value:.6g}" for name, value in printed.items() if value is not None]
     (setting.folder / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    if printed.get("beta") is None:
+    if "no_null" in found:
+        print(f"loop: no run, because the tank has no null to aim at: {found['no_null']}", file=sys.stderr)
+    elif printed.get("beta") is None:
         print("loop: the step response gives no injection ratio", file=sys.stderr)
     return 0
 

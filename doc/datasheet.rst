@@ -129,10 +129,11 @@ mean supply power in the block's testbench.
      - 29 % over budget at tt, 2.25 mW at fast
    * - bbpd
      - with ref_rx and injector 1.0 mW, strobe trim about 2 ps a step
-     - 0.125 mW, trim 1.7 to 1.8 ps a step over 26 ps, sampler time constant
-       about 30 ps (bbpd, bbpd_meta)
-     - the strobe replica matches the pulse and divider path at tt but is
-       35 ps early at fast and 95 ps early at slow, beyond the trim
+     - 0.135 mW, trim 1.63 to 1.67 ps a step over 24.6 ps, sampler time
+       constant about 30 ps (bbpd, bbpd_meta)
+     - the replica's fixed load (54 fF) puts the strobe on the loop's aim
+       near the null at tt (0.4 ps left after trim); at fast the offset is
+       23 ps beyond the trim, and the replica does not track the path
    * - out_buffer
      - 2.5 mW, 30 fF on each tank node
      - 2.22 mW, 0.88 to 0.96 V differential swing into 50 fF, rise 42 ps,
@@ -152,17 +153,24 @@ CPU for 1.2 us at tt (doc/notes/loop-two-run.md). It first runs the tuning
 deck of the whole top level on transistors, fits behavioural stand-ins of
 the oscillator and dividers to it (frequency within 20 ppm, fine step and
 amplitude within 5 %, div32r's place on the tank within 3 ps), and measures
-the pulse and strobe delays and the StrongARM's balance point. The settling
+the StrongARM's balance point. A hold run on transistors (injection on, the
+reference at the free-running frequency over 32) gives the pulse and strobe
+delays and the pulse's null, the place late of the pulse centre at which the
+tank is held. The stand-in core has no null of its own, so its free
+frequency is raised until it is held at the transistors' null, and the loop
+is aimed 8 ps early of that null, inside the coupled switch's hold range
+(doc/notes/loop-null-aim.md). The settling
 run (stand-ins for the oscillator and dividers, every other block on
-transistors, logic in d_cosim, lock count 16) starts about 50 ps from lock
-and runs 0.85 us. Lock is a phase error within ±12.5 ps of the pulse centre
-and a mean frequency within 10 ppm over its last 50 reference cycles, with
-lock asserted by the logic throughout. The transistor run (every block on
+transistors, logic in d_cosim, lock count 16) starts 2 LSB fast and 40 ps
+early of that aim and runs 1.0 us. Lock is a phase error within ±12.5 ps of
+the aim and a mean frequency within 10 ppm over its last 50 reference
+cycles, with lock asserted by the logic throughout. The transistor run (every block on
 transistors, logic in d_cosim) starts in lock from the settled codes, runs
 six steady reference cycles and then six after a 20 ps reference step. It
 passes when every steady cycle holds 32 tank cycles and one div32r edge
 within ±12.5 ps, and the step is corrected with the right sign. The table
-gives the figures of the sign-off run at each corner (schematic).
+gives the figures of the development runs at each corner (schematic,
+bench/loop.py --corner, runs loop_tt5, loop_slow4 and loop_fast4).
 
 .. list-table::
    :header-rows: 1
@@ -173,67 +181,80 @@ gives the figures of the sign-off run at each corner (schematic).
      - slow
      - fast
    * - Band, fine step near lock
-     - 34, 483 kHz
+     - 35, 481 kHz
      - 15, 429 kHz
-     - 60, 544 kHz
+     - 61, 541 kHz
+   * - Null, late of the pulse centre (hold run on transistors)
+     - 22.3 ps
+     - none, the tank slips
+     - 18.6 ps
+   * - Stand-in frequency raised to hold it at the null
+     - 382 ppm
+     - no run
+     - 399 ppm
+   * - Sampler balance, strobe offset left after trim
+     - 42.0 ps, -0.4 ps
+     - no run
+     - 22.2 ps, 23.3 ps
    * - Settling run: worst phase error, frequency error
-     - 3.1 ps, -0.4 ppm
-     - 3.7 ps, 9.6 ppm
-     - 5.7 ps, 10.3 ppm
+     - 4.1 ps, -0.6 ppm
+     - no run
+     - 13.5 ps, 3.8 ppm
    * - Settling run: lock asserted, locked
      - yes, yes
-     - no, no
-     - no, no
-   * - Sampler balance, strobe offset left after trim
-     - 42.0 ps, 0.3 ps
-     - 77.0 ps, 78.5 ps
-     - 22.2 ps, 27.2 ps
+     - no run
+     - yes, no
+   * - Settling run: settled code less the code for 32 × fREF, place from
+       the null
+     - -0.36 LSB, 5.5 ps early
+     - no run
+     - -8.6 LSB, 24.9 ps early
    * - Transistor run: tank cycles and div32r edges a cycle
      - 32 and 1
-     - 32 and 1 to 2
+     - no run
      - 32 and 1
-   * - Transistor run: worst steady phase error
-     - 7.6 ps
-     - 13.9 ps
-     - 18.8 ps
+   * - Transistor run: worst steady phase error, place from the null
+     - 6.5 ps, 3.6 ps early
+     - no run
+     - 17.7 ps, 18.7 ps early
    * - Transistor run: step sign, β (bandwidth)
-     - right, 0.43 (11.1 MHz)
-     - right, 0.21 (4.7 MHz)
-     - right, 0.22 (5.0 MHz)
+     - right, 0.49 (13.3 MHz)
+     - no run
+     - right, no decay to fit
    * - Reference spur (transistor run)
-     - -26.5 dBc
-     - -24.4 dBc
-     - -23.4 dBc
+     - -43.5 dBc
+     - no run
+     - -27.5 dBc
    * - Analog power, DCO amplitude (transistor run)
-     - 16.6 mW, 0.68 V
-     - 15.3 mW, 0.70 V
-     - 18.0 mW, 0.64 V
+     - 16.6 mW, 0.66 V
+     - no run
+     - 18.0 mW, 0.61 V
    * - CPU: settling run, transistor run, whole bench
-     - 21, 13, 45 min
-     - 20, 11, 45 min
-     - 21, 14, 52 min
+     - 8.3, 4.2, 26 min
+     - none, none, 7.5 min
+     - 8.9, 4.3, 27 min
    * - loop.locked
      - 1
      - 0
      - 0
 
-The figure below is the settling run's lock transient at tt: the phase
-error against the pulse centre for each reference cycle, the fine code and
-the logic's lock flag.
+The figure below is the settling run's lock transient at tt (loop_tt5): the
+phase error against the aim, 8 ps early of the null, for each reference
+cycle, the fine code and the logic's lock flag.
 
 .. image:: lock_transient_tt.png
 
-At slow and fast the strobe replica misses the sampler's decision point by
-more than the 4-bit trim reaches, so early holds one value and the fine code
-walks, and the logic never asserts lock. At slow, div16's sampling clock also
-fails near 4.0 GHz and gives two div32r edges in one reference cycle
-(doc/notes/div-slow-4ghz.md). The reference spur misses the -40 dBc limit at
-every corner, because each pulse of the capacitively coupled injector delays
-the tank by about 13.6 ps, which the FTL takes up as a frequency offset
-(doc/notes/loop-pull-spur.md). β at tt is 0.43, against 0.32 in the first
-whole-loop run, which measured it with the strobe trim set the wrong way
-(doc/notes/loop-strobe-balance.md). The analog power is the mean supply power of the
-transistor run over its steady cycles, without the logic.
+At tt the tank settles within 6 ps of the null, the fine code within 0.4 LSB
+of the code for 32 × fREF, and the spur is -43.5 dBc, against -26.5 dBc when
+the bench aimed the tank at the pulse centre. At slow the coupled switch has
+no null, so the loop cannot be aimed and is not run, and div16's sampling
+clock also fails near 4.0 GHz there (divider coherence 0.69,
+doc/notes/div-slow-4ghz.md). At fast the strobe replica misses the aim by
+23.3 ps more than the 4-bit trim reaches, so the loop settles 25 ps early of
+the null, every pulse corrects several picoseconds and the spur is
+-27.5 dBc. β from the step at tt is 0.49, above the 0.45 that 12.5 MHz
+allows. The analog power is the mean supply power of the transistor run over
+its steady cycles, without the logic.
 
 5. Open items
 =============

@@ -210,11 +210,13 @@ shown.
        higher free frequency, the tank gains 13.6 ps between pulses and the
        spur is -25.4 dBc. The fine code also settles 17 codes low.
      - critical
-     - Not fixed yet. The switch must leave the tank capacitance unchanged
-       while it is closed, or the pull must fall below about 1 ps a cycle.
-       The loop bench aims the band search at the pulled frequency.
-     - Loop bench (loop.ref_spur_dbc, loop.pull_mhz); reference_spur stays
-       open in signoff/pending.
+     - Most of the spur came from the bench's aim at the pulse centre. The
+       coupled switch has a null 22.3 ps late of the centre at tt, and the
+       loop bench now aims the tank 8 ps early of it (finding 21). At slow
+       the coupled switch has no null, and the plan's fix is the switch
+       straight across the tank (L1).
+     - Loop bench (loop.null_offset_ps, loop.transistor_from_null_ps,
+       loop.ref_spur_dbc); reference_spur stays open in signoff/pending.
    * - 18
      - In the closed loop at tt each pulse removes 0.51 to 0.53 of a
        reference phase step, against 0.41 in the injector's testbench with a
@@ -248,3 +250,105 @@ shown.
        from the bias block.
      - Loop bench at slow (loop.divider_coherence); lock_corners stays open
        in signoff/pending.
+   * - 21
+     - The settling run's tanh core is fitted in frequency, fine step,
+       amplitude and divider place, but not in its response to a pulse. With
+       the reference at its free-running frequency over 32 it slips 6.6 ps
+       a reference cycle at tt, where the transistors are held 22.3 ps late
+       of the pulse centre. Aimed at that null, the loop slipped: the
+       detector decided 5.5 ps late of it, past the stand-in's hold range.
+     - critical
+     - The loop bench reads the null on transistors in a hold run, raises
+       the stand-in's free frequency until it is held at that null (370 to
+       382 ppm at tt), and aims the loop 8 ps early of it. The strobe
+       replica's fixed load moved the strobe 18.4 ps later so that the
+       4-bit trim reaches that aim.
+     - Loop bench (loop.null_offset_ps, loop.stand_in_share_ppm,
+       loop.settle_from_null_ps, loop.transistor_from_null_ps).
+   * - 22
+     - With the tank near 0.7 V (a centre-tap core), the conducting device
+       of pair B has its drain at the tank's trough, 0.27 V at tt, and its
+       tails need 0.15 V plus their saturation voltage below that. Pair B
+       leaves saturation, and the fine range of an LVT pair B (w=140) falls
+       to 2.8 MHz at tt, against 28.1 MHz at the 1.8 V tank. The present
+       pair B does not tune at all there. No sizing meets the plan.
+     - critical
+     - Not fixed. The plan needs a revision: a trough held at about 0.5 V
+       or more (a lower amplitude, or a higher common mode, which the
+       native switch allows), or pair B coupled to the tank through
+       capacitors (9.5 MHz range and 0.16 to 0.20 V of headroom at tt in a
+       trial, half the step).
+     - Fine pair testbenches on the trial cells (notes on the fine pair at
+       0.7 V and on the centre-tap core); the corners stage stays open.
+
+5. Review of the first loop and of the corners stage
+====================================================
+
+The first transistor loop and the first attempt at the corners were read
+again by a reviewer who had the specification, the revised plan and the
+measured facts. The findings that bear on the tank at 0.8 V are listed
+below with the runs that print their figures. The cells of that stage were
+built as a trial (dco_core at the centre tap, div2 and out_buffer coupled
+through MIM capacitors, a native switch straight across the tank) and kept
+in the project's history, but not taken into spice/, because the fine pair
+has no range at that common mode (finding 22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The coupled injector's 2.25 pF of series capacitance sits across the
+       tank while the switch is closed, so a pulse at the centre delays the
+       tank by 13.6 ps and the first loop showed a -28.7 dBc sawtooth.
+     - critical
+     - The core's current enters at the coil's centre tap and a switch sits
+       straight across the tank. In the trial the native switch (w=58) has
+       its null 2.7 ps from the pulse centre and a -47.8 dBc spur at the
+       null at tt. On the present cells the loop bench aims near the
+       coupled switch's null (finding 21).
+     - Injection bench on the trial cells (loop.ref_spur_dbc on the
+       present cells).
+   * - L5
+     - A complementary core cannot hold a 1.0 V common mode without
+       loading the tank, and at slow the switch's drive would fall.
+     - critical
+     - NMOS core with a PMOS source into the centre tap. The trial core
+       (pair A w=68, 5.1 mA) holds 0.69 V at tt and 0.77 V at ss -40 °C
+       1.71 V, with a start-up margin of 1.88 at slow, below 2. Pair B's
+       tails fail (finding 22).
+     - dco testbench on the trial cells, at the three corners and both
+       crossings.
+   * - L11
+     - An LVT switch with its body on vss is all but off at ss -40 °C with
+       the tank at 0.95 V.
+     - critical
+     - In the trial the native switch keeps 0.88 V of drive above threshold
+       at ss -40 °C 1.71 V and 1.12 to 1.26 V at the three corners. β is
+       0.325 at tt, 0.185 at slow (below 0.19) and 0.447 at fast.
+     - Injection bench on the trial cells at the three corners and both
+       crossings.
+   * - L14
+     - A new injector moves the point where a pulse corrects nothing, beyond
+       the first replica's 4-bit trim.
+     - major
+     - The replica's fixed load went from 30 to 54 fF (18.4 ps at tt), so
+       that the trim reaches the aim near the coupled switch's null.
+     - Loop bench at tt (loop.strobe_offset_ps).
+   * - L19
+     - A switch straight across the tank also has its null off the pulse
+       centre, so a budget for the delay at the centre measures the wrong
+       thing.
+     - major
+     - The loop bench reads the null on transistors and presets the trim
+       near it. The trial's injection bench prints β, the null's offset and
+       the spur at the null; the null lies inside the pulse at every corner
+       and crossing (-2.5 to +22.3 ps), and the spur at the null misses
+       -45 dBc at ss -40 °C 1.71 V (-39.1 dBc).
+     - Loop bench (loop.null_offset_ps); injection bench on the trial
+       cells.

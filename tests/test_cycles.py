@@ -217,3 +217,42 @@ def test_grid_coherence_of_steady_and_spread_edges():
                                             (-10e-12, -10e-12), (125e-12, -125e-12)])
 def test_wrapped_moves_into_one_grid_period(value, wrapped):
     assert cycles.wrapped(value, GRID) == pytest.approx(wrapped, abs=1e-18)
+
+
+def held(offset, n_cycles=12, period=T_REF / 32, motion=0.0):
+    """Crossings held at offset from pulse centres 8 ns apart, moving by
+    motion a cycle."""
+    centres = np.arange(n_cycles + 1) * T_REF + 1e-9
+    crossings = [centre + offset + index * motion + k * period
+                 for index, centre in enumerate(centres[:-1]) for k in range(32)]
+    return np.array(crossings), centres, period
+
+
+@pytest.mark.parametrize("offset", [22e-12, -9e-12])
+def test_held_offset_of_a_held_tank(offset):
+    assert cycles.held_offset(*held(offset)) == pytest.approx(offset, abs=0.05e-12)
+
+
+def test_held_offset_of_the_falling_crossing():
+    # the falling crossing held 22 ps late puts the rising ones half a period away
+    assert cycles.held_offset(*held(22e-12 + T_REF / 64)) == pytest.approx(22e-12, abs=0.05e-12)
+
+
+def test_held_offset_refuses_a_moving_tank():
+    with pytest.raises(ValueError):
+        cycles.held_offset(*held(0.0, motion=2e-12))
+
+
+@pytest.mark.parametrize("motion", [3e-12, -5e-12])
+def test_slip_rate_keeps_its_sign_across_a_wrap(motion):
+    assert cycles.slip_rate(*held(40e-12, n_cycles=30, motion=motion)) == pytest.approx(motion, rel=0.02)
+
+
+def test_held_offset_refuses_garbage():
+    crossings, centres, period = held(0.0)
+    with pytest.raises(ValueError):
+        cycles.held_offset(crossings[::-1], centres, period)
+    with pytest.raises(ValueError):
+        cycles.held_offset(crossings, centres[:3], period)
+    with pytest.raises(ValueError):
+        cycles.held_offset(crossings, centres, 0.0)

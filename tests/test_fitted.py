@@ -107,3 +107,13 @@ def test_a_divider_without_a_place_is_left_unfitted():
     assert better["delay"] == fitted.START["delay"]
     with pytest.raises(RuntimeError):
         fitted.misfit(aim(divider_phase=None), aim())
+
+
+@pytest.mark.parametrize("share", [1.7e-3, -0.8e-3])
+def test_detune_moves_the_frequency_by_the_share(share):
+    params = dict(fitted.START)
+    frequency = 4.0e9
+    total = 1 / ((2 * math.pi * frequency) ** 2 * fitted.L_COIL)
+    moved = fitted.detune(params, share, frequency)
+    assert (total / (total + moved["cfix"] - params["cfix"])) ** 0.5 - 1 == pytest.approx(share, rel=1e-6)
+    assert moved["cunit"] == params["cunit"]

@@ -33,16 +33,18 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | analog power, sum of block testbenches | about 16.7 mW | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
-| closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 3.1 ps worst phase error, -0.4 ppm, lock asserted, 21 min of CPU | loop bench (signoff, settling run) | ±12.5 ps, 10 ppm |
-| closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 7.6 ps worst phase error, step corrected with the right sign, β 0.43 (11.1 MHz), spur -26.5 dBc, 16.6 mW analog, 0.68 V amplitude, 13 min of CPU | loop bench (signoff, transistor run) | locked, -40 dBc, 22 mW |
+| closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 4.1 ps worst phase error, -0.6 ppm, lock asserted, settled 0.36 LSB from the code for 32 × fREF, 8.3 min of CPU | loop bench, development run loop_tt5 (settling run) | ±12.5 ps, 10 ppm |
+| closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 6.5 ps worst phase error, the tank 3.6 ps early of the pulse's null, step corrected with the right sign, β 0.49 (13.3 MHz), spur -43.5 dBc, 16.6 mW analog, 0.66 V amplitude, 3.9 min of CPU | loop bench, development run loop_tt5 (transistor run) | locked, -40 dBc, 22 mW |
 
-The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The lock verdict of that run (5.8 ps) was taken with the strobe trim set the wrong way, the choice that left the fine code walking in the settling run (doc/notes/loop-strobe-balance.md), so it is not quoted as a result. At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
+The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The lock verdict of that run (5.8 ps) was taken with the strobe trim set the wrong way, the choice that left the fine code walking in the settling run (doc/notes/loop-strobe-balance.md), so it is not quoted as a result. The loop bench aims the tank 8 ps early of the pulse's null, the tank phase at which a pulse corrects nothing, which it reads on the transistors at each corner (doc/notes/loop-null-aim.md). The first loop aimed at the pulse centre, 22 ps from that null at tt, and its spur was -26.5 dBc. At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
+
+A trial of the tank at 0.8 V (core current fed into the coil's centre tap, a native switch straight across the tank, div2 and out_buffer coupled to the tank through MIM capacitors) was built with its testbenches and is kept in the project's history (commit 8b8d747), with its figures in doc/notes/. It is not in spice/, because the fine pair's degenerated pair B leaves saturation at that common mode and its fine range falls from 28.1 to 2.8 MHz at tt (doc/design_review.rst, finding 22).
 
 ## 3. Use
 
 The project needs the following tools, all on the machine it was built on: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3.11 (packages in requirements.txt) and the SKY130 PDK under $PDK_ROOT. Sign-off uses the machine's `signoff` command (`signoff run signoff/hodpulse.toml`). Only a run whose last line is SIGNOFF PASS is signed off; today the run ends SIGNOFF OPEN, with every row not met listed in signoff/pending.
 
-The main job, the closed loop at the typical corner in its two runs (about 45 minutes of one core), prints the lock figures and writes the settling run's lock-transient plot to build/loop-runs/tt/lock_transient.png:
+The main job, the closed loop at the typical corner in its two runs (about 26 minutes of one core), prints the lock figures and writes the settling run's lock-transient plot to build/loop-runs/tt/lock_transient.png:
 
     make loop-runs
 

@@ -17,12 +17,23 @@ Vref   vref   0      {vdd}
 Iref   vref   ib_buf 50u
 
 * ------------------------------------------------------------------------------
+* Tank common mode by corner
+* ------------------------------------------------------------------------------
+* The tank rests at pair A's gate-source voltage.  slow and fast_hot share
+* 125 C and 1.71 V, so the process is read from the kit's oxide corner
+* (+1 at ss, 0 at tt, -1 at ff) and the temperature from temper.
+
+.param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
+Bcm    cm     0      v={process > 0.5 ? (temper < 0 ? 0.85 : 0.80) : (process < -0.5 ? (temper > 50 ? 0.69 : 0.73) : 0.76)}
+
+* ------------------------------------------------------------------------------
 * Tank drive
 * ------------------------------------------------------------------------------
-* Each side swings amp/2 about vdd through rsrc, so amp is the differential peak.
+* Each side swings amp/2 about the common mode through rsrc, so amp is the
+* differential peak.
 
-Vtp    srcp   0      dc {vdd} sin({vdd} {amp/2} {fin}) ac 0.5
-Vtn    srcn   0      dc {vdd} sin({vdd} {-amp/2} {fin}) ac -0.5
+Vtp    srcp   cm     dc 0 sin(0 {amp/2} {fin}) ac 0.5
+Vtn    srcn   cm     dc 0 sin(0 {-amp/2} {fin}) ac -0.5
 Rsp    srcp   tankp  {rsrc}
 Rsn    srcn   tankn  {rsrc}
 
@@ -38,9 +49,14 @@ Cloadn outn   0      50f
 set noaskquit
 
 * quiescent supply, without the reference current
+let vcm = 0
 op
 let pbufmw = -i(Vdd) * v(vdd) * 1e3
+let vcm = v(cm)
+let vgate = v(xbuf.gp)
+let vtail = v(xbuf.tail)
 echo "result power_mw $&pbufmw"
+echo "result tank_cm_v $&vcm gate_bias_v $&vgate tail_v $&vtail"
 
 * tank load from the small-signal admittance at 4 GHz
 ac lin 1 4e9 4e9
@@ -50,7 +66,7 @@ let ctankff = ctank * 1e15
 echo "result small_signal_tank_load_ff $&ctankff tank_conductance_s $&gtank"
 
 * swing, edges, duty and large-signal tank load
-foreach a 0.5 1.0
+foreach a 0.5 0.85 1.0
   foreach f 3.9e9 4.0e9 4.1e9
     alterparam fin=$f
     alterparam amp=$a
@@ -75,9 +91,10 @@ foreach a 0.5 1.0
     meas tran tf1 WHEN outd=0 FALL=1 TD=tr1
     meas tran tr2 WHEN outd=0 RISE=2 TD=$&tstart
     meas tran iavg AVG i(Vdd) FROM=$&tstart TO=4n
+    meas tran tailmin MIN v(xbuf.tail) FROM=$&tstart TO=4n
     let wt = 2 * pi * $f * time
     let iin = -i(Vtp)
-    let vin = v(tankp) - v(vdd)
+    let vin = v(tankp) - vcm
     let icos = iin * cos(wt)
     let isin = iin * sin(wt)
     let vcos = vin * cos(wt)
@@ -93,7 +110,7 @@ foreach a 0.5 1.0
     let trps = trise * 1e12
     let tfps = tfall * 1e12
     let pmw = -iavg * v(vdd)[0] * 1e3
-    echo "result amp $a freq $f vpp_diff $&vpp vpp_se $&vsepp trise_ps $&trps tfall_ps $&tfps duty_pct $&duty power_mw $&pmw tank_load_ff $&cin"
+    echo "result amp $a freq $f vpp_diff $&vpp vpp_se $&vsepp trise_ps $&trps tfall_ps $&tfps duty_pct $&duty power_mw $&pmw tank_load_ff $&cin tail_min_v $&tailmin"
   end
 end
 .endc

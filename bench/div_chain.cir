@@ -6,10 +6,7 @@
 .include spice/div2.spice
 .include spice/div16.spice
 
-* The tank amplitude follows the corner supply: 0.5 V differential peak at
-* 1.71 V, 1.0 V at 1.89 V and 0.75 V at typical.
-.param fin=4.0e9 rsrc=100
-.param amp={vdd < 1.75 ? 0.5 : (vdd > 1.85 ? 1.0 : 0.75)}
+.param fin=4.0e9 rsrc=100 amp=0.85
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -21,12 +18,21 @@ Vref    vref   0      {vdd}
 Iref    vref   ib_div 50u
 
 * ------------------------------------------------------------------------------
+* Tank common mode by corner
+* ------------------------------------------------------------------------------
+* The tank rests at pair A's gate-source voltage.  slow and fast_hot share
+* 125 C and 1.71 V, so the process is read from the kit's oxide corner
+* (+1 at ss, 0 at tt, -1 at ff) and the temperature from temper.
+.param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
+Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.85 : 0.80) : (process < -0.5 ? (temper > 50 ? 0.69 : 0.73) : 0.76)}
+
+* ------------------------------------------------------------------------------
 * Tank drive
 * ------------------------------------------------------------------------------
-* Each side swings amp/2 about vdd through rsrc, and the differential voltage
-* rises through zero at t = 0.
-Vtp     srcp   0      dc {vdd} sin({vdd} {amp/2} {fin})
-Vtn     srcn   0      dc {vdd} sin({vdd} {-amp/2} {fin})
+* Each side swings amp/2 about the common mode through rsrc, and the
+* differential voltage rises through zero at t = 0.
+Vtp     srcp   cm     dc 0 sin(0 {amp/2} {fin})
+Vtn     srcn   cm     dc 0 sin(0 {-amp/2} {fin})
 Rsp     srcp   tankp  {rsrc}
 Rsn     srcn   tankn  {rsrc}
 
@@ -70,11 +76,25 @@ Crc     ref_clk 0     5f    $ div16 share of the ref_clk wire
 * at 17 ns, so it is tightened a hundredfold.
 .option chgtol=1e-16
 
+* 0.5 V differential peak is run at the slow corners only, where the
+* oscillator is weakest, and 4.4 GHz at the normal amplitude only.
 .control
 set noaskquit
 let fails = 0
+let runs = 0
+let vcm = 0
+let slowcorner = 0
+op
+let vcm = v(cm)
+let slowcorner = vcm gt 0.78
+echo "div_tank_cm_v" $&vcm
+foreach aset 0.5 0.85
 foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
+let wanted = ($aset gt 0.6) or (slowcorner and ($fset lt 4.2e9))
+if wanted
+  let runs = runs + 1
   alterparam fin=$fset
+  alterparam amp=$aset
   reset
   tran 2p 40n 0 2p
   let period = 1/$fset
@@ -146,8 +166,8 @@ foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
   let tw1 = td1 + 32*period
   meas tran vpeak max v(srcp) from=$&tw0 to=$&tw1
   let omega = 2*pi*$fset
-  let vac = (vpeak - v(vdd)[0])*sin(omega*time)
-  let slope = (vpeak - v(vdd)[0])*omega*cos(omega*time)
+  let vac = (vpeak - vcm)*sin(omega*time)
+  let slope = (vpeak - vcm)*omega*cos(omega*time)
   let itank = (v(srcp) - v(tankp))/1e2
   let qc = itank*slope
   let qq = slope*slope
@@ -203,6 +223,11 @@ foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
   end
   let fails = fails + errs
 
+  * input pair headroom
+  meas tran vtail min v(xdiv2.tail) from=$&tw0 to=$&tw1
+  meas tran vgate avg v(xdiv2.gp) from=$&tw0 to=$&tw1
+
+  echo "div_amp_v" $aset
   echo "div_fin_ghz" $fset
   echo "div_ratio" $&ratio
   echo "div_release_latency_ns" $&latency
@@ -215,7 +240,15 @@ foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
   echo "div_tank_load_parallel_ohm" $&rload
   echo "div_phase_errors" $&errs
   echo "div_phase_sequence" $&seq
+  echo "div_tail_min_v" $&vtail
+  echo "div_gate_bias_v" $&vgate
 end
+end
+end
+if runs < 4
+  let fails = fails + 1
+end
+echo "div_runs" $&runs
 echo "div_fails" $&fails
 .endc
 .end

@@ -10,16 +10,19 @@
 .include spice/div16.spice
 .include preset.spice
 
-.param fin=4.0e9 rsrc=100 amp=0.75
+.param fin=4.0e9 rsrc=100 amp=0.85
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and tank drive
 * ------------------------------------------------------------------------------
+* The tank common mode is set by corner as in the dividers testbench.
+.param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
+Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.85 : 0.80) : (process < -0.5 ? (temper > 50 ? 0.69 : 0.73) : 0.76)}
 Vdd     vdd    0      {vdd}
 Vref    vref   0      {vdd}
 Iref    vref   ib_div 50u
-Vtp     srcp   0      dc {vdd} sin({vdd} {amp/2} {fin})
-Vtn     srcn   0      dc {vdd} sin({vdd} {-amp/2} {fin})
+Vtp     srcp   cm     dc 0 sin(0 {amp/2} {fin})
+Vtn     srcn   cm     dc 0 sin(0 {-amp/2} {fin})
 Rsp     srcp   tankp  {rsrc}
 Rsn     srcn   tankn  {rsrc}
 Vrc     rcs    0      pulse(0 {vdd} 4.975n 50p 50p 3.95n 8n)

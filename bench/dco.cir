@@ -18,15 +18,18 @@
 * Supplies
 * ==============================================================================
 Vdd    vdd  0  {vdd}
-Vct    ct   0  {vdd}
 Vss    vss  0  0
+
+* The core and the bias are metered apart
+Vcore  vdd  vdd_core  0
+Vbias  vdd  vdd_bias  0
 
 * ==============================================================================
 * Oscillator
 * ==============================================================================
 Xcoil  tankp tankn ct vss coil
-Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xbias  vdd_bias vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
+Xcore  tankp tankn ct vdd_core vss ib_core dco_core
 Xfine  tankp tankn vdd vss ib_fine
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22
@@ -155,9 +158,10 @@ Ikick  tankn  tankp  PULSE(0 1m 0 10p 10p 10p 1)
 * ==============================================================================
 * Start-up time is the first crossing of 90% of the settled amplitude.
 .control
-save tankp tankn vdd i(Vct) i(Vdd)
+save tankp tankn ct vdd xfine.sp xfine.sn i(Vcore) i(Vbias) i(Vdd)
 run
 let vd = v(tankp) - v(tankn)
+let vcm = (v(tankp) + v(tankn))/2
 let tmeas = 9n
 let tend = 22n
 meas tran tperiods trig vd val=0 td=$&tmeas rise=1 targ vd val=0 td=$&tmeas rise=41
@@ -167,10 +171,17 @@ meas tran vmin min vd from=$&tmeas to=$&tend
 let amp = (vmax - vmin)/2
 let threshold = 0.9*amp
 meas tran t_start when vd=$&threshold rise=1
-meas tran i_ct avg i(Vct) from=$&tmeas to=$&tend
+meas tran cm avg vcm from=$&tmeas to=$&tend
+meas tran sp_min min v(xfine.sp) from=$&tmeas to=$&tend
+meas tran sn_min min v(xfine.sn) from=$&tmeas to=$&tend
+meas tran i_core avg i(Vcore) from=$&tmeas to=$&tend
+meas tran i_bias avg i(Vbias) from=$&tmeas to=$&tend
 meas tran i_vdd avg i(Vdd) from=$&tmeas to=$&tend
-let p_total = -(i_ct + i_vdd)*v(vdd)[0]
-print freq amp t_start p_total i_ct i_vdd
+let core_current = i_core
+let p_core = i_core*v(vdd)[0]
+let p_oscillator = -(i_vdd + i_bias)*v(vdd)[0]
+let p_total = -i_vdd*v(vdd)[0]
+print freq amp cm sp_min sn_min core_current p_core p_oscillator p_total t_start
 quit
 .endc
 .end

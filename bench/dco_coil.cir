@@ -2,7 +2,7 @@
 .include header.spice
 .include bench/coil.spice
 
-Vct    ct   0  {vdd}
+Vct    ct   0  0.76    $ tank common mode at tt
 Xcoil  tankp tankn ct 0 coil
 Iac    tankn  tankp  DC 0 AC 1
 .ac lin 3 3.5g 4.5g

@@ -9,23 +9,19 @@
 * ==============================================================================
 * Codes
 * ==============================================================================
-* active=0 shorts ib_core and ib_fine, so the pairs are cut off and only the
-* tank loss remains.
 .param band=32
 .param fine=32
 .param gain=8
-.param active=1
 
 * ==============================================================================
 * Supplies and oscillator
 * ==============================================================================
 Vdd    vdd  0  {vdd}
-Vct    ct   0  {vdd}
 Vss    vss  0  0
 
 Xcoil  tankp tankn ct vss coil
 Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xcore  tankp tankn ct vdd vss ib_core dco_core
 Xfine  tankp tankn vdd vss ib_fine
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22
@@ -35,8 +31,10 @@ Xfine  tankp tankn vdd vss ib_fine
 + fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63 fine_pair
 Xband  tankp tankn vdd vss band0 band1 band2 band3 band4 band5 band_bank
 
-Rcore  ib_core  vss  {active ? 1e12 : 1}
-Rfine  ib_fine  vss  {active ? 1e12 : 1}
+* The second run shorts ib_core and ib_fine, so the pairs and the centre-tap
+* source are cut off and only the tank loss remains.
+Rcore  ib_core  vss  1e12
+Rfine  ib_fine  vss  1e12
 
 * ==============================================================================
 * Stand-in loads of the other blocks on the tank
@@ -138,11 +136,25 @@ Iac    tankn  tankp  DC 0 AC 1
 .ac lin 11 3.5g 4.5g
 
 .control
+op
+let cm = (v(tankp) + v(tankn))/2
+let source_vds = abs(@m.xcore.xps.msky130_fd_pr__pfet_01v8[vds])
+let source_vdsat = abs(@m.xcore.xps.msky130_fd_pr__pfet_01v8[vdsat])
+print cm v(ct) v(xfine.sp) source_vds source_vdsat
 run
-let z = v(tankp) - v(tankn)
-let g = real(1/z)
-let f = frequency
-print f g
+let g_active = real(1/(v(tankp) - v(tankn)))
+let b_active = imag(1/(v(tankp) - v(tankn)))
+print frequency g_active b_active
+meas ac f_start when b_active=0
+set start_frequency = "$&f_start"
+alter Rcore = 1
+alter Rfine = 1
+run
+let g_tank = real(1/(v(tankp) - v(tankn)))
+let ratio = (g_tank - ac1.g_active)/g_tank
+print frequency g_tank ratio
+meas ac margin_4g find ratio at=4e9
+meas ac margin find ratio at=$start_frequency
 quit
 .endc
 .end

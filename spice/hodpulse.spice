@@ -5,7 +5,7 @@
 * not part of this netlist either: its ports are the digital ones below.
 
 .subckt hodpulse
-+ ref tankp tankn outp outn clk_logic early phase0 phase1 phase2 phase3 phase4
++ ref tankp tankn ct outp outn clk_logic early phase0 phase1 phase2 phase3 phase4
 + phase5 phase6 phase7 phase8 band0 band1 band2 band3 band4 band5 fine0 fine1
 + fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
 + fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24
@@ -19,7 +19,7 @@
 * Bias and oscillator
 * ------------------------------------------------------------------------------
 xbias      vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-xcore      tankp tankn vss ib_core dco_core
+xcore      tankp tankn ct vdd vss ib_core dco_core
 xfine      tankp tankn vdd vss ib_fine
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22

@@ -156,7 +156,9 @@ Ikick  tankn  tankp  PULSE(0 1m 0 10p 10p 10p 1)
 * ==============================================================================
 * Measures
 * ==============================================================================
-* Start-up time is the first crossing of 90% of the settled amplitude.
+* Start-up time is the first crossing of 90% of the settled amplitude.  The
+* common mode is higher at the zero crossings, where the injection switch
+* acts, than on average, so it is read there too.
 .control
 save tankp tankn ct vdd xfine.sp xfine.sn i(Vcore) i(Vbias) i(Vdd)
 run
@@ -172,6 +174,11 @@ let amp = (vmax - vmin)/2
 let threshold = 0.9*amp
 meas tran t_start when vd=$&threshold rise=1
 meas tran cm avg vcm from=$&tmeas to=$&tend
+meas tran cm_cross1 find vcm when vd=0 td=$&tmeas cross=1
+meas tran cm_cross2 find vcm when vd=0 td=$&tmeas cross=2
+meas tran cm_cross3 find vcm when vd=0 td=$&tmeas cross=3
+meas tran cm_cross4 find vcm when vd=0 td=$&tmeas cross=4
+let cm_cross = (cm_cross1 + cm_cross2 + cm_cross3 + cm_cross4)/4
 meas tran sp_min min v(xfine.sp) from=$&tmeas to=$&tend
 meas tran sn_min min v(xfine.sn) from=$&tmeas to=$&tend
 meas tran i_core avg i(Vcore) from=$&tmeas to=$&tend
@@ -181,7 +188,7 @@ let core_current = i_core
 let p_core = i_core*v(vdd)[0]
 let p_oscillator = -(i_vdd + i_bias)*v(vdd)[0]
 let p_total = -i_vdd*v(vdd)[0]
-print freq amp cm sp_min sn_min core_current p_core p_oscillator p_total t_start
+print freq amp cm cm_cross sp_min sn_min core_current p_core p_oscillator p_total t_start
 quit
 .endc
 .end

@@ -10,12 +10,13 @@
 * The sources sit on vss, so the tank common mode is the gate-source voltage
 * of this pair at what the centre-tap source leaves after pair B's tails.  In
 * oscillation the mean falls about 0.16 V below the rest level, because the
-* pair conducts only near the crests, so the width is set on the running
-* level: 0.75 V at tt, where w=160 gives 0.59 V.
-XMA1   tankp  tankn  vss  vss  sky130_fd_pr__nfet_01v8  w=44 l=0.15 nf=8
-+ ad=6.38 as=7.98 pd=46.3 ps=57.9       $ 1.85 mA each, 42 uA/um at rest, tt
-XMA2   tankn  tankp  vss  vss  sky130_fd_pr__nfet_01v8  w=44 l=0.15 nf=8
-+ ad=6.38 as=7.98 pd=46.3 ps=57.9       $ matched to XMA1
+* pair conducts only near the crests.  The width trades that level against
+* the start-up margin at slow: 8 um more lowers the level by about 20 mV and
+* raises the margin by about 0.1.
+XMA1   tankp  tankn  vss  vss  sky130_fd_pr__nfet_01v8  w=68 l=0.15 nf=8
++ ad=9.86 as=12.33 pd=70.3 ps=87.9      $ 1.65 mA each, 24 uA/um at rest, tt
+XMA2   tankn  tankp  vss  vss  sky130_fd_pr__nfet_01v8  w=68 l=0.15 nf=8
++ ad=9.86 as=12.33 pd=70.3 ps=87.9      $ matched to XMA1
 
 * ------------------------------------------------------------------------------
 * Reference mirror, 2 to 1
@@ -26,16 +27,18 @@ XMS    pgate  ib_core  vss  vss  sky130_fd_pr__nfet_01v8  w=8 l=0.5 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.2       $ two fingers of XMD, 100 uA
 
 * ------------------------------------------------------------------------------
-* Centre-tap source, 55 to 1
+* Centre-tap source, 51 to 1
 * ------------------------------------------------------------------------------
-* XPS carries pair A and pair B together, 5.5 mA.  At gm/ID 8 it needs about
+* XPS carries pair A and pair B together, 5.1 mA.  The amplitude follows this
+* current and reaches 1.0 V at fast, so it is not raised for start-up margin,
+* which the width of pair A gives more cheaply.  At gm/ID 8 XPS needs about
 * 0.25 V across it, against 0.86 V left between a 1.71 V supply and a 0.85 V
-* centre tap.  Its 128 um2 of drain junction (about 0.2 pF) loads only the
+* centre tap.  Its 118 um2 of drain junction (about 0.2 pF) loads only the
 * common mode, so the width is set by density alone.
 XPD    pgate  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=0.25 nf=2
 + ad=2.32 as=4.64 pd=16.6 ps=33.2       $ 100 uA, 6.3 uA/um, gm/ID 8 at tt
-XPS    ct     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=880 l=0.25 nf=110
-+ ad=127.6 as=129.9 pd=911.9 ps=928.5   $ 110 fingers of 8 um, 5.5 mA
+XPS    ct     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=816 l=0.25 nf=102
++ ad=118.3 as=120.6 pd=845.6 ps=862.2   $ 102 fingers of 8 um, 5.1 mA
 
 * ------------------------------------------------------------------------------
 * Wire estimates

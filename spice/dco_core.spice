@@ -33,8 +33,8 @@ XMS    pgate  ib_core  vss  vss  sky130_fd_pr__nfet_01v8  w=8 l=0.5 nf=2
 * current and reaches 1.0 V at fast, so it is not raised for start-up margin,
 * which the width of pair A gives more cheaply.  At gm/ID 8 XPS needs about
 * 0.25 V across it, against 0.86 V left between a 1.71 V supply and a 0.85 V
-* centre tap.  Its 118 um2 of drain junction (about 0.2 pF) loads only the
-* common mode, so the width is set by density alone.
+* centre tap.  Its 118 um2 of drain junction (about 0.15 pF) and 0.18 pF of
+* overlap load only the common mode, so the width is set by density alone.
 XPD    pgate  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=0.25 nf=2
 + ad=2.32 as=4.64 pd=16.6 ps=33.2       $ 100 uA, 6.3 uA/um, gm/ID 8 at tt
 XPS    ct     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=816 l=0.25 nf=102

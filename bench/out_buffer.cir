@@ -19,12 +19,13 @@ Iref   vref   ib_buf 50u
 * ------------------------------------------------------------------------------
 * Tank common mode by corner
 * ------------------------------------------------------------------------------
-* The tank rests at pair A's gate-source voltage.  slow and fast_hot share
-* 125 C and 1.71 V, so the process is read from the kit's oxide corner
-* (+1 at ss, 0 at tt, -1 at ff) and the temperature from temper.
+* The mean common mode of the oscillator in the dco testbench (dco_core note,
+* section 2).  slow and fast_hot share 125 C and 1.71 V, so the process is
+* read from the kit's oxide corner (+1 at ss, 0 at tt, -1 at ff) and the
+* temperature from temper.
 
 .param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
-Bcm    cm     0      v={process > 0.5 ? (temper < 0 ? 0.85 : 0.80) : (process < -0.5 ? (temper > 50 ? 0.69 : 0.73) : 0.76)}
+Bcm    cm     0      v={process > 0.5 ? (temper < 0 ? 0.76 : 0.71) : (process < -0.5 ? (temper > 50 ? 0.71 : 0.63) : 0.68)}
 
 * ------------------------------------------------------------------------------
 * Tank drive

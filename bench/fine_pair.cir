@@ -15,7 +15,7 @@ fine_pair stepped fine code, frequency from averaged periods
 * Code 0 is read from 29 ns, because amplitude and frequency are still
 * settling from start-up before then.
 
-.param gain=8 band=32
+.param gain=8 band=32 vrest=0.76
 .param tstart=50n twin=16n tedge=100p rdrv=500
 
 * ==============================================================================
@@ -23,7 +23,6 @@ fine_pair stepped fine code, frequency from averaged periods
 * ==============================================================================
 
 Vdd    vdd   0     {vdd}
-Vct    ct    0     {vdd}
 Vss    vss   0     0
 Vfss   vssf  0     0
 
@@ -33,7 +32,7 @@ Vfss   vssf  0     0
 
 Xcoil  tankp tankn ct vss coil
 Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xcore  tankp tankn ct vdd vss ib_core dco_core
 Xfine  tankp tankn vdd vssf ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17
 + fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28
@@ -163,9 +162,14 @@ Xf63   fine63  stepbit tstep={tstart+8*twin} level={vdd}
 * Run and measures
 * ==============================================================================
 
-.ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
+* The start-up kick is 20 mV about the tank's rest level.  The operating
+* point puts the kick across the coil's series loss, so 0.2 V would start
+* 170 mA in the coil, which with a current-fed centre tap drove the tank
+* past 3 V at ff 125 C.
+.ic v(tankp)={vrest+0.02} v(tankn)={vrest-0.02}
 .options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
-.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vct) i(Vdd)
+.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vdd)
+.save @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set codes = ( 0 1 2 16 32 33 48 62 63 64 )
@@ -180,6 +184,9 @@ tran 2.5p $&tstop 0 2.5p
 
 * frequency of each code
 let vd = v(tankp) - v(tankn)
+let vcm = (v(tankp) + v(tankn))/2
+let satp = @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let satn = @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 let freq = vector(10)
 let code = vector(10)
 let index = 0
@@ -196,10 +203,25 @@ foreach value $codes
   meas tran vmax max vd from=$&t0 to=$&t1
   meas tran vsp avg v(xfine.sp) from=$&t0 to=$&t1
   meas tran itail avg i(Vfss) from=$&t0 to=$&t1
+  meas tran cm avg vcm from=$&t0 to=$&t1
+  meas tran vsn avg v(xfine.sn) from=$&t0 to=$&t1
+  meas tran vspmin min v(xfine.sp) from=$&t0 to=$&t1
+  meas tran vsnmin min v(xfine.sn) from=$&t0 to=$&t1
+  meas tran vdsatp avg satp from=$&t0 to=$&t1
+  meas tran vdsatn avg satn from=$&t0 to=$&t1
+  let head = vsp - vdsatp
+  if vsn - vdsatn < head
+    let head = vsn - vdsatn
+  end
+  let vsmin = vspmin
+  if vsnmin < vsmin
+    let vsmin = vsnmin
+  end
   let freq[index] = nper/tcross
   let code[index] = $value
   let fnow = freq[index]
   echo FINE code $value f_hz $&fnow f_late_hz $&fhalf amp_v $&vmax vsp_v $&vsp i_fine_a $&itail
+  echo TAIL code $value cm_v $&cm vsp_v $&vsp vsn_v $&vsn vdsat_p_v $&vdsatp vdsat_n_v $&vdsatn headroom_v $&head source_min_v $&vsmin
   let index = index + 1
 end
 

@@ -15,7 +15,7 @@ fine_pair fine range and end steps from averaged periods
 * Code 0 is read from 29 ns, because amplitude and frequency are still
 * settling from start-up before then.
 
-.param gain=8 band=32
+.param gain=8 band=32 vrest=0.76
 .param tstart=50n twin=16n tedge=100p rdrv=500
 
 * ==============================================================================
@@ -23,7 +23,6 @@ fine_pair fine range and end steps from averaged periods
 * ==============================================================================
 
 Vdd    vdd   0     {vdd}
-Vct    ct    0     {vdd}
 Vss    vss   0     0
 Vfss   vssf  0     0
 
@@ -33,7 +32,7 @@ Vfss   vssf  0     0
 
 Xcoil  tankp tankn ct vss coil
 Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xcore  tankp tankn ct vdd vss ib_core dco_core
 Xfine  tankp tankn vdd vssf ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17
 + fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28
@@ -126,63 +125,71 @@ Xf28   fine28  stepbit tstep={tstart+1*twin} level={vdd}
 Xf29   fine29  stepbit tstep={tstart+1*twin} level={vdd}
 Xf30   fine30  stepbit tstep={tstart+1*twin} level={vdd}
 Xf31   fine31  stepbit tstep={tstart+1*twin} level={vdd}
-Xf32   fine32  stepbit tstep={tstart+1*twin} level={vdd}
-Xf33   fine33  stepbit tstep={tstart+1*twin} level={vdd}
-Xf34   fine34  stepbit tstep={tstart+1*twin} level={vdd}
-Xf35   fine35  stepbit tstep={tstart+1*twin} level={vdd}
-Xf36   fine36  stepbit tstep={tstart+1*twin} level={vdd}
-Xf37   fine37  stepbit tstep={tstart+1*twin} level={vdd}
-Xf38   fine38  stepbit tstep={tstart+1*twin} level={vdd}
-Xf39   fine39  stepbit tstep={tstart+1*twin} level={vdd}
-Xf40   fine40  stepbit tstep={tstart+1*twin} level={vdd}
-Xf41   fine41  stepbit tstep={tstart+1*twin} level={vdd}
-Xf42   fine42  stepbit tstep={tstart+1*twin} level={vdd}
-Xf43   fine43  stepbit tstep={tstart+1*twin} level={vdd}
-Xf44   fine44  stepbit tstep={tstart+1*twin} level={vdd}
-Xf45   fine45  stepbit tstep={tstart+1*twin} level={vdd}
-Xf46   fine46  stepbit tstep={tstart+1*twin} level={vdd}
-Xf47   fine47  stepbit tstep={tstart+1*twin} level={vdd}
-Xf48   fine48  stepbit tstep={tstart+1*twin} level={vdd}
-Xf49   fine49  stepbit tstep={tstart+1*twin} level={vdd}
-Xf50   fine50  stepbit tstep={tstart+1*twin} level={vdd}
-Xf51   fine51  stepbit tstep={tstart+1*twin} level={vdd}
-Xf52   fine52  stepbit tstep={tstart+1*twin} level={vdd}
-Xf53   fine53  stepbit tstep={tstart+1*twin} level={vdd}
-Xf54   fine54  stepbit tstep={tstart+1*twin} level={vdd}
-Xf55   fine55  stepbit tstep={tstart+1*twin} level={vdd}
-Xf56   fine56  stepbit tstep={tstart+1*twin} level={vdd}
-Xf57   fine57  stepbit tstep={tstart+1*twin} level={vdd}
-Xf58   fine58  stepbit tstep={tstart+1*twin} level={vdd}
-Xf59   fine59  stepbit tstep={tstart+1*twin} level={vdd}
-Xf60   fine60  stepbit tstep={tstart+1*twin} level={vdd}
-Xf61   fine61  stepbit tstep={tstart+1*twin} level={vdd}
-Xf62   fine62  stepbit tstep={tstart+1*twin} level={vdd}
-Xf63   fine63  stepbit tstep={tstart+2*twin} level={vdd}
+Xf32   fine32  stepbit tstep={tstart+2*twin} level={vdd}
+Xf33   fine33  stepbit tstep={tstart+3*twin} level={vdd}
+Xf34   fine34  stepbit tstep={tstart+3*twin} level={vdd}
+Xf35   fine35  stepbit tstep={tstart+3*twin} level={vdd}
+Xf36   fine36  stepbit tstep={tstart+3*twin} level={vdd}
+Xf37   fine37  stepbit tstep={tstart+3*twin} level={vdd}
+Xf38   fine38  stepbit tstep={tstart+3*twin} level={vdd}
+Xf39   fine39  stepbit tstep={tstart+3*twin} level={vdd}
+Xf40   fine40  stepbit tstep={tstart+3*twin} level={vdd}
+Xf41   fine41  stepbit tstep={tstart+3*twin} level={vdd}
+Xf42   fine42  stepbit tstep={tstart+3*twin} level={vdd}
+Xf43   fine43  stepbit tstep={tstart+3*twin} level={vdd}
+Xf44   fine44  stepbit tstep={tstart+3*twin} level={vdd}
+Xf45   fine45  stepbit tstep={tstart+3*twin} level={vdd}
+Xf46   fine46  stepbit tstep={tstart+3*twin} level={vdd}
+Xf47   fine47  stepbit tstep={tstart+3*twin} level={vdd}
+Xf48   fine48  stepbit tstep={tstart+3*twin} level={vdd}
+Xf49   fine49  stepbit tstep={tstart+3*twin} level={vdd}
+Xf50   fine50  stepbit tstep={tstart+3*twin} level={vdd}
+Xf51   fine51  stepbit tstep={tstart+3*twin} level={vdd}
+Xf52   fine52  stepbit tstep={tstart+3*twin} level={vdd}
+Xf53   fine53  stepbit tstep={tstart+3*twin} level={vdd}
+Xf54   fine54  stepbit tstep={tstart+3*twin} level={vdd}
+Xf55   fine55  stepbit tstep={tstart+3*twin} level={vdd}
+Xf56   fine56  stepbit tstep={tstart+3*twin} level={vdd}
+Xf57   fine57  stepbit tstep={tstart+3*twin} level={vdd}
+Xf58   fine58  stepbit tstep={tstart+3*twin} level={vdd}
+Xf59   fine59  stepbit tstep={tstart+3*twin} level={vdd}
+Xf60   fine60  stepbit tstep={tstart+3*twin} level={vdd}
+Xf61   fine61  stepbit tstep={tstart+3*twin} level={vdd}
+Xf62   fine62  stepbit tstep={tstart+3*twin} level={vdd}
+Xf63   fine63  stepbit tstep={tstart+4*twin} level={vdd}
 
 * ==============================================================================
 * Run and measures
 * ==============================================================================
 
-.ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
+* The start-up kick is 20 mV about the tank's rest level.  The operating
+* point puts the kick across the coil's series loss, so 0.2 V would start
+* 170 mA in the coil, which with a current-fed centre tap drove the tank
+* past 3 V at ff 125 C.
+.ic v(tankp)={vrest+0.02} v(tankn)={vrest-0.02}
 .options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
-.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vct) i(Vdd)
+.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vdd)
+.save @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-set codes = ( 0 1 63 64 )
+set codes = ( 0 1 32 33 63 64 )
 let tstart = 50n
 let twin = 16n
 let tsettle = 5n
 let nper = 40
-let tstop = tstart + 3*twin + 1n
+let tstop = tstart + 5*twin + 1n
 let nrise = nper + 1
 let nhalf = nper/2 + 1
 tran 2.5p $&tstop 0 2.5p
 
 * frequency of each code
 let vd = v(tankp) - v(tankn)
+let vcm = (v(tankp) + v(tankn))/2
+let satp = @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let satn = @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 let vs = v(xfine.sp) - v(xfine.sn)
-let freq = vector(4)
-let code = vector(4)
+let freq = vector(6)
+let code = vector(6)
 let index = 0
 foreach value $codes
   let t0 = tstart + (index - 1)*twin + tsettle
@@ -198,23 +205,38 @@ foreach value $codes
   meas tran vsmax max vs from=$&t0 to=$&t1
   meas tran vsp avg v(xfine.sp) from=$&t0 to=$&t1
   meas tran itail avg i(Vfss) from=$&t0 to=$&t1
+  meas tran cm avg vcm from=$&t0 to=$&t1
+  meas tran vsn avg v(xfine.sn) from=$&t0 to=$&t1
+  meas tran vspmin min v(xfine.sp) from=$&t0 to=$&t1
+  meas tran vsnmin min v(xfine.sn) from=$&t0 to=$&t1
+  meas tran vdsatp avg satp from=$&t0 to=$&t1
+  meas tran vdsatn avg satn from=$&t0 to=$&t1
+  let head = vsp - vdsatp
+  if vsn - vdsatn < head
+    let head = vsn - vdsatn
+  end
+  let vsmin = vspmin
+  if vsnmin < vsmin
+    let vsmin = vsnmin
+  end
   let freq[index] = nper/tcross
   let code[index] = $value
   let fnow = freq[index]
   echo FINE code $value f_hz $&fnow f_late_hz $&fhalf amp_v $&vmax source_amp_v $&vsmax vsp_v $&vsp i_fine_a $&itail
+  echo TAIL code $value cm_v $&cm vsp_v $&vsp vsn_v $&vsn vdsat_p_v $&vdsatp vdsat_n_v $&vdsatn headroom_v $&head source_min_v $&vsmin
   let index = index + 1
 end
 
 * step per unit between listed codes
 let index = 1
-while index < 4
+while index < 6
   let step = (freq[index - 1] - freq[index])/(code[index] - code[index - 1])/1e3
   let first = code[index - 1]
   let last = code[index]
   echo STEP from $&first to $&last khz $&step
   let index = index + 1
 end
-let range = (freq[0] - freq[3])/1e6
+let range = (freq[0] - freq[5])/1e6
 echo RANGE mhz $&range
 
 * simulation cost

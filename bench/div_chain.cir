@@ -20,11 +20,16 @@ Iref    vref   ib_div 50u
 * ------------------------------------------------------------------------------
 * Tank common mode by corner
 * ------------------------------------------------------------------------------
-* The tank rests at pair A's gate-source voltage.  slow and fast_hot share
-* 125 C and 1.71 V, so the process is read from the kit's oxide corner
-* (+1 at ss, 0 at tt, -1 at ff) and the temperature from temper.
+* The mean common mode of the oscillator in the dco testbench (dco_core note,
+* section 2).  slow and fast_hot share 125 C and 1.71 V, so the process is
+* read from the kit's oxide corner (+1 at ss, 0 at tt, -1 at ff) and the
+* temperature from temper.
 .param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
-Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.85 : 0.80) : (process < -0.5 ? (temper > 50 ? 0.69 : 0.73) : 0.76)}
+Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.76 : 0.71) : (process < -0.5 ? (temper > 50 ? 0.71 : 0.63) : 0.68)}
+Bproc   proc   0      v={process}
+
+* The oscillator's own amplitude at the corner, from the same testbench
+Bamp    oscamp 0      v={process > 0.5 ? (temper < 0 ? 0.51 : 0.75) : (process < -0.5 ? (temper > 50 ? 1.18 : 1.00) : 0.86)}
 
 * ------------------------------------------------------------------------------
 * Tank drive
@@ -71,26 +76,33 @@ Cph6    phase6 0      5f
 Cph7    phase7 0      5f
 Cph8    phase8 0      5f
 Crc     ref_clk 0     5f    $ div16 share of the ref_clk wire
+Crst    rst    0      5f    $ wire estimate, logic to div16
 
 * The default charge tolerance lets the time step collapse on a ref_clk edge
-* at 17 ns, so it is tightened a hundredfold.
+* at 17 ns, so it is tightened a hundredfold.  Without the wire load on rst
+* the step still collapsed there at ss -40 C.
 .option chgtol=1e-16
 
 * 0.5 V differential peak is run at the slow corners only, where the
-* oscillator is weakest, and 4.4 GHz at the normal amplitude only.
+* oscillator is weakest, 4.4 GHz at the normal amplitude only, and the
+* oscillator's own amplitude at 4.0 GHz only.
 .control
 set noaskquit
 let fails = 0
 let runs = 0
 let vcm = 0
 let slowcorner = 0
+let ampcase = 0
 op
 let vcm = v(cm)
-let slowcorner = vcm gt 0.78
+let slowcorner = v(proc) gt 0.5
+let amposc = v(oscamp)
+set amposc = "$&amposc"
 echo "div_tank_cm_v" $&vcm
-foreach aset 0.5 0.85
+foreach aset 0.5 0.85 $amposc
+let ampcase = ampcase + 1
 foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
-let wanted = ($aset gt 0.6) or (slowcorner and ($fset lt 4.2e9))
+let wanted = (ampcase eq 2) or (ampcase eq 1 and slowcorner and ($fset lt 4.2e9)) or (ampcase eq 3 and ($fset eq 4.0e9))
 if wanted
   let runs = runs + 1
   alterparam fin=$fset
@@ -245,7 +257,7 @@ if wanted
 end
 end
 end
-if runs < 4
+if runs < 5
   let fails = fails + 1
 end
 echo "div_runs" $&runs

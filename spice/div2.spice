@@ -14,17 +14,15 @@ xbn1    tail   ib_div vss  vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5  nf=4 ad=2.9
 * Tank coupling and gate bias
 * ------------------------------------------------------------------------------
 * The tank rests at 0.69 to 0.85 V over the corners, too low for this pair's
-* tail, so the gates are coupled through MIM capacitors and held at 3/4 of vdd.
-* That leaves the tail 0.3 V or more at ss cold and keeps the gate peaks below
-* vdd.  The bottom plates face the tank.
+* tail, so the gates are coupled through MIM capacitors and returned to vdd.
+* Keep them at vdd.  With the gates at 3/4 of vdd the tail fell to 0.39 V at
+* the slow corner and clk4's duty cycle moved with amplitude (0.52 at 0.5 V,
+* 0.48 at 0.85 V), beyond what div16's sampling clock tolerates.  The bottom
+* plates face the tank.
 xcin1   tankp  gp     sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0  $ 100 fF, 10x the gate node, 0.9 of the tank swing
 xcin2   tankn  gn     sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
-xrb1    vdd    vb1    vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0  $ one of four equal units, about 34 kohm
-xrb2    vb1    vb2    vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0  $ 13 uA through the divider
-xrb3    vb2    vb3    vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
-xrb4    vb3    vss    vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
-xrg1    vb1    gp     vss sky130_fd_pr__res_xhigh_po w=0.35 l=12   $ 68 kohm, light loss on the tank, settles in 8 ns
-xrg2    vb1    gn     vss sky130_fd_pr__res_xhigh_po w=0.35 l=12
+xrg1    vdd    gp     vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0  $ 34 kohm, 30x the coupling reactance, settles in 4 ns
+xrg2    vdd    gn     vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
 
 * ------------------------------------------------------------------------------
 * CML input pair
@@ -105,7 +103,6 @@ Cwinp   tankp  vss  4f   $ wire estimate, bottom plate and route
 Cwinn   tankn  vss  4f   $ wire estimate, bottom plate and route
 Cwgp    gp     vss  1f   $ wire estimate
 Cwgn    gn     vss  1f   $ wire estimate
-Cwvb    vb1    vss  1f   $ wire estimate
 Cwcmln  cmln   vss  2f   $ wire estimate
 Cwcmlp  cmlp   vss  2f   $ wire estimate
 Cwacp   acp    vss  1f   $ wire estimate

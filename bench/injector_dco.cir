@@ -15,7 +15,7 @@ injector_dco.cir -- injection strength on the oscillator cells
 * Run settings
 * ------------------------------------------------------------------------------
 * bench/injection_beta.py rewrites this line for each run.
-.param fref=125e6 inj=1 w0=0 w1=1 cycles=32
+.param fref=125e6 inj=1 w0=0 w1=1 cycles=32 start=2n
 .param band=32 fine=32 gain=8
 
 .param tref={1/fref} tstop={cycles*tref}
@@ -26,7 +26,7 @@ injector_dco.cir -- injection strength on the oscillator cells
 * ------------------------------------------------------------------------------
 Vdd     vdd   0  {vdd}
 Vddi    vddi  0  {vdd}
-Vref    refs  0  pulse(0 {vdd} {tref/4} 100p 100p {tref/2-100p} {tref})
+Vref    refs  0  pulse(0 {vdd} {start} 100p 100p {tref/2-100p} {tref})
 Rref    refs  ref  50
 
 Ven     inj_en 0 {inj*vdd}
@@ -36,9 +36,9 @@ Vw1     width1 0 {w1*vdd}
 * ------------------------------------------------------------------------------
 * Tank
 * ------------------------------------------------------------------------------
-xcoil   tankp tankn vdd 0 coil
+xcoil   tankp tankn ct 0 coil
 xbias   vdd 0 ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-xcore   tankp tankn 0 ib_core dco_core
+xcore   tankp tankn ct vdd 0 ib_core dco_core
 xfine   tankp tankn vdd 0 ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63 fine_pair
 xband   tankp tankn vdd 0 band0 band1 band2 band3 band4 band5 band_bank
 xlbuf   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ out_buffer bias input
@@ -132,16 +132,17 @@ Vf63   fine63  0  {fine>63 ? vdd : 0}
 * Device under test
 * ------------------------------------------------------------------------------
 xrx     ref ref_clk clk_logic vddi 0 ref_rx
-xinj    ref_clk tankp tankn inj_en width0 width1 vddi 0 injector
+xinj    ref_clk tankp tankn ct inj_en width0 width1 vddi 0 injector
 Cstrobe ref_clk   0  15f    $ bbpd strobe replica input
 Cdiv16  ref_clk   0  5f     $ div16 reference input
 Cwref   ref_clk   0  20f    $ wire estimate, reference bus
 Clogic  clk_logic 0  30f    $ logic clock tree
 
-.ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
+.ic v(tankp)=1.0 v(tankn)=0.6
 .options method=trap
 
 .control
+save all @m.xinj.xsw.msky130_fd_pr__nfet_03v3_nvt[vth]
 tran 1p $&tstop 0 5p
 meas tran idd_i avg i(vddi) from=$&tref to=$&tstop
 meas tran idd_o avg i(vdd) from=$&tref to=$&tstop
@@ -149,6 +150,6 @@ let p_inj = -idd_i*supply
 echo "injector_power_w" $&p_inj
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(tankp)-v(tankn) v(xinj.gate) v(ref) v(ref_clk) v(clk_logic)
+wrdata waves.txt v(tankp)-v(tankn) v(xinj.gate) v(ref) v(ref_clk) v(clk_logic) (v(tankp)+v(tankn))/2 @m.xinj.xsw.msky130_fd_pr__nfet_03v3_nvt[vth]
 .endc
 .end

@@ -13,27 +13,37 @@ The ports are listed in the table below.
 | vdd, vss | supply | XPS and the PMOS diode on vdd, pair A and the mirror on vss |
 | ib_core | in | 50 uA reference from the bias block |
 
-XPS needs 0.15 to 0.27 V of saturation voltage and has 0.86 to 1.08 V across it at rest over the corners of section 2. It has 204 um² of gate and 118 um² of drain junction, and its drain loads only the common mode (about 0.15 pF of junction and 0.18 pF of overlap at tt). Pair A has 20.4 um² of gate. The wire estimates are 8 fF on each tank node, 25 fF on ct, 15 fF on the PMOS gate and 5 fF on ib_core.
+XPS needs 0.15 to 0.27 V of saturation voltage and has 0.84 to 1.09 V across it at rest over the corners of section 2. It has 204 um² of gate and 118 um² of drain junction, and its drain loads only the common mode (about 0.15 pF of junction and 0.18 pF of overlap at tt). Pair A has 20.4 um² of gate. The wire estimates are 8 fF on each tank node, 25 fF on ct, 15 fF on the PMOS gate and 5 fF on ib_core.
 
-In oscillation pair A conducts only near the crests, so the mean common mode falls 0.08 to 0.18 V below the rest level. At the zero crossings, where the injection switch acts, it is 5 to 30 mV above the mean. The width of pair A sets that level and also most of the start-up margin (section 3).
+In oscillation pair A conducts only near the crests, so the mean common mode falls 0.08 to 0.18 V below the rest level. At the zero crossings, where the injection switch acts, it is 10 to 40 mV above the mean. The width of pair A sets that level and also most of the start-up margin (section 3).
 
 ## 2. Results by corner
 
-The table gives the dco testbench (band 32, fine 32, gain 8, stand-in loads of the other blocks) and the start-up margin from the margin testbench at each corner. The common mode is the mean of (tankp+tankn)/2 from 9 to 22 ns, and the crossing value is the mean over four zero crossings. The margin is the negative conductance of both pairs over the tank loss at the small-signal resonance, with the tank loss taken with ib_core and ib_fine shorted. The current is what dco_core draws from vdd, pair B's share included, and the power is that of dco_core and fine_pair without the bias block. The fine pair was the LVT pair B (w=140) with l=0.15 tails and no fixed source capacitor, as it then stood, before it was final.
+The table gives the dco testbench (band 32, fine 32, gain 8, stand-in loads of the other blocks) and the start-up margin from the margin testbench at each corner, with the committed fine pair (nfet_01v8 pair B, w=35). The common mode is the mean of (tankp+tankn)/2 from 9 to 22 ns, and the crossing value is the mean over four zero crossings. The margin is the negative conductance of both pairs over the tank loss at the small-signal resonance, with the tank loss taken with ib_core and ib_fine shorted. The current is what dco_core draws from vdd, pair B's share included, and the power is that of dco_core and fine_pair without the bias block.
 
 | corner | CM mean (V) | CM at crossings (V) | CM at rest (V) | amplitude (V diff. peak) | frequency (GHz) | core current (mA) | power (mW) | margin | pair B source min. (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.679 | 0.706 | 0.820 | 0.862 | 3.805 | 5.28 | 9.51 | 2.25 | 0.012 |
-| slow | 0.713 | 0.736 | 0.811 | 0.745 | 3.605 | 5.45 | 9.33 | 1.77 | 0.015 |
-| fast | 0.628 | 0.657 | 0.805 | 0.999 | 4.007 | 5.44 | 10.29 | 3.52 | 0.006 |
-| ss -40 °C 1.71 V | 0.757 | 0.775 | 0.845 | 0.514 | 3.620 | 3.38 | 5.79 | 1.80 | 0.027 |
-| ff 125 °C 1.71 V | 0.712 | 0.717 | 0.796 | 1.178 | 3.955 | 7.79 | 13.32 | 2.56 | 0.014 |
+| tt | 0.688 | 0.720 | 0.844 | 0.934 | 3.918 | 5.27 | 9.49 | 2.44 | 0.020 |
+| slow | 0.740 | 0.765 | 0.852 | 0.786 | 3.687 | 5.43 | 9.29 | 1.88 | 0.036 |
+| fast | 0.636 | 0.675 | 0.814 | 1.079 | 4.166 | 5.43 | 10.27 | 3.70 | 0.009 |
+| ss -40 °C 1.71 V | 0.772 | 0.790 | 0.865 | 0.533 | 3.692 | 3.37 | 5.77 | 1.93 | 0.016 |
+| ff 125 °C 1.71 V | 0.744 | 0.761 | 0.829 | 1.270 | 4.126 | 7.73 | 13.22 | 2.73 | 0.035 |
 
-Each row comes from build/dev/dco/dco_CORNER_w68 and build/dev/dco/dco_margin_CORNER_w68, which also hold the fine pair that was simulated. The schematic is spice/dco_core.spice. With the fine pair's previous state (l=0.25 tails of 296 um and the fixed source capacitor, build/dev/dco/snap/) the margin was 2.58 / 2.06 / 3.76 / 2.08 / 2.91 in the same order, the common mode was within 12 mV and the amplitude within 0.02 V of the table, and pair B's sources reached 0.020 to 0.073 V.
+Each row comes from build/dev/dco/final/dco_CORNER and build/dev/dco/final/dco_margin_CORNER, and the schematic is spice/dco_core.spice. The committed fine pair was sized for a tank at 1.8 V and does not work at this level (fine_pair: degenerated pair B with the tank near 0.7 V, section 5), so the width of pair A was set with the best LVT cell of that trial (pair B w=140, tails w=296 l=0.25). The table below gives the same testbenches with that cell (build/dev/dco/snap/).
+
+| corner | CM mean (V) | CM at crossings (V) | amplitude (V diff. peak) | frequency (GHz) | core current (mA) | power (mW) | margin | pair B source min. (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.671 | 0.703 | 0.871 | 3.806 | 5.29 | 9.53 | 2.58 | 0.048 |
+| slow | 0.709 | 0.737 | 0.764 | 3.602 | 5.46 | 9.34 | 2.06 | 0.069 |
+| fast | 0.617 | 0.649 | 0.995 | 4.012 | 5.45 | 10.31 | 3.76 | 0.020 |
+| ss -40 °C 1.71 V | 0.752 | 0.773 | 0.529 | 3.614 | 3.38 | 5.79 | 2.08 | 0.073 |
+| ff 125 °C 1.71 V | 0.703 | 0.711 | 1.178 | 3.957 | 7.80 | 13.34 | 2.91 | 0.042 |
+
+A third state of the fine pair, the same pair B with l=0.15 tails and no fixed source capacitor, gave a margin of 1.77 at slow and 1.80 at ss -40 °C (build/dev/dco/dco_CORNER_w68), so the margin at slow moves by 0.3 with pair B alone.
 
 ## 3. Width of pair A
 
-The table gives the trade that sets the width, at 5.1 mA and with the earlier fine pair (build/dev/dco/lit/). The headroom is the mean common mode at ff 125 °C 1.71 V less pair B's gate-source voltage there (0.573 V at 0.9 mA with its source at 0.15 V, w=140, body on vss, from an operating point in build/dev/dco/pairb/).
+The table gives the trade that sets the width, at 5.1 mA and with the LVT cell of section 2 (build/dev/dco/lit/). The headroom is the mean common mode at ff 125 °C 1.71 V less pair B's gate-source voltage there (0.573 V at 0.9 mA with its source at 0.15 V, w=140, body on vss, from an operating point in build/dev/dco/pairb/).
 
 | pair A width (um) | margin at slow | CM at tt (V) | CM at ff 125 °C (V) | pair B headroom there (V) |
 |---|---|---|---|---|
@@ -43,7 +53,7 @@ The table gives the trade that sets the width, at 5.1 mA and with the earlier fi
 | 62 | 2.00 | 0.684 | 0.717 | 0.144 |
 | 68 | 2.06 | 0.671 | 0.703 | 0.130 |
 
-The current cannot buy the margin instead, because the amplitude follows it and reaches 1.0 V at fast with 5.1 mA (1.05 V with 5.5 mA), while 8% more current raised the margin at slow by only 3% (2.02 to 2.09 at w=64). A longer channel (l=0.18, w=52) gave the same common mode and margin as l=0.15 at w=44. No width meets a margin of 2 at slow, 0.15 V of headroom for pair B at ff 125 °C and a common mode of about 0.76 V at tt at once. The width was set to 68 um so that the margin holds.
+The current cannot buy the margin instead, because the amplitude follows it and reaches 1.0 V at fast with 5.1 mA (1.05 V with 5.5 mA), while 8% more current raised the margin at slow by only 3% (2.02 to 2.09 at w=64). No width meets a margin of 2 at slow, 0.15 V of headroom for pair B at ff 125 °C and a common mode of about 0.76 V at tt at once. The width was set to 68 um so that the margin holds.
 
 ## 4. Failures and open points
 
@@ -51,8 +61,13 @@ The first cut used w=160, the width in the common-mode table of the known tool f
 
 The following points are still open:
 
-- The common mode at tt is 0.68 V, below the 0.76 V target, for the reason given in section 3.
-- Pair B's headroom at ff 125 °C is 0.139 V against 0.15 V with the table's gate-source voltage (0.712 V less 0.573 V). The lowest mean common mode is at fast (ff -40 °C 1.89 V, 0.628 V), not at ff 125 °C, because the core current there is 48% above tt and raises the level. At fast, pair B's gate-source voltage (0.651 V) is above the mean common mode, and in oscillation its sources reach 6 to 27 mV at every corner.
-- The start-up margin at slow is 1.77 with the fine pair that was simulated and 2.06 with its previous state, so it depends on pair B's share and must be read again once the fine pair is final.
-- The amplitude at ff 125 °C 1.71 V is 1.18 V, above 1.0 V. ib_core there is 75 uA against 51 uA at tt and 33 uA at ss -40 °C, so the core current spans 3.4 to 7.8 mA and the amplitude 0.51 to 1.18 V. That ratio is wider than the 2 to 1 of the window, so no mirror ratio fits both crossings. The previous core behaved the same way (0.53 V and 1.24 V at the two crossings, build/dev/dco/ref/). The bias block's temperature dependence must be reduced to close this.
-- Band 32 runs at 3.805 GHz at tt against 3.952 GHz with the previous core and fine pair. The new core at w=40 with the previous fine pair ran at 3.953 GHz, so the shift comes mostly from the fine pair and partly from the width of pair A. The band bank's span must be checked again.
+- The common mode at tt is 0.67 to 0.69 V, below the 0.76 V target, for the reason given in section 3.
+- The start-up margin at slow is 1.88 with the committed fine pair and 2.06 with the LVT cell, so it depends on pair B's share and must be read again once the fine pair is redesigned.
+- Pair B's headroom at ff 125 °C is 0.130 V against 0.15 V with the LVT cell (0.703 V less 0.573 V). The lowest mean common mode is at fast (ff -40 °C 1.89 V, 0.62 to 0.64 V), not at ff 125 °C, because the core current there is 47% above tt and raises the level. At fast, the LVT cell's gate-source voltage (0.651 V) is above the mean common mode, and in oscillation pair B's sources reach 9 to 73 mV at every corner with either cell.
+- The amplitude at fast is 1.079 V with the committed fine pair, above 1.0 V, and 0.995 V with the LVT cell.
+- The amplitude at ff 125 °C 1.71 V is 1.18 to 1.27 V, above 1.0 V. ib_core there is 74 uA against 51 uA at tt and 32 uA at ss -40 °C, so the core current spans 3.4 to 7.8 mA and the amplitude 0.53 to 1.27 V. That ratio is wider than the 2 to 1 of the window, so no mirror ratio fits both crossings. The previous core behaved the same way (0.53 V and 1.24 V at the two crossings, build/dev/dco/ref/). The bias block's temperature dependence must be reduced to close this.
+- Band 32 runs at 3.918 GHz at tt with the committed fine pair and 3.806 GHz with the LVT cell, against 3.952 GHz with the previous core. The band bank's span must be checked again once the fine pair is final.
+
+## 5. What was run and what was not
+
+Every figure is from the schematic, at band 32, fine 32 and gain code 8, in the dco and margin testbenches at the three corners and both development crossings. Other band, fine and gain codes, mismatch samples, the fine pair, injector and divider testbenches with this cell, and the loop testbench were not run here. The loop testbench's top-level deck still lists the ports of hodpulse without ct and ties the coil's centre tap to vdd, and the behavioural stand-in of dco_core keeps the former ports, so neither matches this cell yet.

@@ -47,7 +47,7 @@ No sizing of this cell meets the plan. The fix has to come from the tank or from
 - the trough (common mode minus the single-ended amplitude) held at about 0.5 V or more at every corner, which needs a lower amplitude or a higher common mode than the switch's limit of 0.85 V at ss -40 °C allows at 0.8 V differential peak;
 - pair B's drains coupled to the tank through capacitors and biased from their own loads, so that its drain level no longer follows the tank's common mode. This changes the architecture and needs the same review.
 
-Development runs of the second fix point the same way. Pair B (lvt w=35) had its drains coupled to the tank through 1 pF MIM capacitors and loaded by 667 ohm kit resistors to vdd, and its gates coupled through 0.45 pF and held at 0.98 V through 45 kohm, with the committed dco_core at tt. With tails of w=133 l=0.5 and the fixed MIM kept, the sources sat at 0.30 to 0.34 V, the headroom was 0.16 to 0.20 V, the steps were 269, 202 and 175 kHz at codes 0, 32 and 63, and the range was 9.5 MHz (build/dev/fine/ends_ac2_tt). Without the fixed MIM the range rose to 12.5 MHz with steps of 238 and 222 kHz at codes 32 and 63, but the first step turned negative (-23 kHz) and the headroom at code 0 fell to 0.14 V (build/dev/fine/ends_ac3_tt). At ff 125 °C a version with tails of w=66.6 l=0.5 tuned 11.3 MHz and stayed monotonic, but its tails had no headroom (-0.06 V) and the amplitude reached 1.25 V differential peak (build/dev/fine/ends_ac_fast_hot). The steps are still about half of the 440 kHz target, and the loads take pair B's current from vdd instead of the centre tap, which changes the current and the common mode that dco_core sets, so this variant was not carried into the cell.
+Development runs of the second fix point the same way. Pair B (lvt w=35) had its drains coupled to the tank through 1 pF MIM capacitors and loaded by kit resistors of about 670 ohm to vdd, and its gates coupled through 0.45 pF and held at 0.98 V through about 45 kohm, with the committed dco_core at tt. With tails of w=133 l=0.5 and the fixed MIM kept, the sources sat at 0.30 to 0.34 V, the headroom was 0.16 to 0.20 V, the steps were 269, 202 and 175 kHz at codes 0, 32 and 63, and the range was 9.5 MHz (build/dev/fine/ends_ac2_tt). Without the fixed MIM the range rose to 12.5 MHz with steps of 238 and 222 kHz at codes 32 and 63, but the first step turned negative (-23 kHz) and the headroom at code 0 fell to 0.14 V (build/dev/fine/ends_ac3_tt). At ff 125 °C a version with tails of w=66.6 l=0.5 tuned 11.3 MHz and stayed monotonic, but its tails had no headroom (-0.06 V) and the amplitude reached 1.25 V differential peak (build/dev/fine/ends_ac_fast_hot). The steps are still about half of the 440 kHz target, and the loads take pair B's current from vdd instead of the centre tap, which changes the current and the common mode that dco_core sets, so this variant was not carried into the cell.
 
 A deep n-well pair B with its body on its own source was also tried. It raised the source level by about 25 mV in a short run, but its p-well junction adds about 52 fF to each source, and the development ends testbench stopped with a time step too small in the well diode at 0.45 ns.
 

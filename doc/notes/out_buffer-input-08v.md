@@ -19,7 +19,7 @@ The table lists the changes.
 
 ## 2. Results by corner
 
-The output buffer testbench drives each tank node from a sine source through 10 Ω, with the common mode set by corner to the oscillator's mean common mode in the dco testbench (0.68 V at tt, 0.71 V at slow, 0.63 V at fast, 0.76 V at slow_cold and 0.71 V at fast_hot, from the dco_core centre-tap note, section 2), and loads each output with 50 fF. The same runs with the working values used before those figures existed (0.76, 0.80, 0.73, 0.85 and 0.69 V) gave the same figures to the digits shown, because the coupling capacitors block the common mode. The swing is the differential peak-to-peak voltage and the rise time is 20 to 80 % of it, both at 4.0 GHz. The tank load is the small-signal capacitance on one tank node at 4 GHz. Every figure is from the schematic with estimated wire loads, and the schematic is the one committed in e9e6c48.
+The output buffer testbench drives each tank node from a sine source through 10 Ω, with the common mode set by corner to the oscillator's mean common mode in the dco testbench (0.68 V at tt, 0.71 V at slow, 0.63 V at fast, 0.76 V at slow_cold and 0.71 V at fast_hot, from the note "dco_core: core current through the coil's centre tap", section 2), and loads each output with 50 fF. The same runs with the working values used before those figures existed (0.76, 0.80, 0.73, 0.85 and 0.69 V) gave the same figures to the digits shown, because the coupling capacitors block the common mode. The swing is the differential peak-to-peak voltage and the rise time is 20 to 80 % of it, both at 4.0 GHz. The tank load is the small-signal capacitance on one tank node at 4 GHz. Every figure is from the schematic with estimated wire loads, and the schematic is the one committed in e9e6c48.
 
 The table gives the figures at 0.5 and 1.0 V differential peak, with the power at the quiescent point.
 
@@ -31,7 +31,7 @@ The table gives the figures at 0.5 and 1.0 V differential peak, with the power a
 | slow_cold | 0.990 V | 41.2 ps | 1.079 V | 33.7 ps | 2.05 mW | 27.7 fF | 0.42 V | build/dev/div/out_buffer_slow_cold |
 | fast_hot | 0.791 V | 42.2 ps | 0.886 V | 32.4 ps | 2.03 mW | 26.2 fF | 0.54 V | build/dev/div/out_buffer_fast_hot |
 
-The buffer stays within its 2.5 mW and 30 fF budgets (architecture, section 4.4 and section 2) at every corner. The first cut gave 0.881 and 0.956 V, 42.3 ps and 2.13 mW at tt in the same testbench with the tank at vdd (build/dev/div/base_out_buffer_tt), and 0.933, 0.779, 0.976 and 0.777 V at 0.5 V at slow, fast, slow_cold and fast_hot, so the new stage swings at least as far everywhere. The swing still falls at fast and fast_hot, where the load resistors are at their low corner. Duty cycle stays within 49.9 to 50.0 % in every run.
+The buffer stays within its 2.5 mW and 30 fF budgets (hodpulse datasheet, section 3) at every corner. The first cut gave 0.881 and 0.956 V, 42.3 ps and 2.13 mW at tt in the same testbench with the tank at vdd (build/dev/div/base_out_buffer_tt), and 0.933, 0.779, 0.976 and 0.777 V at 0.5 V at slow, fast, slow_cold and fast_hot, so the new stage swings at least as far everywhere. The swing still falls at fast and fast_hot, where the load resistors are at their low corner. Duty cycle stays within 49.9 to 50.0 % in every run.
 
 ## 3. Sizing runs
 

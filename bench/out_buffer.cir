@@ -25,7 +25,7 @@ Iref   vref   ib_buf 50u
 * temperature from temper.
 
 .param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
-Bcm    cm     0      v={process > 0.5 ? (temper < 0 ? 0.76 : 0.71) : (process < -0.5 ? (temper > 50 ? 0.71 : 0.63) : 0.68)}
+Bcm    cm     0      v={process > 0.5 ? (temper < 0 ? 0.77 : 0.74) : (process < -0.5 ? (temper > 50 ? 0.74 : 0.64) : 0.69)}
 
 * ------------------------------------------------------------------------------
 * Tank drive

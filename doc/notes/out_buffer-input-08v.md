@@ -19,7 +19,7 @@ The table lists the changes.
 
 ## 2. Results by corner
 
-The output buffer testbench drives each tank node from a sine source through 10 Ω, with the common mode set by corner to the oscillator's mean common mode in the dco testbench (0.68 V at tt, 0.71 V at slow, 0.63 V at fast, 0.76 V at slow_cold and 0.71 V at fast_hot, from the note "dco_core: core current through the coil's centre tap", section 2), and loads each output with 50 fF. The same runs with the working values used before those figures existed (0.76, 0.80, 0.73, 0.85 and 0.69 V) gave the same figures to the digits shown, because the coupling capacitors block the common mode. The swing is the differential peak-to-peak voltage and the rise time is 20 to 80 % of it, both at 4.0 GHz. The tank load is the small-signal capacitance on one tank node at 4 GHz. Every figure is from the schematic with estimated wire loads, and the schematic is the one committed in e9e6c48.
+The output buffer testbench drives each tank node from a sine source through 10 Ω, with the common mode set by corner to the oscillator's mean common mode in the dco testbench (0.69 V at tt, 0.74 V at slow, 0.64 V at fast, 0.77 V at slow_cold and 0.74 V at fast_hot, with the committed fine pair, from the note "dco_core: core current through the coil's centre tap", section 2), and loads each output with 50 fF. The same runs with the working values used before those figures existed (0.76, 0.80, 0.73, 0.85 and 0.69 V) and with the oscillator's earlier figures (0.68, 0.71, 0.63, 0.76 and 0.71 V) gave the same figures to the digits shown, because the coupling capacitors block the common mode. The swing is the differential peak-to-peak voltage and the rise time is 20 to 80 % of it, both at 4.0 GHz. The tank load is the small-signal capacitance on one tank node at 4 GHz. Every figure is from the schematic with estimated wire loads, and the schematic is the one committed in e9e6c48.
 
 The table gives the figures at 0.5 and 1.0 V differential peak, with the power at the quiescent point.
 

@@ -25,11 +25,11 @@ Iref    vref   ib_div 50u
 * read from the kit's oxide corner (+1 at ss, 0 at tt, -1 at ff) and the
 * temperature from temper.
 .param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
-Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.76 : 0.71) : (process < -0.5 ? (temper > 50 ? 0.71 : 0.63) : 0.68)}
+Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.77 : 0.74) : (process < -0.5 ? (temper > 50 ? 0.74 : 0.64) : 0.69)}
 Bproc   proc   0      v={process}
 
 * The oscillator's own amplitude at the corner, from the same testbench
-Bamp    oscamp 0      v={process > 0.5 ? (temper < 0 ? 0.51 : 0.75) : (process < -0.5 ? (temper > 50 ? 1.18 : 1.00) : 0.86)}
+Bamp    oscamp 0      v={process > 0.5 ? (temper < 0 ? 0.53 : 0.79) : (process < -0.5 ? (temper > 50 ? 1.27 : 1.08) : 0.93)}
 
 * ------------------------------------------------------------------------------
 * Tank drive

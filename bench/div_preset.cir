@@ -17,7 +17,7 @@
 * ------------------------------------------------------------------------------
 * The tank common mode is set by corner as in the dividers testbench.
 .param process={(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
-Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.76 : 0.71) : (process < -0.5 ? (temper > 50 ? 0.71 : 0.63) : 0.68)}
+Bcm     cm     0      v={process > 0.5 ? (temper < 0 ? 0.77 : 0.74) : (process < -0.5 ? (temper > 50 ? 0.74 : 0.64) : 0.69)}
 Vdd     vdd    0      {vdd}
 Vref    vref   0      {vdd}
 Iref    vref   ib_div 50u

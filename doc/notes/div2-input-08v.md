@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The div2 input stage is an NMOS CML pair on a 200 µA tail with 3.5 kΩ loads, followed by self-biased inverters, the squaring chain and the TSPC divide-by-2. Its gates used to sit on the tank at vdd. With the core's current fed into the coil's centre tap, the tank's mean common mode is 0.63 to 0.76 V over the corners and crossings, which would leave the pair's tail no headroom.
+The div2 input stage is an NMOS CML pair on a 200 µA tail with 3.5 kΩ loads, followed by self-biased inverters, the squaring chain and the TSPC divide-by-2. Its gates used to sit on the tank at vdd. With the core's current fed into the coil's centre tap, the tank's mean common mode is 0.64 to 0.77 V over the corners and crossings, which would leave the pair's tail no headroom.
 
 The gates are now coupled to the tank through two cap_mim_m3_1 capacitors of 100 fF and returned to vdd through 34 kΩ of res_xhigh_po each. The pair therefore keeps the operating point of the first cut, and everything after it is unchanged. About 0.9 of the tank swing reaches the gates, the gate nodes settle with a time constant near 4 ns, and the bottom plates face the tank, where their capacitance is carried in a 4 fF wire estimate on each tank node. The gate resistors are the main new loss on the tank (about 27 kΩ in parallel at tt, against 67 kΩ before), which is about 1 % of the coil's 251 Ω. The ports are unchanged.
 
@@ -18,17 +18,17 @@ A gate bias below vdd was tried first and failed at the slow corner (section 3).
 
 ## 2. Results by corner
 
-The dividers testbench drives each tank node from a sine source through 100 Ω and loads div2 with div16, whose outputs carry the detector and wire loads of the top level. The common mode is set by corner to the oscillator's mean common mode in the dco testbench (note "dco_core: core current through the coil's centre tap", section 2). The testbench runs 0.85 V differential peak at 3.9, 4.0, 4.1 and 4.4 GHz at every corner, 0.5 V at 3.9 to 4.1 GHz at slow and slow_cold, and the oscillator's own amplitude at that corner at 4.0 GHz. A run divides cleanly when div32r rises once every 32 tank periods (within 0.01) and the phase code steps by one at each of 34 sampling edges. Power is div2's own supply over one div32r period, and the tank load is the capacitance and parallel resistance on tankp, both at 4.0 GHz and 0.85 V. Every figure is from the schematic with estimated wire loads, and the schematic is the one committed in 8fdf097.
+The dividers testbench drives each tank node from a sine source through 100 Ω and loads div2 with div16, whose outputs carry the detector and wire loads of the top level. The common mode and the oscillator's own amplitude are set by corner to the dco testbench's figures with the committed fine pair (note "dco_core: core current through the coil's centre tap", section 2). Runs with the oscillator's earlier figures (0.68, 0.71, 0.63, 0.76 and 0.71 V) at every corner, and at slow with a working value of 0.80 V, gave the same results at 0.5 and 0.85 V, because the coupling capacitors block the common mode. The testbench runs 0.85 V differential peak at 3.9, 4.0, 4.1 and 4.4 GHz at every corner, 0.5 V at 3.9 to 4.1 GHz at slow and slow_cold, and the oscillator's own amplitude at that corner at 4.0 GHz. A run divides cleanly when div32r rises once every 32 tank periods (within 0.01) and the phase code steps by one at each of 34 sampling edges. Power is div2's own supply over one div32r period, and the tank load is the capacitance and parallel resistance on tankp, both at 4.0 GHz and 0.85 V. Every figure is from the schematic with estimated wire loads, and the schematic is the one committed in 8fdf097.
 
 The table gives one row for each corner.
 
 | corner | tank CM | 0.5 V, 3.9 / 4.0 / 4.1 GHz | 0.85 V, 3.9 / 4.0 / 4.1 GHz | 0.85 V, 4.4 GHz | own amplitude, 4.0 GHz | clk4 duty | power | tank load | run folder |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.68 V | not run | clean / clean / clean | clean | 0.86 V, clean | 0.495 | 2.14 mW | 9.95 fF, 26.8 kΩ | build/dev/div/div_chain_tt |
-| slow | 0.71 V | clean / clean / 33 code errors | clean / clean / 2 code errors | ratio 37.9 | 0.75 V, clean | 0.503 | 1.87 mW | 10.1 fF, 26.2 kΩ | build/dev/div/div_chain_slow |
-| fast | 0.63 V | not run | clean / clean / clean | clean | 1.00 V, clean | 0.492 | 2.40 mW | 9.80 fF, 27.0 kΩ | build/dev/div/div_chain_fast |
-| slow_cold | 0.76 V | fails / fails / fails | fails / fails / fails | fails | 0.51 V, fails | 0.58 in a debug run (section 3.3) | not measured | not measured | build/dev/div/div_chain_slow_cold |
-| fast_hot | 0.71 V | not run | clean / clean / clean | clean | 1.18 V, clean | 0.521 | 2.09 mW | 10.0 fF, 25.2 kΩ | build/dev/div/div_chain_fast_hot |
+| tt | 0.69 V | not run | clean / clean / clean | clean | 0.93 V, clean | 0.495 | 2.14 mW | 9.95 fF, 26.8 kΩ | build/dev/div/div_chain_tt |
+| slow | 0.74 V | clean / clean / 33 code errors | clean / clean / 2 code errors | ratio 37.9 | 0.79 V, clean | 0.503 | 1.87 mW | 10.1 fF, 26.2 kΩ | build/dev/div/div_chain_slow |
+| fast | 0.64 V | not run | clean / clean / clean | clean | 1.08 V, clean | 0.492 | 2.40 mW | 9.80 fF, 27.0 kΩ | build/dev/div/div_chain_fast |
+| slow_cold | 0.77 V | fails / fails / fails | fails / fails / fails | fails | 0.53 V, fails | 0.58 in a debug run (section 3.3) | not measured | not measured | build/dev/div/div_chain_slow_cold |
+| fast_hot | 0.74 V | not run | clean / clean / clean | clean | 1.27 V, clean | 0.521 | 2.09 mW | 10.0 fF, 25.2 kΩ | build/dev/div/div_chain_fast_hot |
 
 The tank load stays within div2's 25 fF budget and the power within its 2.5 mW at tt (hodpulse datasheet, section 3). At slow, 0.5 V and 4.0 GHz the ratio is 31.994, inside the test's 0.01 but further from 32 than the first cut's 32.000. With 68 kΩ gate resistors the same case gave 31.989 and failed (build/dev/div/dbg_vddbias_slow), so the resistors were kept at 34 kΩ for a faster settling of the gate nodes. At tt the first cut gave the same duty cycle (0.495) and power (2.14 mW) with 5.3 fF and 67 kΩ on each tank node, in the same testbench with the tank at vdd (build/dev/div/base_div_chain_tt).
 

@@ -35,10 +35,10 @@ START = 2e-9         # first reference edge of an unaligned run, s
 WINDOW = (2.5e-9, 0.3e-9)   # free-running stretch before a pulse, s
 LOCKED = 0.01        # largest phase slope a cycle counted as locked, rad
 
-# Targets of the plan's injection budget
+# Injection budget
 BETA_RANGE = (0.19, 0.45)
 DRIVE_MIN = 0.15     # V above threshold at the crossing
-SPUR_BUDGET = -45.0  # dBc with the tank at the null
+SPUR_BUDGET = -45.0  # dBc with the tank at the null, the stretch row
 COLUMNS = 8
 
 

@@ -69,12 +69,12 @@ xdrp    gate  p2      vdd vdd sky130_fd_pr__pfet_01v8 w=80   l=0.15 nf=16 ad=11.
 * ------------------------------------------------------------------------------
 * Tank switch
 * ------------------------------------------------------------------------------
-* The native device is used because its threshold sits near zero, so about
-* 1 V of drive is left at the crossing at every corner and it hardly moves
+* The native device is used because its threshold sits near zero, so 0.9 V
+* or more of drive is left at the crossing at every corner and it hardly moves
 * with the tank's common mode. It has no well, so ct is not used here. It
 * also conducts while the gate is still low on the tank's lower node, so
 * the driver keeps fast edges to hold the on-time near the crossing.
-xsw     tankp gate    tankn vss sky130_fd_pr__nfet_03v3_nvt w=58 l=0.5 nf=14 ad=8.41 as=9.61 pd=62.0 ps=70.9  $ beta spread centred on 0.19 to 0.45, about 37 ohm on at tt
+xsw     tankp gate    tankn vss sky130_fd_pr__nfet_03v3_nvt w=58 l=0.5 nf=14 ad=8.41 as=9.61 pd=62.0 ps=70.9  $ beta spread centred on 0.19 to 0.45, about 36 ohm on at tt
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -70,10 +70,15 @@ def mixed_netlist(transistor_text, params, vdd):
     return text
 
 
+def tank_capacitance(frequency):
+    """Capacitance across the coil fixture that resonates at frequency."""
+    return 1 / ((2 * math.pi * frequency) ** 2 * L_COIL)
+
+
 def detune(params, share, frequency):
     """Parameters with the stand-in core's fixed capacitance moved so that
     the free frequency rises by share (a fraction) at the given frequency."""
-    total = 1 / ((2 * math.pi * frequency) ** 2 * L_COIL)
+    total = tank_capacitance(frequency)
     return dict(params, cfix=params["cfix"] + total * ((1 + share) ** -2 - 1))
 
 
@@ -106,7 +111,7 @@ def close_enough(error):
 def improve(params, found, aim):
     """One Newton step of each parameter on its own figure."""
     frequency = found["f_fine16"]
-    total = 1 / ((2 * math.pi * frequency) ** 2 * L_COIL)
+    total = tank_capacitance(frequency)
     amplitude = aim["amplitude_v"] / found["amplitude_v"]
     delay = params["delay"]
     if aim["divider_phase"] is not None:

@@ -297,10 +297,11 @@ def match_null(setting, params, tuning, found_timing):
     frequency is shifted by the share that makes up that difference, so the
     settling run settles at the code and place where the transistors
     would.  A stand-in that slips is moved by its slip rate first."""
-    share, history = 0.0, []
+    transistor_text = setting.netlist.read_text()
+    share, history, held = 0.0, [], []
     for attempt in range(NULL_ATTEMPTS):
         netlist = setting.folder / f"mixed_null{attempt}.spice"
-        netlist.write_text(fitted.mixed_netlist(setting.netlist.read_text(),
+        netlist.write_text(fitted.mixed_netlist(transistor_text,
                                                 fitted.detune(params, share, tuning["f_fine32"]),
                                                 setting.vdd))
         data, _, centres, period = hold_run(setting, netlist, tuning, f"hold_stand_in{attempt}")
@@ -316,9 +317,9 @@ def match_null(setting, params, tuning, found_timing):
         history.append({"share": share, "offset_ps": offset * 1e12})
         if abs(error) <= NULL_MATCH:
             return netlist, {"share_ppm": share * 1e6, "offset_ps": offset * 1e12, "history": history}
-        held = [one for one in history if "offset_ps" in one]
-        if len(held) >= 2 and held[-1]["offset_ps"] != held[-2]["offset_ps"]:
-            slope = (held[-1]["share"] - held[-2]["share"]) / ((held[-1]["offset_ps"] - held[-2]["offset_ps"]) * 1e-12)
+        held.append((share, offset))
+        if len(held) >= 2 and held[-1][1] != held[-2][1]:
+            slope = (held[-1][0] - held[-2][0]) / (held[-1][1] - held[-2][1])
         else:
             slope = -BETA_GUESS / T_REF
         share -= error * slope
@@ -384,7 +385,7 @@ meas tran div32r_at_balance WHEN v(div32r)=$&half RISE=1
 def presets(setting, tuning):
     """Codes of the settling run, before its reference start is known.  The
     start sits POLARITY_LSB from the free-running code for 32 x fREF, on the
-    fast side, and the tank starts PHASE_ERROR early of the null.  A slow
+    fast side, and the tank starts PHASE_ERROR from the aim.  A slow
     tank, or one that starts late of the null, lies where the pulse delays
     it more than it corrects, and slips a whole tank period, which moves
     div32r off the strobe for good."""
@@ -407,7 +408,7 @@ def align(setting, netlist, preset, found_timing, name, align_time, trim_free=Tr
     free at the preset code until the logic enters TRACK, and the first pulse
     belongs to the reference edge first_pulse after the start.  The reference
     is placed so that at that edge a rising tank crossing sits
-    preset["phase_error"] behind the pulse's null
+    preset["phase_error"] behind the lock position
     and, among those places, so that div32r rises next to the strobe once
     locked.  With trim_free the trim takes up what it can of the rest, which
     stays as a strobe offset; otherwise the preset's trim is kept."""
@@ -516,7 +517,8 @@ def loop_run(setting, netlist, preset, name, count, step_edge=None):
 
 
 def cycle_errors(data, edges, preset, vdd):
-    """Mean phase error of every reference cycle against the lock position (the null),
+    """Mean phase error of every reference cycle against the lock position
+    (the aim, HOLD_MARGIN early of the null),
     the error just before the next pulse, and the index of the reference
     edge whose pulse comes first.  inj_en rises after a reference edge but
     can still let that edge's pulse through, so the pulse itself is found."""

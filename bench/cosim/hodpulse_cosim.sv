@@ -32,6 +32,12 @@
 `ifndef FTL_SHIFT
 `define FTL_SHIFT    5
 `endif
+`ifndef FAST_SHIFT
+`define FAST_SHIFT   2
+`endif
+`ifndef FAST_CYCLES
+`define FAST_CYCLES  0
+`endif
 `ifndef AUTO_RESTART
 `define AUTO_RESTART 0
 `endif
@@ -73,7 +79,7 @@ module hodpulse_cosim (
     logic [8:0]  phase;
 
     logic        reg_write;
-    logic [3:0]  reg_addr;
+    logic [4:0]  reg_addr;
     logic [15:0] reg_wdata;
     logic [15:0] reg_rdata;
 
@@ -123,13 +129,15 @@ module hodpulse_cosim (
     localparam int START_WRITE = 2;
 
     hodpulse_logic #(
-        .BAND_RESET       (`PRESET_BAND),
-        .FINE_RESET       ((`PRESET_FINE << 10) + `PRESET_FRAC),
-        .GAIN_RESET       (`PRESET_GAIN),
-        .TRIM_RESET       (`PRESET_TRIM),
-        .WIDTH_RESET      (`PRESET_WIDTH),
-        .LOCK_COUNT_RESET (`LOCK_COUNT),
-        .SHIFT_RESET      (`FTL_SHIFT)
+        .BAND_RESET        (`PRESET_BAND),
+        .FINE_RESET        ((`PRESET_FINE << 10) + `PRESET_FRAC),
+        .GAIN_RESET        (`PRESET_GAIN),
+        .TRIM_RESET        (`PRESET_TRIM),
+        .WIDTH_RESET       (`PRESET_WIDTH),
+        .LOCK_COUNT_RESET  (`LOCK_COUNT),
+        .SHIFT_RESET       (`FTL_SHIFT),
+        .FAST_SHIFT_RESET  (`FAST_SHIFT),
+        .FAST_CYCLES_RESET (`FAST_CYCLES)
     ) logic_top (.*);
 `else
     localparam int FIRST_WRITE = 4;
@@ -144,7 +152,7 @@ module hodpulse_cosim (
         if (!rst_n) begin
             cycle     <= '0;
             reg_write <= 1'b0;
-            reg_addr  <= 4'h0;
+            reg_addr  <= 5'h00;
             reg_wdata <= 16'h0;
         end else begin
             if (cycle != 16'hFFFF)
@@ -153,24 +161,25 @@ module hodpulse_cosim (
             if (START_WRITE > FIRST_WRITE) begin
                 reg_write <= (cycle >= 16'(FIRST_WRITE)) && (cycle < 16'(START_WRITE));
                 case (cycle - 16'(FIRST_WRITE))
-                    16'd0:   {reg_addr, reg_wdata} <= {4'h1, 16'(`PRESET_BAND)};
-                    16'd1:   {reg_addr, reg_wdata} <= {4'h2, 6'(`PRESET_FINE), 10'(`PRESET_FRAC)};
-                    16'd2:   {reg_addr, reg_wdata} <= {4'h3, 16'(`PRESET_GAIN)};
-                    16'd3:   {reg_addr, reg_wdata} <= {4'h4, 16'(`PRESET_TRIM)};
-                    16'd4:   {reg_addr, reg_wdata} <= {4'h5, 16'(`PRESET_WIDTH)};
-                    16'd5:   {reg_addr, reg_wdata} <= {4'h6, 16'(`LOCK_COUNT)};
-                    16'd6:   {reg_addr, reg_wdata} <= {4'h8, 16'(`FTL_SHIFT)};
+                    16'd0:   {reg_addr, reg_wdata} <= {5'h01, 16'(`PRESET_BAND)};
+                    16'd1:   {reg_addr, reg_wdata} <= {5'h02, 6'(`PRESET_FINE), 10'(`PRESET_FRAC)};
+                    16'd2:   {reg_addr, reg_wdata} <= {5'h03, 16'(`PRESET_GAIN)};
+                    16'd3:   {reg_addr, reg_wdata} <= {5'h04, 16'(`PRESET_TRIM)};
+                    16'd4:   {reg_addr, reg_wdata} <= {5'h05, 16'(`PRESET_WIDTH)};
+                    16'd5:   {reg_addr, reg_wdata} <= {5'h06, 16'(`LOCK_COUNT)};
+                    16'd6:   {reg_addr, reg_wdata} <= {5'h08, 8'(`FAST_CYCLES), 4'(`FAST_SHIFT),
+                                                       4'(`FTL_SHIFT)};
                     default: ;
                 endcase
             end
             if (cycle == 16'(START_WRITE)) begin
                 reg_write <= 1'b1;
-                {reg_addr, reg_wdata} <= {4'h0, 16'(3 | (`AUTO_RESTART << 2))};
+                {reg_addr, reg_wdata} <= {5'h00, 16'(3 | (`AUTO_RESTART << 2))};
             end
 `ifdef FTL_SHIFT_LATE
             if (cycle == 16'(START_WRITE + 1 + `LATE_CYCLE)) begin
                 reg_write <= 1'b1;
-                {reg_addr, reg_wdata} <= {4'h8, 16'(`FTL_SHIFT_LATE)};
+                {reg_addr, reg_wdata} <= {5'h08, 16'(`FTL_SHIFT_LATE)};
             end
 `endif
         end

@@ -45,7 +45,7 @@ module cosim_start_test;
     always @(posedge clk) begin
         if (rst_n) begin
             cycle <= cycle + 1;
-            if (track_cycle < 0 && dut.logic_top.state == 3'd2)
+            if (track_cycle < 0 && dut.logic_top.state == 4'd6)
                 track_cycle <= cycle;
         end
     end
@@ -63,12 +63,14 @@ module cosim_start_test;
         expect_equal("div_rst", out_control[11], 0);
         expect_equal("lock count", dut.logic_top.lock_count, `LOCK_COUNT);
         expect_equal("shift at start", dut.logic_top.ftl_shift, `FTL_SHIFT);
+        expect_equal("fast cycles", dut.logic_top.fast_cycles, 0);
         expect_equal("fine preset", dut.logic_top.fine_preset, (`PRESET_FINE << 10) + `PRESET_FRAC);
         for (int k = 0; k < 6; k++)
             expect_equal($sformatf("band%0d node", k), out_band[k], (`PRESET_BAND >> k) & 1);
 
         repeat (`LATE_CYCLE + 4) @(negedge clk);
         expect_equal("shift late", dut.logic_top.ftl_shift, `FTL_SHIFT_LATE);
+        expect_equal("calibration armed", dut.logic_top.cal_armed, 0);
 
         $display("cosim_start track_cycle %0d errors %0d", track_cycle, errors);
         if (track_cycle < 0 || track_cycle > `TRACK_BY)

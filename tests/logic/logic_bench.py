@@ -13,14 +13,22 @@ FRAC = 10
 # ------------------------------------------------------------------------------
 
 CONTROL, BAND, FINE, GAIN, TRIM, WIDTH, LOCK_COUNT, WINDOW, SHIFT = range(9)
-STATUS, CODE, INTEGRATOR, PHASE = 0xC, 0xD, 0xE, 0xF
+SETTLE_COUNT, GAIN_COUNT, GAIN_RULE, BAND_COUNT, ACQUIRE_SET, CALIBRATE, TIMEOUT = range(9, 16)
+STATUS, CODE, INTEGRATOR, PHASE, COUNT, ACQUIRE_CODE, CAL_SHIFT = range(0x10, 0x17)
 
-START, START_TRACK, AUTO_RESTART, ABORT = 1, 2, 4, 8
+START, START_TRACK, AUTO_RESTART, ABORT, CAL_OFF = 1, 2, 4, 8, 16
 
-IDLE, RESTART, TRACK, LOCKED, FAIL = 0, 1, 2, 3, 7
-FAIL_NONE, FAIL_NOT_BUILT, FAIL_SLIP, FAIL_RAIL = 0, 1, 2, 3
+IDLE, SETTLE, GAIN_STATE, BAND_STATE, ALIGN, ACQUIRE, TRACK, LOCKED, FAIL = range(9)
+FAIL_NONE, FAIL_BAND, FAIL_GAIN, FAIL_CAL, FAIL_TIMEOUT, FAIL_SLIP, FAIL_RAIL = range(7)
+STATE_NAMES = ["IDLE", "SETTLE", "GAIN", "BAND", "ALIGN", "ACQUIRE", "TRACK", "LOCKED", "FAIL"]
 
-SETTLE = 4
+# cycles from TRACK's entry to the lock detector's reference
+ARM_CYCLES = 4
+
+
+def shift_word(track, fast=2, fast_cycles=0):
+    """SHIFT register: TRACK's gain, the fast gain and how many cycles it lasts."""
+    return (fast_cycles << 8) | (fast << 4) | track
 
 
 def phase_bits(count):
@@ -86,10 +94,11 @@ def fine_code(dut):
     return code
 
 
-async def start_track(dut, preset, shift=5, lock_count=64, window=2, control=START | START_TRACK):
+async def start_track(dut, preset, shift=5, lock_count=64, window=2, control=START | START_TRACK,
+                      fast_cycles=0):
     """Presets, then start; returns once the start write has been taken (edge T0 passed)."""
     await write(dut, FINE, fixed(preset))
-    await write(dut, SHIFT, shift)
+    await write(dut, SHIFT, shift_word(shift, fast_cycles=fast_cycles))
     await write(dut, LOCK_COUNT, lock_count)
     await write(dut, WINDOW, window)
     await write(dut, CONTROL, control)

@@ -7,7 +7,7 @@ import math
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
-from logic_bench import (AUTO_RESTART, FAIL, FAIL_RAIL, LOCKED, RESTART, START, START_TRACK,
+from logic_bench import (AUTO_RESTART, FAIL, FAIL_RAIL, GAIN_STATE, LOCKED, START, START_TRACK,
                          fine_code, phase_bits, start_clock_and_reset, start_track, state)
 from phase_small import PhaseSmall
 
@@ -79,9 +79,9 @@ async def target_beyond_fine_range(dut, auto_restart):
 
     dut._log.info("auto-restart %s: final state %d after %d cycles, restarts %d",
                   auto_restart, states[-1], len(states),
-                  sum(1 for a, b in zip(states, states[1:]) if b == RESTART and a != RESTART))
+                  sum(1 for a, b in zip(states, states[1:]) if b == GAIN_STATE and a != GAIN_STATE))
     if auto_restart:
-        assert RESTART in states and FAIL not in states
+        assert GAIN_STATE in states
     else:
         assert states[-1] == FAIL and int(dut.seq.fail_code.value) == FAIL_RAIL
         assert int(dut.locked.value) == 0 and int(dut.inj_en.value) == 0

@@ -5,11 +5,13 @@
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
-from logic_bench import (ABORT, AUTO_RESTART, BAND, CODE, CONTROL, FAIL, FAIL_NOT_BUILT,
-                         FAIL_RAIL, FAIL_SLIP, FINE, FRAC, GAIN, IDLE, INTEGRATOR, LOCK_COUNT,
-                         LOCKED, PHASE, RESTART, SETTLE, SHIFT, START, START_TRACK, STATUS,
-                         TRACK, TRIM, WIDTH, WINDOW, fine_code, fixed, integrator, phase_bits,
-                         read, start_clock_and_reset, start_track, state, write)
+from logic_bench import (ABORT, ACQUIRE_SET, ARM_CYCLES, AUTO_RESTART, BAND, BAND_COUNT,
+                         CAL_OFF, CALIBRATE, CODE, CONTROL, FAIL, FAIL_RAIL, FAIL_SLIP, FINE, FRAC,
+                         GAIN, GAIN_COUNT, GAIN_RULE, GAIN_STATE, IDLE, INTEGRATOR, LOCK_COUNT,
+                         LOCKED, PHASE, SETTLE, SETTLE_COUNT, SHIFT, START, START_TRACK, STATUS,
+                         TIMEOUT, TRACK, TRIM, WIDTH, WINDOW, fine_code, fixed, integrator,
+                         phase_bits, read, shift_word, start_clock_and_reset, start_track, state,
+                         write)
 
 ONE = 1 << FRAC
 TOP = (64 << FRAC) - 1
@@ -30,13 +32,18 @@ async def alternate_early(dut, cycles):
 async def registers_read_back(dut):
     await start_clock_and_reset(dut)
     defaults = {BAND: 32, FINE: fixed(32), GAIN: 8, TRIM: 8, WIDTH: 2, LOCK_COUNT: 64,
-                WINDOW: 2, SHIFT: 5, CONTROL: 0}
+                WINDOW: 2, SHIFT: shift_word(5, 2, 32), CONTROL: 0, SETTLE_COUNT: 0x440,
+                GAIN_COUNT: (39 << 8) | 96, GAIN_RULE: (11 << 8) | 6, BAND_COUNT: (64 << 8) | 32,
+                ACQUIRE_SET: (16 << 8) | (2 << 4) | 4, CALIBRATE: (64 << 8) | (6 << 4) | 4,
+                TIMEOUT: 1024}
     for addr, value in defaults.items():
         got = await read(dut, addr)
         assert got == value, f"register {addr:#x} resets to {got:#x}, expected {value:#x}"
 
     values = {BAND: 0x2A, FINE: fixed(17.375), GAIN: 0x5, TRIM: 0xC, WIDTH: 0x1,
-              LOCK_COUNT: 0x2D3, WINDOW: 0x25, SHIFT: 0x9}
+              LOCK_COUNT: 0x2D3, WINDOW: 0x25, SHIFT: 0x7B9, SETTLE_COUNT: 0x9A5,
+              GAIN_COUNT: 0x5A3C, GAIN_RULE: 0x2E15, BAND_COUNT: 0x4127, ACQUIRE_SET: 0x2E73,
+              CALIBRATE: 0x8A53, TIMEOUT: 0xB0D}
     for addr, value in values.items():
         await write(dut, addr, value)
     for addr, value in values.items():
@@ -50,9 +57,9 @@ async def registers_read_back(dut):
     assert await read(dut, CODE) == 17, "fine code in IDLE must follow the preset integer"
     assert await read(dut, INTEGRATOR) == fixed(17.375)
 
-    await write(dut, CONTROL, START_TRACK | AUTO_RESTART)
-    assert await read(dut, CONTROL) == START_TRACK | AUTO_RESTART
-    assert await read(dut, STATUS) & 0x7 == IDLE, "writing the mode bits alone must not start"
+    await write(dut, CONTROL, START_TRACK | AUTO_RESTART | CAL_OFF)
+    assert await read(dut, CONTROL) == START_TRACK | AUTO_RESTART | CAL_OFF
+    assert await read(dut, STATUS) & 0xF == IDLE, "writing the mode bits alone must not start"
 
     dut.phase.value = phase_bits(21)
     await ClockCycles(dut.clk, 3)
@@ -145,10 +152,11 @@ async def rail_for_256_cycles_is_loss_of_lock(dut):
     for _ in range(300):
         await RisingEdge(dut.clk)
         await ReadOnly()
-        if state(dut) == RESTART:
+        if state(dut) == GAIN_STATE:
             break
-    assert state(dut) == RESTART, "auto-restart must restart after a rail loss"
-    assert int(dut.inj_en.value) == 0 and int(dut.div_rst.value) == 1
+    assert state(dut) == GAIN_STATE, "auto-restart must return to GAIN after a rail loss"
+    assert int(dut.inj_en.value) == 0 and int(dut.div_rst.value) == 0
+    assert int(dut.band.value) == 32 and int(dut.locked.value) == 0
 
 
 # ------------------------------------------------------------------------------
@@ -250,8 +258,8 @@ async def lock_after_exactly_lock_count(dut):
     for lock_count in (16, 64, 5):
         await write(dut, CONTROL, ABORT)
         edge = await lock_edge(dut, lock_count)
-        assert edge == SETTLE + lock_count, \
-            f"lock count {lock_count}: locked at edge {edge}, expected {SETTLE + lock_count}"
+        assert edge == ARM_CYCLES + lock_count, \
+            f"lock count {lock_count}: locked at edge {edge}, expected {ARM_CYCLES + lock_count}"
         assert state(dut) == LOCKED
 
 
@@ -271,7 +279,7 @@ async def slip_rules(dut):
     reference = 31
     dut.phase.value = phase_bits(reference)
     edge = await lock_edge(dut, 16)
-    assert edge == SETTLE + 16
+    assert edge == ARM_CYCLES + 16
 
     # one-count flicker, across the wrap too, keeps lock
     for n in range(80):
@@ -320,7 +328,7 @@ async def slip_rules(dut):
     dut.phase.value = phase_bits(reference)
     await write(dut, CONTROL, ABORT)
     await start_track(dut, 30.5, lock_count=16, control=START | START_TRACK | AUTO_RESTART)
-    await ClockCycles(dut.clk, SETTLE + 20)
+    await ClockCycles(dut.clk, ARM_CYCLES + 20)
     await FallingEdge(dut.clk)
     dut.phase.value = phase_bits(reference + 5)
     seen = []
@@ -328,8 +336,8 @@ async def slip_rules(dut):
         await RisingEdge(dut.clk)
         await ReadOnly()
         seen.append(state(dut))
-    assert RESTART in seen and seen[-1] == TRACK, f"states after the slip: {seen}"
-    assert await read(dut, STATUS) & 0x40, "lost-lock flag not set"
+    assert LOCKED in seen and seen[-1] == GAIN_STATE, f"states after the slip: {seen}"
+    assert await read(dut, STATUS) & 0x100, "lost-lock flag not set"
 
 
 # ------------------------------------------------------------------------------
@@ -337,19 +345,34 @@ async def slip_rules(dut):
 # ------------------------------------------------------------------------------
 
 @cocotb.test()
-async def start_without_track_fails(dut):
+async def start_enters_settle(dut):
+    """A plain start runs SETTLE at band 32 and fine 32 with the divider running, then GAIN."""
     await start_clock_and_reset(dut)
+    await write(dut, BAND, 5)
+    await write(dut, FINE, fixed(7.5))
     await write(dut, CONTROL, START)
     await RisingEdge(dut.clk)
     await ReadOnly()
-    assert state(dut) == FAIL
-    assert int(dut.seq.fail_code.value) == FAIL_NOT_BUILT
-    assert int(dut.inj_en.value) == 0 and int(dut.locked.value) == 0 and int(dut.div_rst.value) == 1
-    await FallingEdge(dut.clk)
-    word = await read(dut, STATUS)
-    assert word & 0x7 == FAIL and (word >> 4) & 0x3 == FAIL_NOT_BUILT
+    assert state(dut) == SETTLE
+    await ClockCycles(dut.clk, 2)
+    await ReadOnly()
+    assert int(dut.band.value) == 32 and fine_code(dut) == 32
+    assert int(dut.inj_en.value) == 0 and int(dut.locked.value) == 0 and int(dut.div_rst.value) == 0
+    # SETTLE was seen after the first edge, so the edge that leaves it is the 65th
+    edge = 3
+    while state(dut) == SETTLE and edge < 100:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        edge += 1
+    assert state(dut) == GAIN_STATE and edge - 1 == 64, f"SETTLE lasted {edge - 1} cycles, expected 64"
+    await ClockCycles(dut.clk, 2)
+    await ReadOnly()
+    assert fine_code(dut) == 0, "GAIN must count at fine 0 first"
 
+    await FallingEdge(dut.clk)
     await write(dut, CONTROL, ABORT)
     await RisingEdge(dut.clk)
     await ReadOnly()
-    assert state(dut) == IDLE
+    assert state(dut) == IDLE and int(dut.div_rst.value) == 1
+    await FallingEdge(dut.clk)
+    assert await read(dut, BAND) == 5, "IDLE must return the band preset"

@@ -21,6 +21,7 @@ DEFAULTS = {
     "c_unit_f":         9.39e-15,   # band capacitor unit
     "fine_range_hz":    25e6,       # R8, fine range at gain 8
     "fixed_pull":       1.3,        # FIXED, in fine ranges
+    "range_exponent":   0.0,        # R grows as (f_band / 32 fREF) to this power
     "gain_offset":      6,          # OFFSET, tail units beside the gain code
     "drift_start_s":    0.0,
     "drift_rate_hz_s":  0.0,
@@ -74,7 +75,7 @@ class StartupSmall:
                      "gain_offset", "trim_step_ps"):
             if values[name] <= 0:
                 raise ValueError(f"{name} must be positive, got {values[name]!r}")
-        for name in ("fixed_pull", "drift_start_s"):
+        for name in ("fixed_pull", "drift_start_s", "range_exponent"):
             if values[name] < 0:
                 raise ValueError(f"{name} must not be negative, got {values[name]!r}")
         if not 0.0 < self.beta < 1.0:
@@ -101,9 +102,13 @@ class StartupSmall:
         capacitance = self.c_fixed_f + band * self.c_unit_f
         return 1.0 / (2.0 * math.pi * math.sqrt(self.inductance_h * capacitance))
 
-    def fine_range(self, gain):
-        """R(gain) = R8 (OFFSET + gain) / (OFFSET + 8)"""
-        return self.fine_range_hz * (self.gain_offset + gain) / (self.gain_offset + 8)
+    def fine_range(self, gain, band=None):
+        """R(gain) = R8 (OFFSET + gain) / (OFFSET + 8), times (f_band / 32 fREF) ** exponent
+        where a band is given and the exponent is not zero."""
+        spread = self.fine_range_hz * (self.gain_offset + gain) / (self.gain_offset + 8)
+        if band is None or self.range_exponent == 0.0:
+            return spread
+        return spread * (self.band_frequency(band) / (RATIO * self.fref_hz)) ** self.range_exponent
 
     def drift(self, time=None):
         elapsed = (self.time if time is None else time) - self.drift_start_s
@@ -111,13 +116,13 @@ class StartupSmall:
 
     def frequency(self, band, fine, gain):
         """f = f_band - R(gain) (FIXED + fine / 63) + drift, at the present time."""
-        pull = self.fine_range(gain) * (self.fixed_pull + fine / 63.0)
+        pull = self.fine_range(gain, band) * (self.fixed_pull + fine / 63.0)
         return self.band_frequency(band) - pull + self.drift()
 
     def ideal_fine(self, band, gain):
         """Fractional fine code at which f = 32 fREF, possibly outside 0 to 64."""
         excess = self.band_frequency(band) + self.drift() - RATIO * self.fref_hz
-        return 63.0 * (excess / self.fine_range(gain) - self.fixed_pull)
+        return 63.0 * (excess / self.fine_range(gain, band) - self.fixed_pull)
 
     def bracketing_band(self, gain, fine):
         """Band whose frequency is at or above 32 fREF while the next band's is below."""

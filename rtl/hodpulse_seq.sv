@@ -101,7 +101,8 @@ module hodpulse_seq #(
         DIVIDE = 3'd3,
         MEAN   = 3'd4,
         LOAD   = 3'd5,
-        RUN    = 3'd6
+        RUN    = 3'd6,
+        SLOW   = 3'd7
     } step_t;
 
     localparam logic [2:0] FAIL_NONE    = 3'd0;
@@ -120,6 +121,9 @@ module hodpulse_seq #(
 
     // Shifts below half an LSB end calibration
     localparam int HALF_LSB = 1 << (FRAC - 1);
+
+    // A calibration move keeps the fast gain until early has turned this often
+    localparam logic [5:0] CAL_TOGGLES = 6'd4;
 
     // Divider operands: 32-bit numerator, 29-bit denominator, 8-bit quotient
     localparam int NUM_WIDTH  = 32;
@@ -323,12 +327,10 @@ module hodpulse_seq #(
     logic loss;
     logic timed_out;
     logic calibrating;
-    logic [8:0] cal_wait;
 
     assign loss        = slip || rail;
     assign timed_out   = (timeout != '0) && (timer >= timeout);
     assign calibrating = calibrate && cal_armed && !cal_done;
-    assign cal_wait    = 9'(fast_cycles) + 9'(cal_settle);
 
     always_comb begin
         state_next       = state_q;
@@ -554,18 +556,31 @@ module hodpulse_seq #(
                     state_next     = LOCKED;
                     step_next      = WAIT;
                     timer_next     = '0;
+                    toggles_next   = '0;
                     cal_count_next = '0;
                 end else if (timed_out) begin
                     state_next = FAIL;
                     fail_next  = FAIL_TIMEOUT;
                 end
 
-            // strobe calibration once on entry, after a real ACQUIRE
+            // strobe calibration once on entry, after a real ACQUIRE.  Each move
+            // slews at the fast gain until early turns, then settles at TRACK's.
             LOCKED:
                 if (calibrating)
                     case (step)
-                        WAIT:
-                            if (timer == 12'(cal_wait) - 12'd1) begin
+                        WAIT: begin
+                            if (early != early_last && toggles != 6'h3F)
+                                toggles_next = toggles + 6'd1;
+                            if (timer >= 12'(fast_cycles) && toggles >= CAL_TOGGLES) begin
+                                step_next  = SLOW;
+                                timer_next = '0;
+                            end else if (timed_out) begin
+                                state_next = FAIL;
+                                fail_next  = FAIL_TIMEOUT;
+                            end
+                        end
+                        SLOW:
+                            if (timer == 12'(cal_settle) - 12'd1) begin
                                 step_next  = MEAN;
                                 timer_next = '0;
                                 sum_next   = '0;
@@ -579,8 +594,9 @@ module hodpulse_seq #(
                             end
                         end
                         DECIDE: begin
-                            timer_next = '0;
-                            step_next  = WAIT;
+                            timer_next   = '0;
+                            toggles_next = '0;
+                            step_next    = WAIT;
                             if (cal_shift > -16'(HALF_LSB) && cal_shift < 16'(HALF_LSB)) begin
                                 done_next  = 1'b1;
                                 armed_next = 1'b0;
@@ -617,6 +633,7 @@ module hodpulse_seq #(
                                     shift_last_next = cal_shift;
                                     trim_next       = trim_clamped;
                                     cal_count_next  = cal_count + 4'd1;
+                                    toggles_next    = '0;
                                     step_next       = WAIT;
                                 end
                             end
@@ -762,7 +779,7 @@ module hodpulse_seq #(
             ftl_shift = acquire_shift;
         else if (state_q == TRACK && timer < 12'(fast_cycles))
             ftl_shift = fast_shift;
-        else if (state_q == LOCKED && calibrating && step == WAIT && timer < 12'(fast_cycles))
+        else if (state_q == LOCKED && calibrating && step == WAIT)
             ftl_shift = fast_shift;
     end
 

@@ -284,3 +284,18 @@ def test_bad_parameter_names_itself(parameters, name):
 def test_bad_code_names_itself(codes, name):
     with pytest.raises(ValueError, match=name):
         StartupSmall().logic_cycle(*codes)
+
+
+def test_fine_range_follows_frequency_when_asked():
+    flat = StartupSmall()
+    scaled = StartupSmall(range_exponent=1.0)
+    for band in (0, 63):
+        ratio = scaled.band_frequency(band) / (32 * scaled.fref_hz)
+        assert scaled.fine_range(8, band) == pytest.approx(25e6 * ratio, rel=1e-12)
+        assert flat.fine_range(8, band) == pytest.approx(25e6, rel=1e-12)
+    assert scaled.fine_range(8, 0) > scaled.fine_range(8, 63)
+    # the ideal code is read against the scaled range
+    band = 20
+    code = scaled.ideal_fine(band, 8)
+    assert scaled.frequency(band, 0, 8) - code / 63 * scaled.fine_range(8, band) == \
+        pytest.approx(32 * scaled.fref_hz, abs=1.0)

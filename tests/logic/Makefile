@@ -8,7 +8,7 @@ TOPLEVEL_LANG ?= verilog
 
 VERILOG_SOURCES := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 COCOTB_TOPLEVEL := hodpulse_logic
-COCOTB_TEST_MODULES ?= test_units,test_loop
+COCOTB_TEST_MODULES ?= test_units,test_loop,test_sequence
 
 SIM_BUILD           ?= $(ROOT)/build/run/rtl/logic
 COCOTB_RESULTS_FILE ?= $(SIM_BUILD)/results.xml

@@ -94,15 +94,16 @@ module hodpulse_seq #(
         FAIL    = 4'd8
     } state_t;
 
-    typedef enum logic [2:0] {
-        WAIT   = 3'd0,
-        COUNT  = 3'd1,
-        DECIDE = 3'd2,
-        DIVIDE = 3'd3,
-        MEAN   = 3'd4,
-        LOAD   = 3'd5,
-        RUN    = 3'd6,
-        SLOW   = 3'd7
+    typedef enum logic [3:0] {
+        WAIT    = 4'd0,
+        COUNT   = 4'd1,
+        DECIDE  = 4'd2,
+        PRODUCT = 4'd3,
+        DIVIDE  = 4'd4,
+        MEAN    = 4'd5,
+        LOAD    = 4'd6,
+        RUN     = 4'd7,
+        SLOW    = 4'd8
     } step_t;
 
     localparam logic [2:0] FAIL_NONE    = 3'd0;
@@ -216,69 +217,92 @@ module hodpulse_seq #(
 
     // GAIN: the range grows as (offset + gain), and the target at band 32 is
     // scaled by the band-32 frequency over 32 x fREF, which the counts give
-    // as (128 M + low + high) / 128 M.  Every quotient is rounded.
-    logic [16:0] gain_scale;
-    logic [5:0]  gain_units;
-    logic [12:0] range_size;
-    logic [31:0] gain_top;
-    logic [31:0] gain_bottom;
-
-    assign gain_scale  = 17'(17'(gain_cycles) * 17'd128 + 17'(signed'(middle)));
-    assign gain_units  = 6'(gain_offset) + 6'(gain);
-    assign range_size  = 13'(range);
-    assign gain_top    = 32'(14'(gain_units * gain_target) * gain_scale);
-    assign gain_bottom = 32'(21'(gain_cycles * range_size)) << 7;
-
-    // BAND: codes from the starting code to the target, from the final count
-    // and the fine range read by GAIN over its own window
-    logic [12:0] error_size;
-    logic [20:0] error_cycles;
-    logic [31:0] band_top;
-    logic [31:0] band_bottom;
-
-    assign error_size   = error < 0 ? 13'(-error) : 13'(error);
-    assign error_cycles = 21'(error_size * gain_cycles);
-    assign band_top     = (32'(error_cycles) << 6) - 32'(error_cycles);
-    assign band_bottom  = 32'(21'(final_cycles * range_size));
-
-    // Calibration: the secant through the last two readings
+    // as (128 M + low + high) / 128 M.  BAND: codes from the starting code to
+    // the target, from the final count and the fine range read by GAIN.
+    // Calibration: the secant through the last two readings.  The products
+    // share one multiplier, a step each, and every quotient is rounded.
+    logic [16:0]                 gain_scale;
+    logic [5:0]                  gain_units;
+    logic [12:0]                 range_size;
+    logic [12:0]                 error_size;
     logic signed [15:0]          shift_change;
     logic [15:0]                 shift_size;
     logic [15:0]                 change_size;
     logic signed [TRIM_BITS+1:0] trim_change;
     logic [TRIM_BITS:0]          trim_change_size;
-    logic [31:0]                 cal_top;
-    logic [31:0]                 cal_bottom;
     logic                        cal_negative;
 
+    assign gain_scale       = 17'(17'(gain_cycles) * 17'd128 + 17'(signed'(middle)));
+    assign gain_units       = 6'(gain_offset) + 6'(gain);
+    assign range_size       = 13'(range);
+    assign error_size       = error < 0 ? 13'(-error) : 13'(error);
     assign shift_change     = cal_shift - shift_last;
     assign shift_size       = cal_shift < 0 ? 16'(-cal_shift) : 16'(cal_shift);
     assign change_size      = shift_change < 0 ? 16'(-shift_change) : 16'(shift_change);
     assign trim_change      = (TRIM_BITS+2)'(strobe_trim) - (TRIM_BITS+2)'(trim_last);
     assign trim_change_size = trim_change < 0 ? (TRIM_BITS+1)'(-trim_change) : (TRIM_BITS+1)'(trim_change);
-    assign cal_top          = 32'((TRIM_BITS+17)'(shift_size * trim_change_size));
-    assign cal_bottom       = 32'(change_size);
     assign cal_negative     = (cal_shift < 0) ^ (shift_change < 0) ^ (trim_change < 0);
 
+    logic [1:0]  operation, operation_next;
+    logic [1:0]  last_operation;
+    logic [16:0] factor_a;
+    logic [16:0] factor_b;
+    logic [31:0] product;
+    logic [31:0] top, top_next;
+    logic [31:0] bottom, bottom_next;
+
     always_comb begin
-        numerator   = '0;
-        denominator = '0;
+        factor_a       = '0;
+        factor_b       = '0;
+        last_operation = '0;
         case (state_q)
             GAIN: begin
-                numerator   = NUM_WIDTH'({gain_top, 1'b0} + {1'b0, gain_bottom});
-                denominator = DEN_WIDTH'({gain_bottom, 1'b0});
+                last_operation = 2'd2;
+                case (operation)
+                    2'd0:    {factor_a, factor_b} = {17'(gain_units), 17'(gain_target)};
+                    2'd1:    {factor_a, factor_b} = {17'(top), gain_scale};
+                    default: {factor_a, factor_b} = {17'(gain_cycles), 17'(range_size)};
+                endcase
             end
             BAND: begin
-                numerator   = NUM_WIDTH'({band_top, 1'b0} + {1'b0, band_bottom});
-                denominator = DEN_WIDTH'({band_bottom, 1'b0});
+                last_operation = 2'd1;
+                if (operation == 2'd0)
+                    {factor_a, factor_b} = {17'(error_size), 17'(gain_cycles)};
+                else
+                    {factor_a, factor_b} = {17'(final_cycles), 17'(range_size)};
             end
-            LOCKED: begin
-                numerator   = NUM_WIDTH'({cal_top, 1'b0} + {1'b0, cal_bottom});
-                denominator = DEN_WIDTH'({cal_bottom, 1'b0});
-            end
+            LOCKED: {factor_a, factor_b} = {17'(shift_size), 17'(trim_change_size)};
             default: ;
         endcase
     end
+
+    assign product = 32'(factor_a * factor_b);
+
+    always_comb begin
+        top_next    = top;
+        bottom_next = bottom;
+        if (step == PRODUCT)
+            case (state_q)
+                GAIN:
+                    if (operation == 2'd2)
+                        bottom_next = product << 7;
+                    else
+                        top_next = product;
+                BAND:
+                    if (operation == 2'd0)
+                        top_next = (product << 6) - product;
+                    else
+                        bottom_next = product;
+                LOCKED: begin
+                    top_next    = product;
+                    bottom_next = 32'(change_size);
+                end
+                default: ;
+            endcase
+    end
+
+    assign numerator   = NUM_WIDTH'({top, 1'b0} + {1'b0, bottom});
+    assign denominator = DEN_WIDTH'({bottom, 1'b0});
 
     // ------------------------------------------------------------------------
     // Quotients turned into codes
@@ -360,6 +384,7 @@ module hodpulse_seq #(
         trim_last_next   = trim_last;
         shift_last_next  = shift_last;
         shift_next       = cal_shift;
+        operation_next   = operation;
         count_clear      = 1'b0;
         count_run        = 1'b0;
         divide_start     = 1'b0;
@@ -422,9 +447,10 @@ module hodpulse_seq #(
                             high_end_next  = 1'b1;
                             step_next      = WAIT;
                         end else begin
-                            range_next  = low_count - total;
-                            middle_next = low_count + total;
-                            step_next   = DIVIDE;
+                            range_next     = low_count - total;
+                            middle_next    = low_count + total;
+                            step_next      = PRODUCT;
+                            operation_next = '0;
                             if (low_count <= total) begin
                                 state_next = FAIL;
                                 fail_next  = FAIL_GAIN;
@@ -477,8 +503,9 @@ module hodpulse_seq #(
                         timer_next = '0;
                         step_next  = WAIT;
                         if (final_count) begin
-                            error_next = total;
-                            step_next  = DIVIDE;
+                            error_next     = total;
+                            step_next      = PRODUCT;
+                            operation_next = '0;
                         end else begin
                             // a tank still at or above 32 x fREF keeps the capacitance
                             if (total >= 0)
@@ -617,7 +644,8 @@ module hodpulse_seq #(
                                 state_next = FAIL;
                                 fail_next  = FAIL_CAL;
                             end else begin
-                                step_next = DIVIDE;
+                                step_next      = PRODUCT;
+                                operation_next = '0;
                             end
                         end
                         DIVIDE: begin
@@ -648,6 +676,14 @@ module hodpulse_seq #(
                 fail_next  = FAIL_NONE;
             end
         endcase
+
+        // one product a cycle, then the division
+        if (step == PRODUCT && (state_q == GAIN || state_q == BAND || state_q == LOCKED)) begin
+            timer_next     = '0;
+            operation_next = operation + 2'd1;
+            if (operation == last_operation)
+                step_next = DIVIDE;
+        end
 
         // loss of lock in TRACK or LOCKED
         if ((state_q == TRACK || state_q == LOCKED) && loss) begin
@@ -681,6 +717,9 @@ module hodpulse_seq #(
             state_q      <= IDLE;
             step         <= WAIT;
             timer        <= '0;
+            operation    <= '0;
+            top          <= '0;
+            bottom       <= '0;
             fail_code    <= FAIL_NONE;
             lock_lost    <= 1'b0;
             band         <= 6'(BAND_RESET);
@@ -713,6 +752,9 @@ module hodpulse_seq #(
             state_q      <= state_next;
             step         <= step_next;
             timer        <= timer_next;
+            operation    <= operation_next;
+            top          <= top_next;
+            bottom       <= bottom_next;
             fail_code    <= fail_next;
             lock_lost    <= lost_next;
             band         <= band_next;

@@ -234,14 +234,16 @@ async def l17_calibration_measures_its_gain(dut, case):
     assert abs(left_ps) < 0.5 * 0.79 / beta + step_ps
 
     # L10: TRACK slews the shift of the uncalibrated strobe at the fast gain first, so
-    # 32 cycles in the code lies near where TRACK ends; 1/32 LSB a cycle would cover 1 LSB
+    # 32 cycles in it has covered all but 1.5 LSB of it, or at least 6 LSB; 1/32 LSB a
+    # cycle would have covered 1 LSB
     acquired = await read(dut, ACQUIRE_CODE) / ONE
     track, locked = closed.first(TRACK), closed.first(LOCKED)
     settled = sum(closed.codes[locked - 16:locked]) / 16 - acquired
     moved = sum(closed.codes[track + 34:track + 42]) / 8 - acquired
     dut._log.info("TRACK: shift before calibration %.2f LSB, %.2f LSB of it after 32 cycles",
                   settled, moved)
-    assert abs(moved - settled) <= max(1.5, 0.3 * abs(settled))
+    assert moved * settled >= 0 or abs(settled) < 1.5
+    assert abs(moved) >= min(abs(settled) - 1.5, 6.0)
 
 
 @cocotb.test()

@@ -256,7 +256,46 @@ the null, every pulse corrects several picoseconds and the spur is
 allows. The analog power is the mean supply power of the transistor run over
 its steady cycles, without the logic.
 
-5. Open items
+5. Start-up
+===========
+
+After a start the logic steps through SETTLE, GAIN, BAND, ALIGN, ACQUIRE and
+TRACK to LOCKED without injection until TRACK: it counts the fine range at
+band 32 and sets the gain trim from it, searches the band by frequency count
+and sets the starting fine code from a final count, releases div16 on a
+reference edge, and locks a bang-bang PLL without injection to find the
+free-running lock code. Strobe calibration then runs once, in LOCKED, and
+freezes the trim. rtl/README.md gives the rules, the register map and the
+failure codes.
+
+The table below gives the cold start of the logic (RTL in Icarus) closed
+around the unit tests' own start-up model, an ideal tank with β 0.32 and
+bands from 3.64 to 4.38 GHz (make logic-test, tests/logic/test_sequence.py).
+These are figures of the logic, not of the phase-domain model fitted to the
+benches, which the cold start row needs and which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Cold start, to LOCKED
+     - Limit
+   * - 125 MHz
+     - 17.8 us (1110 logic cycles)
+     - 20 us
+   * - 121.9 and 128.1 MHz
+     - 18.4 and 17.3 us
+     - 20 us
+   * - worst of the target across one band step and the divider's phase over 8 ns
+     - 18.7 us
+     - 20 us
+
+Calibration after lock takes a further 5.2 to 9.4 us in those cases and ends
+with less than 0.5 LSB between the tracked code and ACQUIRE's at β 0.19 and
+0.45 and trim steps of 0.74 and 2 ps. ACQUIRE takes 3.2 to 4.4 us against a
+plan of 2.5 us (doc/notes/sequencer-acquire-time.md).
+
+6. Open items
 =============
 
 Every row of the specification that is not met, and every part not built

@@ -45,14 +45,17 @@ The eleven findings of the first review are listed below.
      - critical
      - GAIN runs before BAND. Varactor units are graded with Cs² and
        r ≥ 2. The frequency map includes the gain code.
-     - Fine bench (not built: bench-fine in signoff/pending). Sequencer
-       states (not built: sequencer-gain).
+     - Fine bench (not built: bench-fine in signoff/pending). Logic unit
+       test finding2_l9_gain_sets_the_range_before_band (GAIN before BAND,
+       the start code inside the array at gain 5 to 13).
    * - 3
      - A sign-only band search ends up to one band step from the target,
        and from fine code 32 only half the fine range is left.
      - critical
      - A final count at the chosen band sets the starting fine code.
-     - Logic bench sweep (not built: sequencer-band, bench-logic).
+     - Logic unit test finding3_target_across_one_band_step (start codes
+       within 1.5 LSB of the ideal code over one band step); the logic
+       bench around the fitted model is not built (logic_bench).
    * - 4
      - Band steps grow as f³ and small MIM plates gain 17 % at cap high, so
        the largest step near 4.10 GHz at slow is 16.5 MHz and the fine range
@@ -68,7 +71,8 @@ The eleven findings of the first review are listed below.
      - major
      - 4-bit gain trim, 96-cycle counts, trim set from the measured ratio and
        checked once.
-     - Logic bench and fine bench (not built: sequencer-gain, bench-fine).
+     - Logic unit tests of GAIN (finding2_l9_gain_sets_the_range_before_band,
+       gain_out_of_range_fails); fine bench not built (bench-fine).
    * - 6
      - One fine LSB holds 2.9 to 4.8 ps of phase under injection. A 1 LSB
        integral step with two cycles of latency limit-cycles over 6 to 10
@@ -110,15 +114,18 @@ The eleven findings of the first review are listed below.
      - major
      - Strobe calibration is a permanent step after lock. Five mismatch
        samples give the spur after calibration.
-     - Model bench with samples (not built: bench-model,
-       strobe-calibration).
+     - Strobe calibration in the logic, with its unit tests
+       (l17_calibration_measures_its_gain); the model bench with samples is
+       not built (bench-model).
    * - 11
      - ACQUIRE may have to pull the divider by 4 ns, which took 7.7 to
        13.2 us and broke the 20 us cold start.
      - critical
      - ALIGN releases div16's reset on a reference edge. The cold start
        figure is the worst of a sweep of target and starting phase.
-     - Model bench cold start (not built: bench-model, sequencer-align).
+     - Logic unit test finding11_divider_phase_sweep (8 starting phases,
+       worst cold start 18.7 us around the unit tests' start-up model); the
+       model bench's cold start is not built (bench-model).
 
 3. Second review
 ================
@@ -144,7 +151,8 @@ exist yet.
      - Strobe calibration runs once, right after lock, and strobe_trim is
        then frozen until the next ACQUIRE. A model case drifts the free
        frequency after lock.
-     - Not built: strobe-calibration in signoff/pending carries the rule.
+     - Logic unit test drift_after_lock_leaves_the_trim (the ideal code
+       moves 9 LSB after calibration, the trim stays).
    * - 13
      - Eight Johnson bits and d2 cannot be read as a 5-bit code, and a
        sample between d2 and the Johnson bit that follows it errs by two
@@ -352,3 +360,67 @@ has no range at that common mode (finding 22).
        -45 dBc at ss -40 °C 1.71 V (-39.1 dBc).
      - Loop bench (loop.null_offset_ps); injection bench on the trial
        cells.
+
+6. Sequencer
+============
+
+The findings of the reviews that bear on the sequencer are listed below with
+the logic unit tests that cover them (tests/logic/test_sequence.py, closed
+around the unit tests' start-up model). Findings 2, 3, 5, 6, 11 and 12 above
+concern it too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L9
+     - GAIN reads the fine range at band 32, 7.4 % below the band in use at
+       slow, so a GAIN result of 30 MHz becomes 32.2 MHz there.
+     - major
+     - GAIN's target is scaled by the band-32 frequency over 32 × fREF,
+       which the sum of its two counts gives.
+     - finding2_l9_gain_sets_the_range_before_band: with the range growing
+       in proportion to frequency, 24.6 to 26.1 MHz at the band in use for
+       19 to 31 MHz at gain 8.
+   * - L10
+     - TRACK slewing an uncalibrated strobe's code shift at 1/32 LSB a cycle
+       takes up to 6.7 us.
+     - major
+     - TRACK starts at 1/4 LSB a cycle for 32 cycles, then 1/32.
+     - l17_calibration_measures_its_gain: 32 cycles into TRACK the code has
+       covered all but 1.5 LSB of the shift, or at least 6 LSB.
+   * - L16
+     - A start in TRACK by register compares the tracked code with a stale
+       ACQUIRE code, so calibration would move the trim inside the loop
+       bench's steady window.
+     - major
+     - A start in TRACK loads the FINE preset as the ACQUIRE code and leaves
+       calibration disarmed; only a real ACQUIRE arms it.
+     - l16_track_by_register_stays_disarmed (200 cycles after lock, trim
+       and lock unchanged), and the loop bench at tt.
+   * - L17
+     - One calibration gain cannot serve codes of trim per LSB of shift
+       from 0.7 to 6.8 over the corners.
+     - major
+     - Calibration steps the trim by 4 codes, then follows the secant
+       through its last two readings until the shift is under 0.5 LSB, with
+       at most 6 moves, then FAIL.
+     - l17_calibration_measures_its_gain at β 0.19 and 0.45 with trim steps
+       of 0.74 and 2 ps (1 or 2 moves, offset left 1.04 ps or less), and
+       calibration_beyond_the_trim_fails.
+   * - 23
+     - A calibration move that waits a fixed 96 cycles before its reading
+       slews only about 10 LSB. At β 0.45 with 2 ps steps the first move
+       shifted the code by 8.3 LSB and the secant move back by 21 LSB, so
+       the reading was taken mid-slew, the next trim landed beyond the rail
+       and calibration failed on a reachable offset.
+     - major
+     - Each move keeps the fast gain until early has turned four times,
+       then settles at TRACK's gain before the reading
+       (doc/notes/sequencer-calibration-slew.md).
+     - l17_calibration_measures_its_gain, case β 0.45 and 2 ps.

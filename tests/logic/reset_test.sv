@@ -11,7 +11,7 @@ module reset_test;
     logic        early;
     logic [8:0]  phase;
     logic        reg_write;
-    logic [3:0]  reg_addr;
+    logic [4:0]  reg_addr;
     logic [15:0] reg_wdata;
     logic [15:0] reg_rdata;
     logic [5:0]  band;
@@ -33,8 +33,8 @@ module reset_test;
     // Count unknown bits over every output, every register address included
     task automatic check(input string when);
         logic [97:0] outputs;
-        for (int addr = 0; addr < 16; addr++) begin
-            reg_addr = 4'(addr);
+        for (int addr = 0; addr < 32; addr++) begin
+            reg_addr = 5'(addr);
             #0.1;
             outputs = {reg_rdata, band, fine, gain, strobe_trim, width, inj_en, div_rst, locked};
             checks++;
@@ -45,7 +45,7 @@ module reset_test;
                 end
             end
         end
-        reg_addr = 4'd0;
+        reg_addr = 5'd0;
     endtask
 
     // The analog inputs stay unknown through reset, as they can at power-up,
@@ -55,7 +55,7 @@ module reset_test;
         early     = 1'bx;
         phase     = 'x;
         reg_write = 1'b0;
-        reg_addr  = 4'd0;
+        reg_addr  = 5'd0;
         reg_wdata = 16'd0;
 
         #1;

@@ -20,7 +20,7 @@ Each analog block is a hand-written SPICE subcircuit under spice/, sized from th
 
 ## 2. Results
 
-The table below gives the figures measured so far at the typical corner (tt, 1.8 V, 27 °C). Every figure is from the schematic, in the testbench named beside it; none comes from the model (not built yet) or from an extracted layout (none drawn yet). The datasheet (doc/datasheet.rst) has the corners and each block's margin against its budget.
+The table below gives the figures measured so far at the typical corner (tt, 1.8 V, 27 °C). Every circuit figure is from the schematic, in the testbench named beside it, and the logic's figures are from the RTL in Icarus around the logic tests' own models; none comes from the phase-domain model (not built yet) or from an extracted layout (none drawn yet). The datasheet (doc/datasheet.rst) has the corners and each block's margin against its budget.
 
 | quantity | figure at tt | run | limit |
 |---|---|---|---|
@@ -33,6 +33,7 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | analog power, sum of block testbenches | about 16.7 mW | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
+| logic, cold start to LOCKED around the unit tests' start-up model (not the fitted phase-domain model) | 17.3 to 18.7 us over the reference, target and divider-phase sweeps, calibration under 0.5 LSB | make logic-test | 20 us (judged by the model bench) |
 | closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 4.1 ps worst phase error, -0.6 ppm, lock asserted, settled 0.36 LSB from the code for 32 × fREF, 8.3 min of CPU | loop bench, development run loop_tt5 (settling run) | ±12.5 ps, 10 ppm |
 | closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 6.5 ps worst phase error, the tank 3.6 ps early of the pulse's null, step corrected with the right sign, β 0.49 (13.3 MHz), spur -43.5 dBc, 16.6 mW analog, 0.66 V amplitude, 3.9 min of CPU | loop bench, development run loop_tt5 (transistor run) | locked, -40 dBc, 22 mW |
 
@@ -63,7 +64,7 @@ The tests and the whole sign-off run, as CI runs them:
 | spice/ | leaf cells and the top level |
 | bench/ | coil fixture, block benches, the loop and logic benches, waveform measurements (measure.py, cycles.py), behavioural stand-ins of the cells (bench/behavioural/) |
 | rtl/ | control logic |
-| model/ | phase model of the logic tests |
+| model/ | phase and start-up models of the logic tests |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | sizing/ | gm/ID and delay table generator and its tables |
 | doc/ | datasheet, design review table, design notes |

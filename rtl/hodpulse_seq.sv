@@ -348,13 +348,23 @@ module hodpulse_seq #(
     // Next state
     // ------------------------------------------------------------------------
 
-    logic loss;
-    logic timed_out;
-    logic calibrating;
+    logic             loss;
+    logic             timed_out;
+    logic             calibrating;
+    logic             counting;
+    logic [7:0]       window;
+    logic             divided;
+    logic [WIDTH-1:0] mean;
 
     assign loss        = slip || rail;
     assign timed_out   = (timeout != '0) && (timer >= timeout);
     assign calibrating = calibrate && cal_armed && !cal_done;
+    assign counting    = (state_q == GAIN) || (state_q == BAND);
+    assign window      = (state_q == GAIN) ? gain_cycles : final_count ? final_cycles : band_cycles;
+
+    // The divider takes its operands on the step's first cycle
+    assign divide_start = (step == DIVIDE) && (timer == '0);
+    assign divided      = (step == DIVIDE) && (timer != '0) && divide_done;
 
     always_comb begin
         state_next       = state_q;
@@ -387,7 +397,24 @@ module hodpulse_seq #(
         operation_next   = operation;
         count_clear      = 1'b0;
         count_run        = 1'b0;
-        divide_start     = 1'b0;
+
+        // settle and count of GAIN and BAND, the mean of ACQUIRE and of
+        // calibration, and the divider's start, alike in every state
+        if (counting && step == WAIT && timer == 12'(step_settle) - 12'd1) begin
+            step_next  = COUNT;
+            timer_next = '0;
+        end
+        if (counting && step == COUNT) begin
+            count_clear = (timer == '0);
+            count_run   = (timer != '0);
+            if (timer == 12'(window)) begin
+                step_next  = DECIDE;
+                timer_next = '0;
+            end
+        end
+        if (step == MEAN)
+            sum_next = sum + (WIDTH+6)'(integrator);
+        mean = WIDTH'(sum_next >> 6);
 
         case (state_q)
 
@@ -427,19 +454,6 @@ module hodpulse_seq #(
             // fine range at band 32, counted at fine 0 and 63
             GAIN:
                 case (step)
-                    WAIT:
-                        if (timer == 12'(step_settle) - 12'd1) begin
-                            step_next  = COUNT;
-                            timer_next = '0;
-                        end
-                    COUNT: begin
-                        count_clear = (timer == '0);
-                        count_run   = (timer != '0);
-                        if (timer == 12'(gain_cycles)) begin
-                            step_next  = DECIDE;
-                            timer_next = '0;
-                        end
-                    end
                     DECIDE: begin
                         timer_next = '0;
                         if (!high_end) begin
@@ -457,9 +471,8 @@ module hodpulse_seq #(
                             end
                         end
                     end
-                    DIVIDE: begin
-                        divide_start = (timer == '0);
-                        if (timer != '0 && divide_done) begin
+                    DIVIDE:
+                        if (divided) begin
                             timer_next = '0;
                             if (!gain_ok) begin
                                 state_next = FAIL;
@@ -479,26 +492,12 @@ module hodpulse_seq #(
                                 band_next        = 6'd32;
                             end
                         end
-                    end
                     default: ;
                 endcase
 
             // sign search from the top bit, then one count at the chosen band
             BAND:
                 case (step)
-                    WAIT:
-                        if (timer == 12'(step_settle) - 12'd1) begin
-                            step_next  = COUNT;
-                            timer_next = '0;
-                        end
-                    COUNT: begin
-                        count_clear = (timer == '0);
-                        count_run   = (timer != '0);
-                        if (timer == 12'(final_count ? final_cycles : band_cycles)) begin
-                            step_next  = DECIDE;
-                            timer_next = '0;
-                        end
-                    end
                     DECIDE: begin
                         timer_next = '0;
                         step_next  = WAIT;
@@ -519,9 +518,8 @@ module hodpulse_seq #(
                             end
                         end
                     end
-                    DIVIDE: begin
-                        divide_start = (timer == '0);
-                        if (timer != '0 && divide_done) begin
+                    DIVIDE:
+                        if (divided) begin
                             timer_next = '0;
                             if (!code_ok) begin
                                 state_next = FAIL;
@@ -532,7 +530,6 @@ module hodpulse_seq #(
                                 step_next       = WAIT;
                             end
                         end
-                    end
                     default: ;
                 endcase
 
@@ -560,14 +557,12 @@ module hodpulse_seq #(
                             fail_next  = FAIL_TIMEOUT;
                         end
                     end
-                    MEAN: begin
-                        sum_next = sum + (WIDTH+6)'(integrator);
+                    MEAN:
                         if (timer == 12'd63) begin
-                            acquire_next = WIDTH'(sum_next >> 6);
+                            acquire_next = mean;
                             step_next    = LOAD;
                             timer_next   = '0;
                         end
-                    end
                     LOAD: begin
                         state_next = TRACK;
                         step_next  = RUN;
@@ -612,14 +607,12 @@ module hodpulse_seq #(
                                 timer_next = '0;
                                 sum_next   = '0;
                             end
-                        MEAN: begin
-                            sum_next = sum + (WIDTH+6)'(integrator);
+                        MEAN:
                             if (timer == 12'd63) begin
-                                shift_next = 16'(signed'({1'b0, WIDTH'(sum_next >> 6)}) - signed'({1'b0, acquire_code}));
+                                shift_next = 16'(signed'({1'b0, mean}) - signed'({1'b0, acquire_code}));
                                 step_next  = DECIDE;
                                 timer_next = '0;
                             end
-                        end
                         DECIDE: begin
                             timer_next   = '0;
                             toggles_next = '0;
@@ -648,9 +641,8 @@ module hodpulse_seq #(
                                 operation_next = '0;
                             end
                         end
-                        DIVIDE: begin
-                            divide_start = (timer == '0);
-                            if (timer != '0 && divide_done) begin
+                        DIVIDE:
+                            if (divided) begin
                                 timer_next = '0;
                                 if (trim_clamped == strobe_trim) begin
                                     // the trim wanted lies beyond the rail already reached
@@ -665,7 +657,6 @@ module hodpulse_seq #(
                                     step_next       = WAIT;
                                 end
                             end
-                        end
                         default: ;
                     endcase
 

@@ -20,7 +20,7 @@ The modules are listed below.
 | hodpulse_thermo | registered thermometer decoder of fine[63:0] |
 | hodpulse_lock | lock count, phase slip and rail detection |
 
-Yosys synthesis (make rtl-synth) gives 7157 generic cells. The GAIN, BAND and calibration arithmetic takes most of them, although it runs a few times a start: one shared 17 by 17 bit multiplier and the divider.
+Yosys synthesis (make rtl-synth) gives 7126 generic cells. The GAIN, BAND and calibration arithmetic takes most of them, although it runs a few times a start: one shared 17 by 17 bit multiplier and the divider.
 
 ## 2. Ports
 

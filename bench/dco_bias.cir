@@ -25,17 +25,19 @@ Rg3    gs3  gain3  1k
 * ==============================================================================
 * Bias with the diode loads of its blocks
 * ==============================================================================
-Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
+Xbias  vdd vss ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3 bias
 
-* Each load is a diode like the tail mirror input of dco_core, metered by a 0 V source
+* Each load is a diode like the mirror input of its block, metered by a 0 V source
 Vmc    ib_core  lc  0
 Vmf    ib_fine  lf  0
 Vmb    ib_buf   lb  0
 Vmd    ib_div   ld  0
+Vmt    ib_tap   lt  0
 XLC    lc  lc  vss  vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLF    lf  lf  vss  vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB    lb  lb  vss  vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD    ld  ld  vss  vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLT    lt  lt  vss  vss  sky130_fd_pr__nfet_01v8  w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
 * Run and measures
@@ -46,6 +48,7 @@ XLD    ld  ld  vss  vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8
 .meas tran i_fine  avg i(Vmf) from=2.5u to=3u
 .meas tran i_buf   avg i(Vmb) from=2.5u to=3u
 .meas tran i_div   avg i(Vmd) from=2.5u to=3u
+.meas tran i_tap   avg i(Vmt) from=2.5u to=3u
 .meas tran i_vdd   avg i(Vdd) from=2.5u to=3u
 .meas tran p_bias  param='-i_vdd*vdd'
 .meas tran v_nb    avg v(xbias.nb) from=2.5u to=3u

@@ -2,7 +2,7 @@
 * bias.spice                beta-multiplier reference with tail mirror outputs
 * ==============================================================================
 
-.subckt bias vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3
+.subckt bias vdd vss ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3
 
 * ------------------------------------------------------------------------------
 * Beta multiplier, 25 uA a branch
@@ -11,7 +11,10 @@ XM1    nb  nb  vss  vss  sky130_fd_pr__nfet_01v8  w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.2       $ 3.1 uA/um, gm/ID 12 at tt
 XM2    pb  nb  src  vss  sky130_fd_pr__nfet_01v8  w=32 l=1 nf=8
 + ad=4.64 as=5.8 pd=34.3 ps=42.9        $ 4 times XM1 for gm = 1/Rs
-XRS    src  vss  vss  sky130_fd_pr__res_high_po  w=1.41 l=11.8  $ about 3 kohm, sets gm of XM1
+* n+ diffusion rises with temperature about as fast as the mobility falls, so
+* the current holds within 1.4 to 1 over the corners where high-resistance
+* poly moved it 2.2 to 1.
+XRS    src  vss  vss  sky130_fd_pr__res_generic_nd  w=1 l=25.4   $ about 3 kohm, sets gm of XM1
 XM3    pb  pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.2 l=0.5 nf=7
 + ad=1.86 as=1.86 pd=15.1 ps=15.1       $ 7 units of 1.6 um, 2.3 uA/um at gm/ID 10
 XM4    nb  pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.2 l=0.5 nf=7
@@ -24,13 +27,15 @@ XM4    nb  pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.2 l=0.5 nf=7
 * conducts, XSN pulls kick low and XST turns off.
 XSU    kick  vss  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10
 + ad=0.122 as=0.122 pd=1.42 ps=1.42     $ under 1 uA
-XSN    kick  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58       $ sinks several times the pull-up at run
+* XSN must release kick while nb is still low.  At ss -40 C a w=1 l=1 device
+* held kick high with nb at 0.64 V, and XST then kept the multiplier at 6 uA.
+XSN    kick  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58       $ sinks several times the pull-up at run
 XST    pb  kick  nb  vss  sky130_fd_pr__nfet_01v8  w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58       $ pulls pb low and feeds nb when idle
 
 * ------------------------------------------------------------------------------
-* Reference outputs, 50 uA each
+* Reference outputs, 50 uA each, and 25 uA for tap_reg
 * ------------------------------------------------------------------------------
 XPC    ib_core  pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=22.4 l=0.5 nf=14
 + ad=3.25 as=3.71 pd=26.5 ps=30.2       $ 14 units
@@ -38,6 +43,8 @@ XPB    ib_buf   pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=22.4 l=0.5 nf=14
 + ad=3.25 as=3.71 pd=26.5 ps=30.2       $ 14 units
 XPD    ib_div   pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=22.4 l=0.5 nf=14
 + ad=3.25 as=3.71 pd=26.5 ps=30.2       $ 14 units
+XPT    ib_tap   pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.2 l=0.5 nf=7
++ ad=1.86 as=1.86 pd=15.1 ps=15.1       $ 7 units, tail of the tap amplifier
 
 * ------------------------------------------------------------------------------
 * Fine pair reference with gain trim
@@ -74,4 +81,5 @@ Cwic   ib_core  vss  20f     $ wire estimate
 Cwif   ib_fine  vss  20f     $ wire estimate
 Cwib   ib_buf   vss  20f     $ wire estimate
 Cwid   ib_div   vss  20f     $ wire estimate
+Cwit   ib_tap   vss  20f     $ wire estimate
 .ends bias

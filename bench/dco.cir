@@ -1,7 +1,8 @@
-* dco.cir: free-running DCO with coil, bias and stand-in tank loads
+* dco.cir: free-running DCO with coil, bias, tap_reg and stand-in tank loads
 .include header.spice
 .include bench/coil.spice
 .include spice/bias.spice
+.include spice/tap_reg.spice
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
 .include spice/band_bank.spice
@@ -12,21 +13,21 @@
 .param band=32
 .param fine=32
 .param gain=8
-.param tstop=22n
+.param tstop=80n
 
 * ==============================================================================
 * Supplies
 * ==============================================================================
 Vdd    vdd  0  {vdd}
-Vct    ct   0  {vdd}
 Vss    vss  0  0
 
 * ==============================================================================
 * Oscillator
 * ==============================================================================
 Xcoil  tankp tankn ct vss coil
-Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xbias  vdd vss ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3 bias
+Xtap   ct vdd vss ib_tap tap_reg
+Xcore  tankp tankn vdd vss ib_core dco_core
 Xfine  tankp tankn vdd vss ib_fine
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22
@@ -153,13 +154,22 @@ Ikick  tankn  tankp  PULSE(0 1m 0 10p 10p 10p 1)
 * ==============================================================================
 * Measures
 * ==============================================================================
-* Start-up time is the first crossing of 90% of the settled amplitude.
+* Start-up time is the first crossing of 90% of the settled amplitude.  The
+* oscillator's start moves ct by up to 0.1 V for about 50 ns, so the window
+* opens at 58 ns, once tap_reg has settled.  The
+* trough is the common mode less half the differential peak.  Margins are vds
+* less vdsat of pair A's tail, pair B's two tails and tap_reg's pass device,
+* as the lowest value over the window and its mean.
 .control
-save tankp tankn vdd i(Vct) i(Vdd)
+save tankp tankn vdd ct i(Vdd) xcore.tail xfine.sp xfine.sn
++ @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xtap.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 run
 let vd = v(tankp) - v(tankn)
-let tmeas = 9n
-let tend = 22n
+let cm = (v(tankp) + v(tankn))/2
+let tmeas = 58n
+let tend = 80n
 meas tran tperiods trig vd val=0 td=$&tmeas rise=1 targ vd val=0 td=$&tmeas rise=41
 let freq = 40/tperiods
 meas tran vmax max vd from=$&tmeas to=$&tend
@@ -167,10 +177,28 @@ meas tran vmin min vd from=$&tmeas to=$&tend
 let amp = (vmax - vmin)/2
 let threshold = 0.9*amp
 meas tran t_start when vd=$&threshold rise=1
-meas tran i_ct avg i(Vct) from=$&tmeas to=$&tend
+meas tran cm_mean avg cm from=$&tmeas to=$&tend
+let trough = cm_mean - amp/2
+meas tran ct_mean avg v(ct) from=$&tmeas to=$&tend
+let ct_target = 0.64*v(vdd)[0]
+let ma = v(xcore.tail) - abs(@m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+let mbp = v(xfine.sp) - abs(@m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat])
+let mbn = v(xfine.sn) - abs(@m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat])
+let mp = v(vdd) - v(ct) - abs(@m.xtap.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran tail_a_min min ma from=$&tmeas to=$&tend
+meas tran tail_a_mean avg ma from=$&tmeas to=$&tend
+meas tran tail_bp_min min mbp from=$&tmeas to=$&tend
+meas tran tail_bn_min min mbn from=$&tmeas to=$&tend
+meas tran tail_bp_mean avg mbp from=$&tmeas to=$&tend
+meas tran tail_bn_mean avg mbn from=$&tmeas to=$&tend
+let tail_b_min = min(tail_bp_min, tail_bn_min)
+let tail_b_mean = (tail_bp_mean + tail_bn_mean)/2
+meas tran pass_min min mp from=$&tmeas to=$&tend
+meas tran pass_mean avg mp from=$&tmeas to=$&tend
 meas tran i_vdd avg i(Vdd) from=$&tmeas to=$&tend
-let p_total = -(i_ct + i_vdd)*v(vdd)[0]
-print freq amp t_start p_total i_ct i_vdd
+let p_total = -i_vdd*v(vdd)[0]
+print freq amp t_start cm_mean trough ct_mean ct_target tail_a_min tail_a_mean
+print tail_b_min tail_b_mean pass_min pass_mean p_total
 quit
 .endc
 .end

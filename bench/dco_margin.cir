@@ -2,6 +2,7 @@
 .include header.spice
 .include bench/coil.spice
 .include spice/bias.spice
+.include spice/tap_reg.spice
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
 .include spice/band_bank.spice
@@ -9,23 +10,20 @@
 * ==============================================================================
 * Codes
 * ==============================================================================
-* active=0 shorts ib_core and ib_fine, so the pairs are cut off and only the
-* tank loss remains.
 .param band=32
 .param fine=32
 .param gain=8
-.param active=1
 
 * ==============================================================================
 * Supplies and oscillator
 * ==============================================================================
 Vdd    vdd  0  {vdd}
-Vct    ct   0  {vdd}
 Vss    vss  0  0
 
 Xcoil  tankp tankn ct vss coil
-Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xbias  vdd vss ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3 bias
+Xtap   ct vdd vss ib_tap tap_reg
+Xcore  tankp tankn vdd vss ib_core dco_core
 Xfine  tankp tankn vdd vss ib_fine
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22
@@ -35,8 +33,10 @@ Xfine  tankp tankn vdd vss ib_fine
 + fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63 fine_pair
 Xband  tankp tankn vdd vss band0 band1 band2 band3 band4 band5 band_bank
 
-Rcore  ib_core  vss  {active ? 1e12 : 1}
-Rfine  ib_fine  vss  {active ? 1e12 : 1}
+* The second run shorts ib_core and ib_fine, so the pairs are cut off and
+* only the tank loss remains.
+Rcore  ib_core  vss  1e12
+Rfine  ib_fine  vss  1e12
 
 * ==============================================================================
 * Stand-in loads of the other blocks on the tank
@@ -135,14 +135,29 @@ Vf63 fine63 0 {fine>63 ? vdd : 0}
 * Differential admittance of the tank
 * ==============================================================================
 Iac    tankn  tankp  DC 0 AC 1
-.ac lin 11 3.5g 4.5g
+.ac lin 401 3g 5g
 
+* The margin is the pairs' negative conductance over the tank loss at the
+* resonance of the running tank.
 .control
 run
-let z = v(tankp) - v(tankn)
-let g = real(1/z)
-let f = frequency
-print f g
+let ya = 1/(v(tankp) - v(tankn))
+let ga = real(ya)
+let ba = imag(ya)
+meas ac f_res when ba=0 cross=1
+meas ac g_active find ga at=$&f_res
+set fres = $&f_res
+set gact = $&g_active
+alter rcore = 1
+alter rfine = 1
+run
+let yl = 1/(v(tankp) - v(tankn))
+let gl = real(yl)
+meas ac g_loss find gl at=$fres
+let margin = (g_loss - $gact)/g_loss
+echo "f_res = $fres"
+echo "g_active = $gact"
+print g_loss margin
 quit
 .endc
 .end

@@ -1,24 +1,27 @@
 * ==============================================================================
-* dco_core.spice            NMOS cross-coupled core pair with its tail
+* dco_core.spice            LVT cross-coupled core pair with its tail
 * ==============================================================================
 
-.subckt dco_core tankp tankn vss ib_core
+.subckt dco_core tankp tankn vdd vss ib_core
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pair A
 * ------------------------------------------------------------------------------
-XMA1   tankp  tankn  tail  vss  sky130_fd_pr__nfet_01v8  w=80 l=0.15 nf=16
-+ ad=11.6 as=13 pd=84.6 ps=95.2         $ 1.65 mA each, gm/ID 11, 21 uA/um at tt
-XMA2   tankn  tankp  tail  vss  sky130_fd_pr__nfet_01v8  w=80 l=0.15 nf=16
+* The tank rests at ct, held by tap_reg, so the tail node sits one gate-source
+* voltage below it.  LVT lowers that voltage by about 0.1 V, which the tail
+* keeps as headroom at slow, where ct is lowest.
+XMA1   tankp  tankn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.15 nf=16
++ ad=11.6 as=13 pd=84.6 ps=95.2         $ 1.65 mA each, gm/ID 12, 21 uA/um at tt
+XMA2   tankn  tankp  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.15 nf=16
 + ad=11.6 as=13 pd=84.6 ps=95.2         $ matched to XMA1
 
 * ------------------------------------------------------------------------------
 * Tail mirror, 66 to 1
 * ------------------------------------------------------------------------------
-XMD    ib_core  ib_core  vss  vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 50 uA at gm/ID 8, 13.5 uA/um at l=0.5
-XMT    tail  ib_core  vss  vss  sky130_fd_pr__nfet_01v8  w=264 l=0.5 nf=66
-+ ad=38.3 as=39.4 pd=283.1 ps=291.7     $ 66 fingers of XMD, 3.3 mA, 0.25 V saturation
+XMD    ib_core  ib_core  vss  vss  sky130_fd_pr__nfet_01v8  w=6 l=0.5 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58     $ 50 uA at gm/ID 10, 8.3 uA/um at l=0.5
+XMT    tail  ib_core  vss  vss  sky130_fd_pr__nfet_01v8  w=396 l=0.5 nf=66
++ ad=57.4 as=59.2 pd=415.1 ps=427.7     $ 66 fingers of XMD, 3.3 mA, 0.2 V saturation
 
 * ------------------------------------------------------------------------------
 * Wire estimates

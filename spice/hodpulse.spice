@@ -1,8 +1,9 @@
 * ==============================================================================
 * hodpulse.spice            top level of the hodpulse clock multiplier
 * ==============================================================================
-* The coil is not part of the IP: tankp and tankn are its pads.  The logic is
-* not part of this netlist either: its ports are the digital ones below.
+* The coil is not part of the IP: tankp, tankn and its centre tap ct are its
+* pads.  The logic is not part of this netlist either: its ports are the
+* digital ones below.
 
 .subckt hodpulse
 + ref tankp tankn outp outn clk_logic early phase0 phase1 phase2 phase3 phase4
@@ -13,13 +14,14 @@
 + fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
 + fine58 fine59 fine60 fine61 fine62 fine63 gain0 gain1 gain2 gain3 trim0
-+ trim1 trim2 trim3 width0 width1 inj_en div_rst vdd vss
++ trim1 trim2 trim3 width0 width1 inj_en div_rst ct vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias and oscillator
 * ------------------------------------------------------------------------------
-xbias      vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-xcore      tankp tankn vss ib_core dco_core
+xbias      vdd vss ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3 bias
+xtap       ct vdd vss ib_tap tap_reg
+xcore      tankp tankn vdd vss ib_core dco_core
 xfine      tankp tankn vdd vss ib_fine
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22
@@ -52,4 +54,5 @@ Cwclk4     clk4       vss  8f     $ wire estimate, div2 to div16
 Cwd2       d2         vss  5f     $ wire estimate, div2 to div16
 Cwtankp    tankp      vss  30f    $ wire estimate, tank bus to five blocks
 Cwtankn    tankn      vss  30f    $ wire estimate, tank bus to five blocks
+Cwib_tap   ib_tap     vss  10f    $ wire estimate, bias to tap_reg
 .ends hodpulse

@@ -38,8 +38,8 @@ import fitted  # noqa: E402
 import measure  # noqa: E402
 from cycles import wrapped  # noqa: E402
 
-CELLS = ["bias", "dco_core", "fine_pair", "band_bank", "ref_rx", "injector", "div2", "div16",
-         "bbpd", "out_buffer"]
+CELLS = ["bias", "tap_reg", "dco_core", "fine_pair", "band_bank", "ref_rx", "injector", "div2",
+         "div16", "bbpd", "out_buffer"]
 TARGET = deck.RATIO * deck.F_REF
 T_REF = 1 / deck.F_REF
 GRID = T_REF / deck.RATIO

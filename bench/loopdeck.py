@@ -25,7 +25,7 @@ TRIM = [f"trim{k}" for k in range(4)]
 PHASE = [f"phase{k}" for k in range(9)]
 WIDTH = ["width0", "width1"]
 TOP_PORTS = (["ref", "tankp", "tankn", "outp", "outn", "clk_logic", "early"] + PHASE + BAND + FINE
-             + GAIN + TRIM + WIDTH + ["inj_en", "div_rst", "vdd", "0"])
+             + GAIN + TRIM + WIDTH + ["inj_en", "div_rst", "ct", "vdd", "0"])
 
 SPICEINIT = corner.SPICEINIT
 
@@ -108,7 +108,7 @@ def deck(title, header, netlist, vdd, tstop, ref_edges, kick_time, codes=None, c
              ".include bench/coil.spice",
              "",
              f"Vdd vdd 0 {vdd}",
-             "Xcoil tankp tankn vdd 0 coil",
+             "Xcoil tankp tankn ct 0 coil",
              f"Vref refsrc 0 {reference_pwl(ref_edges, vdd)}" if len(ref_edges) else "Vref refsrc 0 0",
              f"Rref refsrc ref {SOURCE_OHMS}",
              kick(kick_time),

@@ -22,8 +22,8 @@
 *           MHz and one at 125 MHz on vdd, and a 0.5 mA current tone at
 *           93.75 MHz into ct that reads the tank's pushing by ct.
 .param band=32 fine=32
-.param tramp=100n tkick=550n tgain=650n tback=800n tinj=950n
-.param tstop={events ? 1.1u : 128n}
+.param tramp=100n tkick=550n tgain=650n tback=780n tinj=910n
+.param tstop={events ? 1.04u : 128n}
 .param tone={events ? 0 : 20m} push={events ? 0 : 0.5m}
 .param fref=125e6
 .param tmax={events ? 10p : 5p}

@@ -25,7 +25,7 @@ DECK = ROOT / "bench" / "tap_reg.cir"
 # ------------------------------------------------------------------------------
 RATIO = 0.64
 FREF = 125e6
-TRAMP, TKICK, TGAIN, TBACK, TINJ, TSTOP = 100e-9, 550e-9, 650e-9, 800e-9, 950e-9, 1.1e-6
+TRAMP, TKICK, TGAIN, TBACK, TINJ, TSTOP = 100e-9, 550e-9, 650e-9, 780e-9, 910e-9, 1.04e-6
 TONES = {"62m5": 62.5e6, "125m": 125e6}
 PUSH = 93.75e6
 TONE_WINDOW = (64e-9, 128e-9)

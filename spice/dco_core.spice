@@ -10,10 +10,12 @@
 * The tank rests at ct, held by tap_reg, so the tail node sits one gate-source
 * voltage below it.  LVT lowers that voltage by about 0.1 V, which the tail
 * keeps as headroom at slow, where ct is lowest.
-XMA1   tankp  tankn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.15 nf=16
-+ ad=11.6 as=13 pd=84.6 ps=95.2         $ 1.65 mA each, gm/ID 12, 21 uA/um at tt
-XMA2   tankn  tankp  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.15 nf=16
-+ ad=11.6 as=13 pd=84.6 ps=95.2         $ matched to XMA1
+* At w=80 the start-up margin at slow was 1.98; w=96 gives 2.10 and moves the
+* tank down by 17 MHz.
+XMA1   tankp  tankn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=96 l=0.15 nf=16
++ ad=13.9 as=15.7 pd=100.6 ps=113.2     $ 1.65 mA each, 17 uA/um at tt
+XMA2   tankn  tankp  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=96 l=0.15 nf=16
++ ad=13.9 as=15.7 pd=100.6 ps=113.2     $ matched to XMA1
 
 * ------------------------------------------------------------------------------
 * Tail mirror, 66 to 1

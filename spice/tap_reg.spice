@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Divider, 16 of 25 units
 * ------------------------------------------------------------------------------
-* 25 equal units of 13.4 kohm (5.4 uA) set the ratio 16/25 = 0.64, so the
+* 25 equal units of 14.5 kohm (5 uA) set the ratio 16/25 = 0.64, so the
 * process and temperature of the poly cancel.
 XRT0   vdd   dt1   vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=2
 XRT1   dt1   dt2   vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=2
@@ -36,16 +36,18 @@ XRB14  db14  db15  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=2
 XRB15  db15  vss   vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=2
 
 * ------------------------------------------------------------------------------
-* Reference low-pass, two poles near 4 MHz
+* Reference low-pass, poles near 2.8 and 19 MHz
 * ------------------------------------------------------------------------------
 * The switch's drive needs only the static level of vdd.  A reference that
 * followed vdd at 62.5 or 125 MHz would carry supply ripple straight into the
-* tank's frequency, so the two poles take it down by about 48 dB there.
-* Lower poles would cut little more ripple, which then leaks in through the
-* pass device, and would lengthen the power-up.
-XCF1   div   vss  sky130_fd_pr__cap_mim_m3_1  w=16.1 l=16.1   $ 0.52 pF on the 77 kohm divider
-XRF    div   ref  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=11.3   $ 77 kohm
-XCF2   ref   vss  sky130_fd_pr__cap_mim_m3_1  w=16.1 l=16.1   $ 0.52 pF
+* tank's frequency, so the two sections take it down by 38 dB at 62.5 MHz.
+* The sections load each other, which puts the slow pole at 2.6 RC.  Lower
+* poles would cut little more ripple, which then leaks in through the pass
+* device, and would lengthen the power-up: 0.52 pF caps held ct 2 mV off for
+* 0.4 us after the ramp.
+XCF1   div   vss  sky130_fd_pr__cap_mim_m3_1  w=11.4 l=11.4   $ 0.26 pF on the 84 kohm divider
+XRF    div   ref  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=11.3   $ 83 kohm
+XCF2   ref   vss  sky130_fd_pr__cap_mim_m3_1  w=11.4 l=11.4   $ 0.26 pF
 
 * ------------------------------------------------------------------------------
 * Error amplifier, 25 uA tail

@@ -17,15 +17,23 @@ fine_pair stepped fine code, frequency from averaged periods
 
 .param gain=8 band=32
 .param tstart=50n twin=16n tedge=100p rdrv=500
+.param vrest={0.64*vdd}
 
 * ==============================================================================
 * Supplies
 * ==============================================================================
 
+* An ideal source holds the coil's centre tap at 0.64 of vdd with 5 pF of MIM
+* beside it.  It stands in for tap_reg, which is not yet on transistors.
+
 Vdd    vdd   0     {vdd}
-Vct    ct    0     {vdd}
+Vct    ct    0     {vrest}
 Vss    vss   0     0
 Vfss   vssf  0     0
+
+XCct1  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+XCct2  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+XCct3  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
 * ==============================================================================
 * Oscillator
@@ -163,7 +171,10 @@ Xf63   fine63  stepbit tstep={tstart+8*twin} level={vdd}
 * Run and measures
 * ==============================================================================
 
-.ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
+* A 20 mV kick about the rest level starts the tank.  The operating point puts
+* the kick across the coil's series loss, so a larger one starts a large
+* current in the coil.
+.ic v(tankp)={vrest+0.02} v(tankn)={vrest-0.02}
 .options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
 .save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vct) i(Vdd)
 

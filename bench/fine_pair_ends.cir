@@ -1,4 +1,4 @@
-fine_pair fine range and end steps from averaged periods
+fine_pair fine range, end steps and tail headroom from averaged periods
 .include header.spice
 .include bench/coil.spice
 .include spice/bias.spice
@@ -9,23 +9,29 @@ fine_pair fine range and end steps from averaged periods
 * ==============================================================================
 * Run plan
 * ==============================================================================
-* Code 0 runs until tstart, and every later code of the list holds for one
-* window of twin.  Each code is measured after tsettle by timing nper
-* rising differential crossings.
-* Code 0 is read from 29 ns, because amplitude and frequency are still
-* settling from start-up before then.
+* Code 0 runs until tstart, and codes 1, 32, 33, 63 and 64 follow, one window
+* of twin each, at gain 8.  Then every fine bit falls and two more windows
+* hold code 0 at gain 0 and at gain 15.  bench/fine_ends.py reads the same
+* schedule from this deck and measures each window after its settling time.
 
-.param gain=8 band=32
+.param gain=8 gainlow=0 gainhigh=15 band=32
 .param tstart=50n twin=16n tedge=100p rdrv=500
+.param vrest={0.64*vdd}
 
 * ==============================================================================
 * Supplies
 * ==============================================================================
+* An ideal source holds the coil's centre tap at 0.64 of vdd with 5 pF of MIM
+* beside it.  It stands in for tap_reg, which is not yet on transistors.
 
 Vdd    vdd   0     {vdd}
-Vct    ct    0     {vdd}
+Vct    ct    0     {vrest}
 Vss    vss   0     0
 Vfss   vssf  0     0
+
+XCct1  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+XCct2  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+XCct3  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
 * ==============================================================================
 * Oscillator
@@ -77,147 +83,126 @@ XLV    ib_div ib_div vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 * gate current flows through it.  The bits that a code of the list adds
 * rise at the start of its window.
 
-.subckt stepbit out tstep=0 level=0
-Vbit   drv  0    PWL(0 0 {tstep} 0 {tstep+tedge} {level})
+.subckt finebit out tstep=0
+Vbit   drv  0    PWL(0 0 {tstep} 0 {tstep+tedge} {vdd}
++                    {tstart+5*twin} {vdd} {tstart+5*twin+tedge} 0)
 Rdrv   drv  out  {rdrv}
-.ends stepbit
+.ends finebit
 
-Xg0    gain0 stepbit tstep=0.5n level={vdd*(floor(gain/1)%2)}
-Xg1    gain1 stepbit tstep=0.5n level={vdd*(floor(gain/2)%2)}
-Xg2    gain2 stepbit tstep=0.5n level={vdd*(floor(gain/4)%2)}
-Xg3    gain3 stepbit tstep=0.5n level={vdd*(floor(gain/8)%2)}
+.subckt gainbit out weight=1
+.param level8={vdd*(floor(gain/weight)%2)}
+.param level0={vdd*(floor(gainlow/weight)%2)}
+.param level15={vdd*(floor(gainhigh/weight)%2)}
+Vbit   drv  0    PWL(0 0 0.5n 0 {0.5n+tedge} {level8}
++                    {tstart+5*twin} {level8} {tstart+5*twin+tedge} {level0}
++                    {tstart+6*twin} {level0} {tstart+6*twin+tedge} {level15})
+Rdrv   drv  out  {rdrv}
+.ends gainbit
 
-Xb0    band0 stepbit tstep=0.5n level={vdd*(floor(band/1)%2)}
-Xb1    band1 stepbit tstep=0.5n level={vdd*(floor(band/2)%2)}
-Xb2    band2 stepbit tstep=0.5n level={vdd*(floor(band/4)%2)}
-Xb3    band3 stepbit tstep=0.5n level={vdd*(floor(band/8)%2)}
-Xb4    band4 stepbit tstep=0.5n level={vdd*(floor(band/16)%2)}
-Xb5    band5 stepbit tstep=0.5n level={vdd*(floor(band/32)%2)}
+.subckt bandbit out level=0
+Vbit   drv  0    PWL(0 0 0.5n 0 {0.5n+tedge} {level})
+Rdrv   drv  out  {rdrv}
+.ends bandbit
 
-Xf0    fine0   stepbit tstep={tstart+0*twin} level={vdd}
-Xf1    fine1   stepbit tstep={tstart+1*twin} level={vdd}
-Xf2    fine2   stepbit tstep={tstart+1*twin} level={vdd}
-Xf3    fine3   stepbit tstep={tstart+1*twin} level={vdd}
-Xf4    fine4   stepbit tstep={tstart+1*twin} level={vdd}
-Xf5    fine5   stepbit tstep={tstart+1*twin} level={vdd}
-Xf6    fine6   stepbit tstep={tstart+1*twin} level={vdd}
-Xf7    fine7   stepbit tstep={tstart+1*twin} level={vdd}
-Xf8    fine8   stepbit tstep={tstart+1*twin} level={vdd}
-Xf9    fine9   stepbit tstep={tstart+1*twin} level={vdd}
-Xf10   fine10  stepbit tstep={tstart+1*twin} level={vdd}
-Xf11   fine11  stepbit tstep={tstart+1*twin} level={vdd}
-Xf12   fine12  stepbit tstep={tstart+1*twin} level={vdd}
-Xf13   fine13  stepbit tstep={tstart+1*twin} level={vdd}
-Xf14   fine14  stepbit tstep={tstart+1*twin} level={vdd}
-Xf15   fine15  stepbit tstep={tstart+1*twin} level={vdd}
-Xf16   fine16  stepbit tstep={tstart+1*twin} level={vdd}
-Xf17   fine17  stepbit tstep={tstart+1*twin} level={vdd}
-Xf18   fine18  stepbit tstep={tstart+1*twin} level={vdd}
-Xf19   fine19  stepbit tstep={tstart+1*twin} level={vdd}
-Xf20   fine20  stepbit tstep={tstart+1*twin} level={vdd}
-Xf21   fine21  stepbit tstep={tstart+1*twin} level={vdd}
-Xf22   fine22  stepbit tstep={tstart+1*twin} level={vdd}
-Xf23   fine23  stepbit tstep={tstart+1*twin} level={vdd}
-Xf24   fine24  stepbit tstep={tstart+1*twin} level={vdd}
-Xf25   fine25  stepbit tstep={tstart+1*twin} level={vdd}
-Xf26   fine26  stepbit tstep={tstart+1*twin} level={vdd}
-Xf27   fine27  stepbit tstep={tstart+1*twin} level={vdd}
-Xf28   fine28  stepbit tstep={tstart+1*twin} level={vdd}
-Xf29   fine29  stepbit tstep={tstart+1*twin} level={vdd}
-Xf30   fine30  stepbit tstep={tstart+1*twin} level={vdd}
-Xf31   fine31  stepbit tstep={tstart+1*twin} level={vdd}
-Xf32   fine32  stepbit tstep={tstart+1*twin} level={vdd}
-Xf33   fine33  stepbit tstep={tstart+1*twin} level={vdd}
-Xf34   fine34  stepbit tstep={tstart+1*twin} level={vdd}
-Xf35   fine35  stepbit tstep={tstart+1*twin} level={vdd}
-Xf36   fine36  stepbit tstep={tstart+1*twin} level={vdd}
-Xf37   fine37  stepbit tstep={tstart+1*twin} level={vdd}
-Xf38   fine38  stepbit tstep={tstart+1*twin} level={vdd}
-Xf39   fine39  stepbit tstep={tstart+1*twin} level={vdd}
-Xf40   fine40  stepbit tstep={tstart+1*twin} level={vdd}
-Xf41   fine41  stepbit tstep={tstart+1*twin} level={vdd}
-Xf42   fine42  stepbit tstep={tstart+1*twin} level={vdd}
-Xf43   fine43  stepbit tstep={tstart+1*twin} level={vdd}
-Xf44   fine44  stepbit tstep={tstart+1*twin} level={vdd}
-Xf45   fine45  stepbit tstep={tstart+1*twin} level={vdd}
-Xf46   fine46  stepbit tstep={tstart+1*twin} level={vdd}
-Xf47   fine47  stepbit tstep={tstart+1*twin} level={vdd}
-Xf48   fine48  stepbit tstep={tstart+1*twin} level={vdd}
-Xf49   fine49  stepbit tstep={tstart+1*twin} level={vdd}
-Xf50   fine50  stepbit tstep={tstart+1*twin} level={vdd}
-Xf51   fine51  stepbit tstep={tstart+1*twin} level={vdd}
-Xf52   fine52  stepbit tstep={tstart+1*twin} level={vdd}
-Xf53   fine53  stepbit tstep={tstart+1*twin} level={vdd}
-Xf54   fine54  stepbit tstep={tstart+1*twin} level={vdd}
-Xf55   fine55  stepbit tstep={tstart+1*twin} level={vdd}
-Xf56   fine56  stepbit tstep={tstart+1*twin} level={vdd}
-Xf57   fine57  stepbit tstep={tstart+1*twin} level={vdd}
-Xf58   fine58  stepbit tstep={tstart+1*twin} level={vdd}
-Xf59   fine59  stepbit tstep={tstart+1*twin} level={vdd}
-Xf60   fine60  stepbit tstep={tstart+1*twin} level={vdd}
-Xf61   fine61  stepbit tstep={tstart+1*twin} level={vdd}
-Xf62   fine62  stepbit tstep={tstart+1*twin} level={vdd}
-Xf63   fine63  stepbit tstep={tstart+2*twin} level={vdd}
+Xg0    gain0 gainbit weight=1
+Xg1    gain1 gainbit weight=2
+Xg2    gain2 gainbit weight=4
+Xg3    gain3 gainbit weight=8
+
+Xb0    band0 bandbit level={vdd*(floor(band/1)%2)}
+Xb1    band1 bandbit level={vdd*(floor(band/2)%2)}
+Xb2    band2 bandbit level={vdd*(floor(band/4)%2)}
+Xb3    band3 bandbit level={vdd*(floor(band/8)%2)}
+Xb4    band4 bandbit level={vdd*(floor(band/16)%2)}
+Xb5    band5 bandbit level={vdd*(floor(band/32)%2)}
+
+Xf0    fine0   finebit tstep={tstart+0*twin}
+Xf1    fine1   finebit tstep={tstart+1*twin}
+Xf2    fine2   finebit tstep={tstart+1*twin}
+Xf3    fine3   finebit tstep={tstart+1*twin}
+Xf4    fine4   finebit tstep={tstart+1*twin}
+Xf5    fine5   finebit tstep={tstart+1*twin}
+Xf6    fine6   finebit tstep={tstart+1*twin}
+Xf7    fine7   finebit tstep={tstart+1*twin}
+Xf8    fine8   finebit tstep={tstart+1*twin}
+Xf9    fine9   finebit tstep={tstart+1*twin}
+Xf10   fine10  finebit tstep={tstart+1*twin}
+Xf11   fine11  finebit tstep={tstart+1*twin}
+Xf12   fine12  finebit tstep={tstart+1*twin}
+Xf13   fine13  finebit tstep={tstart+1*twin}
+Xf14   fine14  finebit tstep={tstart+1*twin}
+Xf15   fine15  finebit tstep={tstart+1*twin}
+Xf16   fine16  finebit tstep={tstart+1*twin}
+Xf17   fine17  finebit tstep={tstart+1*twin}
+Xf18   fine18  finebit tstep={tstart+1*twin}
+Xf19   fine19  finebit tstep={tstart+1*twin}
+Xf20   fine20  finebit tstep={tstart+1*twin}
+Xf21   fine21  finebit tstep={tstart+1*twin}
+Xf22   fine22  finebit tstep={tstart+1*twin}
+Xf23   fine23  finebit tstep={tstart+1*twin}
+Xf24   fine24  finebit tstep={tstart+1*twin}
+Xf25   fine25  finebit tstep={tstart+1*twin}
+Xf26   fine26  finebit tstep={tstart+1*twin}
+Xf27   fine27  finebit tstep={tstart+1*twin}
+Xf28   fine28  finebit tstep={tstart+1*twin}
+Xf29   fine29  finebit tstep={tstart+1*twin}
+Xf30   fine30  finebit tstep={tstart+1*twin}
+Xf31   fine31  finebit tstep={tstart+1*twin}
+Xf32   fine32  finebit tstep={tstart+2*twin}
+Xf33   fine33  finebit tstep={tstart+3*twin}
+Xf34   fine34  finebit tstep={tstart+3*twin}
+Xf35   fine35  finebit tstep={tstart+3*twin}
+Xf36   fine36  finebit tstep={tstart+3*twin}
+Xf37   fine37  finebit tstep={tstart+3*twin}
+Xf38   fine38  finebit tstep={tstart+3*twin}
+Xf39   fine39  finebit tstep={tstart+3*twin}
+Xf40   fine40  finebit tstep={tstart+3*twin}
+Xf41   fine41  finebit tstep={tstart+3*twin}
+Xf42   fine42  finebit tstep={tstart+3*twin}
+Xf43   fine43  finebit tstep={tstart+3*twin}
+Xf44   fine44  finebit tstep={tstart+3*twin}
+Xf45   fine45  finebit tstep={tstart+3*twin}
+Xf46   fine46  finebit tstep={tstart+3*twin}
+Xf47   fine47  finebit tstep={tstart+3*twin}
+Xf48   fine48  finebit tstep={tstart+3*twin}
+Xf49   fine49  finebit tstep={tstart+3*twin}
+Xf50   fine50  finebit tstep={tstart+3*twin}
+Xf51   fine51  finebit tstep={tstart+3*twin}
+Xf52   fine52  finebit tstep={tstart+3*twin}
+Xf53   fine53  finebit tstep={tstart+3*twin}
+Xf54   fine54  finebit tstep={tstart+3*twin}
+Xf55   fine55  finebit tstep={tstart+3*twin}
+Xf56   fine56  finebit tstep={tstart+3*twin}
+Xf57   fine57  finebit tstep={tstart+3*twin}
+Xf58   fine58  finebit tstep={tstart+3*twin}
+Xf59   fine59  finebit tstep={tstart+3*twin}
+Xf60   fine60  finebit tstep={tstart+3*twin}
+Xf61   fine61  finebit tstep={tstart+3*twin}
+Xf62   fine62  finebit tstep={tstart+3*twin}
+Xf63   fine63  finebit tstep={tstart+4*twin}
 
 * ==============================================================================
-* Run and measures
+* Run and waveforms
 * ==============================================================================
 
-.ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
+* A 20 mV kick about the rest level starts the tank.  The operating point puts
+* the kick across the coil's series loss, so a larger one starts a large
+* current in the coil.
+.ic v(tankp)={vrest+0.02} v(tankn)={vrest-0.02}
 .options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
-.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vct) i(Vdd)
+.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn)
+.save @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-set codes = ( 0 1 63 64 )
-let tstart = 50n
-let twin = 16n
-let tsettle = 5n
-let nper = 40
-let tstop = tstart + 3*twin + 1n
-let nrise = nper + 1
-let nhalf = nper/2 + 1
+let tstop = 50n + 7*16n + 1n
 tran 2.5p $&tstop 0 2.5p
-
-* frequency of each code
-let vd = v(tankp) - v(tankn)
-let vs = v(xfine.sp) - v(xfine.sn)
-let freq = vector(4)
-let code = vector(4)
-let index = 0
-foreach value $codes
-  let t0 = tstart + (index - 1)*twin + tsettle
-  if index = 0
-    let t0 = tstart - 21n
-  end
-  let t1 = t0 + nper*0.25n
-  meas tran tcross trig vd val=0 td=$&t0 rise=1 targ vd val=0 td=$&t0 rise=$&nrise
-  let th = t0 + nper*0.125n
-  meas tran thalf trig vd val=0 td=$&th rise=1 targ vd val=0 td=$&th rise=$&nhalf
-  let fhalf = nper/2/thalf
-  meas tran vmax max vd from=$&t0 to=$&t1
-  meas tran vsmax max vs from=$&t0 to=$&t1
-  meas tran vsp avg v(xfine.sp) from=$&t0 to=$&t1
-  meas tran itail avg i(Vfss) from=$&t0 to=$&t1
-  let freq[index] = nper/tcross
-  let code[index] = $value
-  let fnow = freq[index]
-  echo FINE code $value f_hz $&fnow f_late_hz $&fhalf amp_v $&vmax source_amp_v $&vsmax vsp_v $&vsp i_fine_a $&itail
-  let index = index + 1
-end
-
-* step per unit between listed codes
-let index = 1
-while index < 4
-  let step = (freq[index - 1] - freq[index])/(code[index] - code[index - 1])/1e3
-  let first = code[index - 1]
-  let last = code[index]
-  echo STEP from $&first to $&last khz $&step
-  let index = index + 1
-end
-let range = (freq[0] - freq[3])/1e6
-echo RANGE mhz $&range
-
-* simulation cost
+let satp = @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let satn = @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+let sp = v(xfine.sp)
+let sn = v(xfine.sn)
+set wr_singlescale
+set wr_vecnames
+wrdata ends.txt v(tankp) v(tankn) sp sn satp satn
 rusage time trantime tranpoints traniter loadtime
 .endc
 .end

@@ -14,17 +14,19 @@
 * Pair B and split tails
 * ------------------------------------------------------------------------------
 
-XMbp  tankp   tankn   sp      vss  sky130_fd_pr__nfet_01v8 w=35.0 l=0.15 nf=10
-+ ad=5.07 as=6.09 pd=37.9 ps=45.5       $ gm/ID 10 at 0.9 mA, 25.9 uA/um at tt
-XMbn  tankn   tankp   sn      vss  sky130_fd_pr__nfet_01v8 w=35.0 l=0.15 nf=10
+XMbp  tankp   tankn   sp      vss  sky130_fd_pr__nfet_01v8_lvt w=35.0 l=0.15 nf=10
++ ad=5.07 as=6.09 pd=37.9 ps=45.5       $ gm/ID 10.8 at 0.9 mA, 25.9 uA/um at tt
+XMbn  tankn   tankp   sn      vss  sky130_fd_pr__nfet_01v8_lvt w=35.0 l=0.15 nf=10
 + ad=5.07 as=6.09 pd=37.9 ps=45.5       $ matches XMbp
 
-XMref ib_fine ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=3.7 l=0.5 nf=1
-+ ad=1.07 as=1.07 pd=7.98 ps=7.98       $ gm/ID 8 at 50 uA, 13.5 uA/um
-XMtp  sp      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=66.6 l=0.5 nf=18
-+ ad=9.66 as=10.7 pd=71.8 ps=79.8       $ 18 fingers of XMref, 0.9 mA
-XMtn  sn      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=66.6 l=0.5 nf=18
-+ ad=9.66 as=10.7 pd=71.8 ps=79.8       $ 18 fingers of XMref, 0.9 mA
+* The tails run at half the first cut's density, because their saturation
+* voltage must fit under pair B's sources at slow with ct at 0.64 of vdd.
+XMref ib_fine ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=7.4 l=0.5 nf=2
++ ad=1.07 as=2.15 pd=7.98 ps=16.0       $ gm/ID 11 at 50 uA, 6.8 uA/um
+XMtp  sp      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=133.2 l=0.5 nf=36
++ ad=19.3 as=20.4 pd=143.6 ps=151.6     $ 18 times XMref, 0.9 mA
+XMtn  sn      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=133.2 l=0.5 nf=36
++ ad=19.3 as=20.4 pd=143.6 ps=151.6     $ 18 times XMref, 0.9 mA
 
 * fixed source capacitance
 XCfix sp      sn      sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ tops Cs(0) up to 149 fF
@@ -372,6 +374,6 @@ Cwsn  sn      vss  30f $ wire estimate, bus along 64 units
 Cwss  sp      sn    5f $ wire estimate, buses side by side
 Cwtp  tankp   vss   5f $ wire estimate
 Cwtn  tankn   vss   5f $ wire estimate
-Cwib  ib_fine vss   5f $ wire estimate
+Cwib  ib_fine vss  10f $ wire estimate, gates of both tails
 
 .ends fine_pair

@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_fine_ends.py         fine pair ends figures on known waveforms
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+import fine_ends
+
+DECK = ".param tstart=50n twin=16n tedge=100p rdrv=500\n"
+STEP = 2.5e-12
+FREQS = {(0, 8): 4.000e9, (1, 8): 3.9996e9, (32, 8): 3.9880e9, (33, 8): 3.9876e9,
+         (63, 8): 3.9760e9, (64, 8): 3.9756e9, (0, 0): 4.01e9, (0, 15): 3.99e9}
+
+
+def synthetic(freqs=FREQS, level=1.15, peak=0.8, source=(0.40, 0.36), vdsat=(0.12, 0.10)):
+    """Tank at a stepped frequency, one value a window, with fixed levels."""
+    windows = fine_ends.schedule(DECK)
+    stop = windows[-1][3] + 1e-9
+    time = np.arange(0.0, stop, STEP)
+    frequency = np.full(time.size, freqs[(0, 8)])
+    for code, gain, start, _ in windows[1:]:
+        frequency[time >= start - fine_ends.SETTLE] = freqs[(code, gain)]
+    phase = 2 * np.pi * np.cumsum(frequency) * STEP
+    swing = peak / 2 * np.sin(phase)
+    ripple = 0.05 * np.sin(2 * phase)
+    return {"time": time, "v(tankp)": level + swing, "v(tankn)": level - swing,
+            "sp": source[0] + ripple, "sn": source[1] - ripple,
+            "satp": np.full(time.size, vdsat[0]), "satn": np.full(time.size, vdsat[1])}
+
+
+def test_schedule_reads_the_deck():
+    windows = fine_ends.schedule(DECK)
+    assert [(code, gain) for code, gain, _, _ in windows] == fine_ends.WINDOWS
+    assert windows[0][2] == pytest.approx(29e-9)
+    assert windows[1][2] == pytest.approx(55e-9)
+    assert windows[7][2] == pytest.approx(50e-9 + 6 * 16e-9 + 5e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param twin=16n\n", "tstart"),
+    (".param tstart=50n\n", "twin"),
+    (".param tstart=50n twin=8n\n", "too short"),
+    (".param tstart=50n twin=16q\n", "cannot read"),
+])
+def test_schedule_bad_deck_raises(text, message):
+    with pytest.raises(ValueError, match=message):
+        fine_ends.schedule(text)
+
+
+def test_known_steps_levels_and_headroom():
+    result = fine_ends.figures(synthetic(), fine_ends.schedule(DECK))
+    assert result["step_0_khz"] == pytest.approx(400, abs=2)
+    assert result["step_1_to_32_khz"] == pytest.approx(11.6e6 / 31 / 1e3, abs=2)
+    assert result["step_32_khz"] == pytest.approx(400, abs=2)
+    assert result["step_63_khz"] == pytest.approx(400, abs=2)
+    assert result["range_mhz"] == pytest.approx(24.4, abs=0.01)
+    assert result["steps_positive"] == 1
+    assert result["level_v"] == pytest.approx(1.15, abs=1e-3)
+    assert result["amplitude_v"] == pytest.approx(0.8, abs=0.01)
+    assert result["trough_v"] == pytest.approx(0.75, abs=0.01)
+    assert result["headroom_v"] == pytest.approx(0.26, abs=1e-3)
+    assert result["headroom_gain15_v"] == pytest.approx(0.26, abs=1e-3)
+    assert abs(result["gain8_code32_drift_khz"]) < 20
+
+
+@pytest.mark.parametrize("source, vdsat, expected", [
+    ((0.40, 0.36), (0.12, 0.10), 0.26),
+    ((0.36, 0.40), (0.10, 0.12), 0.26),
+    ((0.40, 0.36), (0.05, 0.20), 0.16),
+    ((0.36, 0.40), (0.20, 0.05), 0.16),
+])
+def test_headroom_takes_the_smaller_tail(source, vdsat, expected):
+    result = fine_ends.figures(synthetic(source=source, vdsat=vdsat), fine_ends.schedule(DECK))
+    assert result["headroom_v"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_reversed_step_is_flagged():
+    freqs = dict(FREQS)
+    freqs[(33, 8)] = freqs[(32, 8)] + 100e3
+    result = fine_ends.figures(synthetic(freqs=freqs), fine_ends.schedule(DECK))
+    assert result["step_32_khz"] == pytest.approx(-100, abs=2)
+    assert result["step_min_khz"] == pytest.approx(-100, abs=2)
+    assert result["steps_positive"] == 0
+
+
+def test_trough_takes_the_lowest_code():
+    data = synthetic()
+    late = data["time"] > 98e-9
+    data["v(tankp)"][late] -= 0.1
+    data["v(tankn)"][late] -= 0.1
+    result = fine_ends.figures(data, fine_ends.schedule(DECK))
+    assert result["trough_v"] == pytest.approx(0.65, abs=0.01)
+    assert result["level_v"] == pytest.approx(1.15, abs=1e-3)
+
+
+def test_dead_tank_raises():
+    data = synthetic()
+    dead = data["time"] > 66e-9
+    data["v(tankp)"][dead] = 1.15
+    data["v(tankn)"][dead] = 1.15
+    with pytest.raises(ValueError):
+        fine_ends.figures(data, fine_ends.schedule(DECK))
+
+
+def test_missing_run_folder_raises(tmp_path):
+    (tmp_path / "deck.cir").write_text(DECK)
+    with pytest.raises(FileNotFoundError):
+        fine_ends.measure(tmp_path, tmp_path / "deck.cir")
+
+
+def test_garbled_waves_raise(tmp_path):
+    (tmp_path / "deck.cir").write_text(DECK)
+    (tmp_path / fine_ends.WAVES).write_text("0 1.1 1.1 0.4 0.4 0.1 0.1\n1e-12 1.1 oops 0.4 0.4 0.1 0.1\n")
+    with pytest.raises(ValueError, match="does not parse"):
+        fine_ends.measure(tmp_path, tmp_path / "deck.cir")

@@ -19,7 +19,7 @@ from measure import amplitude, differential_crossings, mean_frequency, read_wrda
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "fine_pair_ends.cir"
 WAVES = "ends.txt"
-VECTORS = ["v(tankp)", "v(tankn)", "sp", "sn", "satp", "satn"]
+VECTORS = ["v(tankp)", "v(tankn)", "sp", "sn", "satp", "satn", "ifine"]
 
 # ------------------------------------------------------------------------------
 # Schedule
@@ -75,8 +75,8 @@ def time_mean(time, value, start, stop):
 
 
 def window_figures(data, start, stop):
-    """Frequency, its drift across the window, level, amplitude, trough and
-    the smaller tail headroom of one window."""
+    """Frequency, its drift across the window, level, amplitude, trough, the
+    smaller tail headroom and the fine pair's current of one window."""
     time = data["time"]
     plus, minus = data["v(tankp)"], data["v(tankn)"]
     rise = differential_crossings(time, plus, minus, "rise", (start, stop), minimum=PERIODS // 2)
@@ -87,9 +87,10 @@ def window_figures(data, start, stop):
     peak = amplitude(time, plus - minus, (start, stop))
     headroom = min(time_mean(time, data["sp"] - data["satp"], start, stop),
                    time_mean(time, data["sn"] - data["satn"], start, stop))
+    current = time_mean(time, data["ifine"], start, stop)
     return {"freq_hz": mean_frequency(rise), "drift_khz": (late - early) / 1e3,
             "level_v": level, "amplitude_v": peak, "trough_v": level - peak / 2,
-            "headroom_v": headroom}
+            "headroom_v": headroom, "current_ma": current * 1e3}
 
 
 def figures(data, windows):

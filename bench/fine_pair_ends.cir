@@ -190,7 +190,7 @@ Xf63   fine63  finebit tstep={tstart+4*twin}
 * current in the coil.
 .ic v(tankp)={vrest+0.02} v(tankn)={vrest-0.02}
 .options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
-.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn)
+.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss)
 .save @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
@@ -200,9 +200,10 @@ let satp = @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
 let satn = @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 let sp = v(xfine.sp)
 let sn = v(xfine.sn)
+let ifine = i(Vfss)
 set wr_singlescale
 set wr_vecnames
-wrdata ends.txt v(tankp) v(tankn) sp sn satp satn
+wrdata ends.txt v(tankp) v(tankn) sp sn satp satn ifine
 rusage time trantime tranpoints traniter loadtime
 .endc
 .end

@@ -19,13 +19,15 @@ XMbp  tankp   tankn   sp      vss  sky130_fd_pr__nfet_01v8_lvt w=35.0 l=0.15 nf=
 XMbn  tankn   tankp   sn      vss  sky130_fd_pr__nfet_01v8_lvt w=35.0 l=0.15 nf=10
 + ad=5.07 as=6.09 pd=37.9 ps=45.5       $ matches XMbp
 
-* The tails run at half the first cut's density, because their saturation
-* voltage must fit under pair B's sources at slow with ct at 0.64 of vdd.
-XMref ib_fine ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=7.4 l=0.5 nf=2
-+ ad=1.07 as=2.15 pd=7.98 ps=16.0       $ gm/ID 11 at 50 uA, 6.8 uA/um
-XMtp  sp      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=133.2 l=0.5 nf=36
+* The tails run at half the first cut's density and at l=0.18, because their
+* saturation voltage must fit under pair B's sources at slow and gain 15 with
+* ct at 0.64 of vdd.  The mirror reads about a tenth low there, which the gain
+* trim takes up.
+XMref ib_fine ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=7.4 l=0.18 nf=2
++ ad=1.07 as=2.15 pd=7.98 ps=16.0       $ gm/ID 16 at 50 uA, 6.8 uA/um
+XMtp  sp      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=133.2 l=0.18 nf=36
 + ad=19.3 as=20.4 pd=143.6 ps=151.6     $ 18 times XMref, 0.9 mA
-XMtn  sn      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=133.2 l=0.5 nf=36
+XMtn  sn      ib_fine vss     vss  sky130_fd_pr__nfet_01v8 w=133.2 l=0.18 nf=36
 + ad=19.3 as=20.4 pd=143.6 ps=151.6     $ 18 times XMref, 0.9 mA
 
 * fixed source capacitance

@@ -26,7 +26,8 @@ def synthetic(freqs=FREQS, level=1.15, peak=0.8, source=(0.40, 0.36), vdsat=(0.1
     ripple = 0.05 * np.sin(2 * phase)
     return {"time": time, "v(tankp)": level + swing, "v(tankn)": level - swing,
             "sp": source[0] + ripple, "sn": source[1] - ripple,
-            "satp": np.full(time.size, vdsat[0]), "satn": np.full(time.size, vdsat[1])}
+            "satp": np.full(time.size, vdsat[0]), "satn": np.full(time.size, vdsat[1]),
+            "ifine": np.where(time > 130e-9, 1.2e-3, 1.8e-3)}
 
 
 def test_schedule_reads_the_deck():
@@ -62,6 +63,8 @@ def test_known_steps_levels_and_headroom():
     assert result["headroom_v"] == pytest.approx(0.26, abs=1e-3)
     assert result["headroom_gain15_v"] == pytest.approx(0.26, abs=1e-3)
     assert abs(result["gain8_code32_drift_khz"]) < 20
+    assert result["gain8_code32_current_ma"] == pytest.approx(1.8)
+    assert result["gain0_code0_current_ma"] == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("source, vdsat, expected", [
@@ -111,6 +114,6 @@ def test_missing_run_folder_raises(tmp_path):
 
 def test_garbled_waves_raise(tmp_path):
     (tmp_path / "deck.cir").write_text(DECK)
-    (tmp_path / fine_ends.WAVES).write_text("0 1.1 1.1 0.4 0.4 0.1 0.1\n1e-12 1.1 oops 0.4 0.4 0.1 0.1\n")
+    (tmp_path / fine_ends.WAVES).write_text("0 1.1 1.1 0.4 0.4 0.1 0.1 1e-3\n1e-12 1.1 oops 0.4 0.4 0.1 0.1 1e-3\n")
     with pytest.raises(ValueError, match="does not parse"):
         fine_ends.measure(tmp_path, tmp_path / "deck.cir")

@@ -1,0 +1,38 @@
+# fine_pair: tail headroom on the raised tank
+
+## 1. Design
+
+Pair B is sky130_fd_pr__nfet_01v8_lvt at w=35 l=0.15 (10 fingers). Its split tails are nfet_01v8 at w=133.2 l=0.18 (36 fingers), twice the first cut's width, and the reference diode is w=7.4 l=0.18, so the ratio stays 18 to 1. The varactor array, its grading and the fixed MIM between the sources are unchanged. The ports are unchanged.
+
+The tails must keep 0.15 V over their saturation voltage at every corner and crossing, at gain codes 0, 8 and 15. Headroom is taken as the window's mean drain-source voltage less the window's mean BSIM4 vdsat of each tail, and the smaller of the two tails is reported. With ct at 0.64 of vdd, pair B's sources sit near 0.35 V at slow and gain 8, and near 0.30 V at gain 15, where pair B's gate-source voltage is highest. The tails' saturation voltage at the gain-15 current is the binding term.
+
+## 2. Attempts
+
+Two tail sizes were run in the ends testbench (schematic, band 32, ct held by an ideal source at 0.64 of vdd with 5 pF of MIM, today's tail version of dco_core, bias on high-resistance poly). The table below gives the tail headroom at slow.
+
+| attempt | tails | gain 0 | gain 8 | gain 15 | fine range at tt | run folders |
+|---|---|---|---|---|---|---|
+| 1 | w=133.2 l=0.5 | 0.285 V | 0.151 V | 0.065 V | 28.6 MHz | build/dev/fine/ends_r1_tt, build/dev/fine/ends_r1_slow |
+| 2 | w=133.2 l=0.18 | 0.349 V | 0.243 V | 0.173 V | 23.9 MHz | build/dev/fine/ends_r2_tt, build/dev/fine/ends_r2_slow |
+
+In attempt 1 the tails' vdsat at slow was 0.195 V at gain 8 and 0.231 V at gain 15, so doubling the width alone met gain 8 by 1 mV and missed gain 15 by 85 mV. A DC sweep of one device at slow (build/dev/fine/vdsat_slow) showed that a shorter channel lowers vdsat far more than a wider one at the same drain capacitance: at 6.8 uA/um vdsat is 0.188 V at l=0.5, 0.138 V at l=0.25 and 0.119 V at l=0.18, while gds at 0.3 V of drain-source voltage differs by under 30%. Short runs at slow and gain 15 (build/dev/fine/short_*_slow_g15) gave 0.175 V for w=133.2 l=0.18, 0.162 V for w=199.8 l=0.25 and 0.181 V for w=266.4 l=0.25. The first keeps the planned width and adds no drain or gate capacitance, so it was taken.
+
+The short tails cost fine range. The reference diode sits at its gate-source voltage while the tails sit near 0.35 to 0.5 V, so the mirror reads about 11% low at slow (1.61 mA in both tails at gain 8 against 1.80 mA), and the range at tt fell from 28.6 to 23.9 MHz. The gain trim covers the current.
+
+## 3. Results by corner
+
+The table below gives attempt 2 at every corner and crossing. Level is the tank's mean, amplitude the differential peak, trough the level less half the amplitude, and steps are kHz a code between the codes named. Figures at gain 8 are the worst over codes 0, 1, 32, 33, 63 and 64, and gains 0 and 15 are read at code 0.
+
+| corner | level | amplitude | trough | headroom at gain 0, 8, 15 | steps at 0, 32, 63 | mean steps 1 to 32, 33 to 63 | range | run folder |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.149 V | 0.704 V | 0.763 V | 0.466, 0.373, 0.306 V | 406, 373, 348 | 391, 356 | 23.9 MHz | build/dev/fine/ends_r2_tt |
+| slow | 1.092 V | 0.591 V | 0.766 V | 0.349, 0.243, 0.173 V | 309, 319, 311 | 318, 318 | 20.4 MHz | build/dev/fine/ends_r2_slow |
+| fast | 1.207 V | 0.802 V | 0.768 V | 0.580, 0.495, 0.430 V | 461, 410, 370 | 432, 387 | 26.2 MHz | build/dev/fine/ends_r2_fast |
+| ss -40 °C 1.71 V | 1.093 V | 0.408 V | 0.871 V | 0.335, 0.275, 0.234 V | 289, 291, 280 | 290, 285 | 18.4 MHz | build/dev/fine/ends_r2_slow_cold |
+| ff 125 °C 1.71 V | 1.090 V | 0.991 V | 0.557 V | 0.433, 0.286, 0.197 V | 461, 419, 393 | 435, 397 | 26.7 MHz | build/dev/fine/ends_r2_fast_hot |
+
+Every step is positive at every corner and crossing. The level follows the source within 1 mV at every gain code.
+
+## 4. What was run and what was not
+
+Every figure is from the schematic with an ideal source on ct, because tap_reg was not yet on transistors, and with the bias on high-resistance poly, whose core and fine currents are lowest at ss -40 °C. The stepped testbench (all codes) was not run. The headroom is a window mean. Within the cycle the drain-source voltage dips below the mean, and at slow and gain 15 the smallest instantaneous value of vds less vdsat was -0.01 V.

@@ -11,7 +11,7 @@ injector.cir -- injection strength with a steady phase error
 * Run settings
 * ------------------------------------------------------------------------------
 * bench/injection_beta.py rewrites this line for each run.
-.param fref=125e6 inj=1 w0=0 w1=1 cycles=32
+.param fref=125e6 inj=1 w0=0 w1=1 cycles=32 start=2n
 
 .param tref={1/fref} tstop={cycles*tref}
 .csparam tref={tref} tstop={tstop} supply={vdd}
@@ -38,7 +38,7 @@ Cwtail  tail  vss  10f   $ wire estimate
 * ------------------------------------------------------------------------------
 Vdd     vdd   0  {vdd}
 Vddi    vddi  0  {vdd}
-Vref    refs  0  pulse(0 {vdd} {tref/4} 100p 100p {tref/2-100p} {tref})
+Vref    refs  0  pulse(0 {vdd} {start} 100p 100p {tref/2-100p} {tref})
 Rref    refs  ref  50
 
 Ven     inj_en 0 {inj*vdd}
@@ -46,9 +46,18 @@ Vw0     width0 0 {w0*vdd}
 Vw1     width1 0 {w1*vdd}
 
 * ------------------------------------------------------------------------------
+* Centre tap
+* ------------------------------------------------------------------------------
+* Development stand-in for tap_reg: an ideal source holds ct at 0.64 of vdd,
+* with the 5 pF of MIM decoupling that tap_reg will carry on ct.
+Vct     ct    0  {0.64*vdd}
+xcct    ct    0  sky130_fd_pr__cap_mim_m3_1 w=50 l=50     $ 5 pF
+Cwct    ct    0  10f    $ wire estimate
+
+* ------------------------------------------------------------------------------
 * Tank
 * ------------------------------------------------------------------------------
-xcoil   tankp tankn vdd 0 coil
+xcoil   tankp tankn ct 0 coil
 xosc    tankp tankn vdd 0 standin
 Cdivp   tankp 0  25f    $ div2 input load
 Cdivn   tankn 0  25f
@@ -67,10 +76,11 @@ Cdiv16  ref_clk   0  5f     $ div16 reference input
 Cwref   ref_clk   0  20f    $ wire estimate, reference bus
 Clogic  clk_logic 0  30f    $ logic clock tree
 
-.ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
+.ic v(tankp)={0.64*vdd+0.2} v(tankn)={0.64*vdd-0.2}
 .options method=trap
 
 .control
+save all @m.xinj.xsw.msky130_fd_pr__nfet_03v3_nvt[vth]
 tran 1p $&tstop 0 5p
 meas tran idd_i avg i(vddi) from=$&tref to=$&tstop
 meas tran idd_o avg i(vdd) from=$&tref to=$&tstop
@@ -78,6 +88,6 @@ let p_inj = -idd_i*supply
 echo "injector_power_w" $&p_inj
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(tankp)-v(tankn) v(xinj.gate) v(ref) v(ref_clk) v(clk_logic)
+wrdata waves.txt v(tankp)-v(tankn) v(xinj.gate) v(ref) v(ref_clk) v(clk_logic) (v(tankp)+v(tankn))/2 @m.xinj.xsw.msky130_fd_pr__nfet_03v3_nvt[vth] v(ct)
 .endc
 .end

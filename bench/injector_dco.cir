@@ -15,7 +15,7 @@ injector_dco.cir -- injection strength on the oscillator cells
 * Run settings
 * ------------------------------------------------------------------------------
 * bench/injection_beta.py rewrites this line for each run.
-.param fref=125e6 inj=1 w0=0 w1=1 cycles=32
+.param fref=125e6 inj=1 w0=0 w1=1 cycles=32 start=2n
 .param band=32 fine=32 gain=8
 
 .param tref={1/fref} tstop={cycles*tref}
@@ -26,7 +26,7 @@ injector_dco.cir -- injection strength on the oscillator cells
 * ------------------------------------------------------------------------------
 Vdd     vdd   0  {vdd}
 Vddi    vddi  0  {vdd}
-Vref    refs  0  pulse(0 {vdd} {tref/4} 100p 100p {tref/2-100p} {tref})
+Vref    refs  0  pulse(0 {vdd} {start} 100p 100p {tref/2-100p} {tref})
 Rref    refs  ref  50
 
 Ven     inj_en 0 {inj*vdd}
@@ -34,9 +34,18 @@ Vw0     width0 0 {w0*vdd}
 Vw1     width1 0 {w1*vdd}
 
 * ------------------------------------------------------------------------------
+* Centre tap
+* ------------------------------------------------------------------------------
+* Development stand-in for tap_reg: an ideal source holds ct at 0.64 of vdd,
+* with the 5 pF of MIM decoupling that tap_reg will carry on ct.
+Vct     ct    0  {0.64*vdd}
+xcct    ct    0  sky130_fd_pr__cap_mim_m3_1 w=50 l=50     $ 5 pF
+Cwct    ct    0  10f    $ wire estimate
+
+* ------------------------------------------------------------------------------
 * Tank
 * ------------------------------------------------------------------------------
-xcoil   tankp tankn vdd 0 coil
+xcoil   tankp tankn ct 0 coil
 xbias   vdd 0 ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
 xcore   tankp tankn 0 ib_core dco_core
 xfine   tankp tankn vdd 0 ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63 fine_pair
@@ -138,10 +147,11 @@ Cdiv16  ref_clk   0  5f     $ div16 reference input
 Cwref   ref_clk   0  20f    $ wire estimate, reference bus
 Clogic  clk_logic 0  30f    $ logic clock tree
 
-.ic v(tankp)={vdd+0.2} v(tankn)={vdd-0.2}
+.ic v(tankp)={0.64*vdd+0.2} v(tankn)={0.64*vdd-0.2}
 .options method=trap
 
 .control
+save all @m.xinj.xsw.msky130_fd_pr__nfet_03v3_nvt[vth]
 tran 1p $&tstop 0 5p
 meas tran idd_i avg i(vddi) from=$&tref to=$&tstop
 meas tran idd_o avg i(vdd) from=$&tref to=$&tstop
@@ -149,6 +159,6 @@ let p_inj = -idd_i*supply
 echo "injector_power_w" $&p_inj
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(tankp)-v(tankn) v(xinj.gate) v(ref) v(ref_clk) v(clk_logic)
+wrdata waves.txt v(tankp)-v(tankn) v(xinj.gate) v(ref) v(ref_clk) v(clk_logic) (v(tankp)+v(tankn))/2 @m.xinj.xsw.msky130_fd_pr__nfet_03v3_nvt[vth] v(ct)
 .endc
 .end

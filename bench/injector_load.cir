@@ -11,11 +11,11 @@ injector_load.cir -- tank and reference load of the idle injector
 * ------------------------------------------------------------------------------
 * Supplies and drive
 * ------------------------------------------------------------------------------
-* The tank nodes swing in antiphase about vdd, so the load is taken with a
-* differential drive. The switch gate is low between pulses.
+* The tank nodes swing in antiphase about the common mode at ct, so the load
+* is taken with a differential drive. The switch gate is low between pulses.
 Vdd     vdd    0  {vdd}
-Vtp     tankp  0  dc {vdd} ac 0.5
-Vtn     tankn  0  dc {vdd} ac 0.5 180
+Vtp     tankp  0  dc {0.64*vdd} ac 0.5
+Vtn     tankn  0  dc {0.64*vdd} ac 0.5 180
 Vck     ref_clk 0 dc 0 ac 1
 Ven     inj_en 0  {vdd}
 Vw0     width0 0  0

@@ -22,9 +22,11 @@ Vw1     width1 0 pwl(0 0 17n 0 17.1n {vdd})
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-* The tank is held at its rest point, so the pulse sees the switch's own load.
+* The tank is held at its rest point, ct at 0.64 of vdd, so the pulse sees
+* the switch's own load.
+Vcm     cm    0  {0.64*vdd}
 xrx     ref ref_clk clk_logic vdd 0 ref_rx
-xinj    ref_clk vdd vdd inj_en width0 width1 vdd 0 injector
+xinj    ref_clk cm cm inj_en width0 width1 vdd 0 injector
 Cstrobe ref_clk   0  15f    $ bbpd strobe replica input
 Cdiv16  ref_clk   0  5f     $ div16 reference input
 Cwref   ref_clk   0  20f    $ wire estimate, reference bus

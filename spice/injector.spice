@@ -1,5 +1,5 @@
 * ==============================================================================
-* injector.spice            pulse generator and capacitively coupled tank switch
+* injector.spice            pulse generator and native tank switch
 * ==============================================================================
 
 .subckt injector ref_clk tankp tankn inj_en width0 width1 vdd vss
@@ -64,24 +64,16 @@ xd1p    p1    gb      vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.15 nf=4 ad=1.74
 xd2n    p2    p1      vss vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=27.4
 xd2p    p2    p1      vdd vdd sky130_fd_pr__pfet_01v8 w=32   l=0.15 nf=8 ad=4.64 as=5.8  pd=34.3 ps=43.0
 xdrn    gate  p2      vss vss sky130_fd_pr__nfet_01v8 w=40   l=0.15 nf=8 ad=5.8  as=7.25 pd=47.0 ps=58.8   $ fall ends the switch on-time
-xdrp    gate  p2      vdd vdd sky130_fd_pr__pfet_01v8 w=80   l=0.15 nf=16 ad=11.6 as=13.1 pd=93 ps=105    $ about FO3 into the switch gate
+xdrp    gate  p2      vdd vdd sky130_fd_pr__pfet_01v8 w=80   l=0.15 nf=16 ad=11.6 as=13.1 pd=93 ps=105    $ fast edges, see below
 
 * ------------------------------------------------------------------------------
-* Tank switch and coupling
+* Tank switch
 * ------------------------------------------------------------------------------
-* The tank rests at vdd, so the switch sits on its own low bias behind the
-* coupling capacitors and sees about 1.3 V of gate drive.
-xsw     swa   gate    swb vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.9 pd=139 ps=151  $ lvt, ron near 14 ohm at 1.3 V drive
-xccp    tankp swa     sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4                                   $ 4.5 pF, sets beta with the tank
-xccn    tankn swb     sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
-
-* ------------------------------------------------------------------------------
-* Channel bias
-* ------------------------------------------------------------------------------
-xrbp    swa   vbias   vss sky130_fd_pr__res_high_po w=3.0 l=3.86  $ 555 ohm, rc with coupling 2.5 ns
-xrbn    swb   vbias   vss sky130_fd_pr__res_high_po w=3.0 l=3.86
-xrtop   vdd   vbias   vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.0  $ divider for 0.5 V at 25 uA
-xrbot   vbias vss     vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.7
+* The native device keeps its threshold near zero, so with ct at 0.64 of vdd
+* the drive at the crossing follows vdd alone. It starts to conduct once its
+* gate passes the tank's lower node, so the driver keeps fast edges to hold
+* the on-time near the crossing.
+xsw     tankp gate    tankn vss sky130_fd_pr__nfet_03v3_nvt w=63 l=0.5 nf=16 ad=9.14 as=10.3 pd=67.6 ps=76.1  $ beta near 0.21 at slow and 0.41 at fast, about 33 ohm at tt
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -96,7 +88,4 @@ Cwgb    gb    vss  2f   $ wire estimate
 Cwp1    p1    vss  3f   $ wire estimate
 Cwp2    p2    vss  6f   $ wire estimate
 Cwgate  gate  vss  10f  $ wire estimate
-Cwswa   swa   vss  4f   $ wire estimate
-Cwswb   swb   vss  4f   $ wire estimate
-Cwbias  vbias vss  3f   $ wire estimate
 .ends injector

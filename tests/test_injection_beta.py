@@ -59,6 +59,127 @@ def test_missing_and_garbled_waves_fail(tmp_path):
         bench.read_waves(garbled)
 
 
+def test_waves_need_every_column(tmp_path):
+    row = " ".join(["1e-12"] + ["0.5"] * (bench.COLUMNS - 1))
+    later = " ".join(["2e-12"] + ["0.5"] * (bench.COLUMNS - 1))
+    whole = tmp_path / "whole.txt"
+    whole.write_text(f"header\n{row}\n{later}\n")
+    assert bench.read_waves(whole).shape == (bench.COLUMNS, 2)
+    short = tmp_path / "short.txt"
+    short.write_text(f"header\n{row.rsplit(' ', 1)[0]}\n{later.rsplit(' ', 1)[0]}\n")
+    with pytest.raises(ValueError):
+        bench.read_waves(short)
+
+
+def test_beta_window_binds_only_at_signoff_corners():
+    checks = {"beta": False, "drive": True, "null_inside": True, "spur": True}
+    assert bench.verdicts(checks, "slow")["beta"] == ("FAIL", True)
+    assert bench.verdicts(checks, "slow_cold")["beta"] == ("miss, reported", False)
+    assert bench.verdicts(checks, "fast_hot")["drive"] == ("pass", False)
+    spur = {"beta": True, "drive": True, "null_inside": True, "spur": False}
+    assert bench.verdicts(spur, "fast_hot")["spur"] == ("FAIL", True)
+    assert bench.verdicts(spur, "tt")["beta"] == ("pass", False)
+
+
 def test_missing_power_fails():
     with pytest.raises(ValueError):
         bench.read_power("no figure here\n")
+
+
+# ------------------------------------------------------------------------------
+# Null, drive and spur
+# ------------------------------------------------------------------------------
+
+def test_null_sign_and_size():
+    period = 250e-12
+    late = np.full(10, -2 * math.pi * 12 / 250)
+    early = np.full(10, 2 * math.pi * 5 / 250)
+    assert bench.null_offset(late, period) == pytest.approx(12e-12)
+    assert bench.null_offset(early, period) == pytest.approx(-5e-12)
+
+
+def test_null_refuses_a_moving_or_garbled_phase():
+    with pytest.raises(ValueError):
+        bench.null_offset(0.05 * np.arange(10), 250e-12)
+    with pytest.raises(ValueError):
+        bench.null_offset([0.1, np.nan, 0.1, 0.1], 250e-12)
+    with pytest.raises(ValueError):
+        bench.null_offset([], 250e-12)
+    with pytest.raises(ValueError):
+        bench.null_offset(np.zeros(10), 0.0)
+
+
+def tank_record(common_at, threshold_at):
+    time = np.linspace(0, 4e-9, 40001)
+    tank = 0.4 * np.sin(2 * math.pi * 4e9 * time)
+    common = np.interp(time, [0, 4e-9], common_at)
+    threshold = np.interp(time, [0, 4e-9], threshold_at)
+    return time, tank, common, threshold
+
+
+def test_drive_at_the_crossing():
+    time, tank, common, threshold = tank_record([0.70, 0.90], [0.10, -0.10])
+    # crossings every 125 ps; centres 10 ps off the crossings at 1 ns and 3 ns
+    drive = bench.crossing_drive(time, common, threshold, tank, [1.01e-9, 2.99e-9], 1.8)
+    assert drive == pytest.approx([1.8 - 0.75 - 0.05, 1.8 - 0.85 + 0.05], abs=1e-4)
+
+
+def test_drive_refuses_mismatched_or_missing_input():
+    time, tank, common, threshold = tank_record([0.75, 0.75], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        bench.crossing_drive(time, common[:-1], threshold, tank, [1e-9], 1.8)
+    with pytest.raises(ValueError):
+        bench.crossing_drive(time, common, threshold, tank, [], 1.8)
+    flat = np.zeros_like(time) + 0.1
+    with pytest.raises(ValueError):
+        bench.crossing_drive(time, common, threshold, flat, [1e-9], 1.8)
+    bad = threshold.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        bench.crossing_drive(time, common, bad, tank, [1e-9], 1.8)
+
+
+def modulated(amplitude, fref=125e6, count=32 * 30, shift=0.0):
+    cycle = np.arange(count)
+    return shift + cycle / (32 * fref) + amplitude * np.sin(2 * math.pi * cycle / 32)
+
+
+def test_spur_of_a_known_modulation():
+    fref = 125e6
+    # 1 ps of timing modulation at fref gives 20*log10(pi*4e9*1e-12) = -38.0 dBc
+    edges = {"rise": modulated(1e-12), "fall": modulated(0.1e-12, shift=125e-12)}
+    edge, harmonic, level = bench.spur_at_null(edges, fref)
+    assert (edge, harmonic) == ("rise", 1)
+    assert level == pytest.approx(20 * math.log10(math.pi * 4e9 * 1e-12), abs=0.05)
+    weaker = {"rise": modulated(0.5e-12), "fall": modulated(0.1e-12, shift=125e-12)}
+    assert bench.spur_at_null(weaker, fref)[2] == pytest.approx(level - 6.02, abs=0.05)
+
+
+def test_spur_picks_the_worse_crossing_in_both_orders():
+    fref = 125e6
+    first = bench.spur_at_null({"rise": modulated(1e-12), "fall": modulated(0.3e-12, shift=125e-12)}, fref)
+    second = bench.spur_at_null({"rise": modulated(0.3e-12), "fall": modulated(1e-12, shift=125e-12)}, fref)
+    assert first[0] == "rise" and second[0] == "fall"
+    assert first[2] == pytest.approx(second[2], abs=0.01)
+
+
+def test_spur_refuses_short_or_broken_records():
+    fref = 125e6
+    whole = modulated(0.1e-12)
+    with pytest.raises(ValueError):
+        bench.spur_at_null({"rise": whole[: 32 * 10], "fall": whole}, fref)
+    with pytest.raises(ValueError):
+        bench.spur_at_null({"rise": np.delete(whole, 900), "fall": whole}, fref)
+    with pytest.raises(ValueError):
+        bench.spur_at_null({"rise": whole}, fref)
+    with pytest.raises(ValueError):
+        bench.spur_at_null({"rise": whole, "fall": whole}, 0.0)
+
+
+def test_aligned_start_puts_the_first_pulse_on_the_null():
+    free_rise = 1e-9 + 250e-12 * np.arange(20)
+    null = {"first_ref": 2.05e-9, "delay": 0.40e-9, "null": 10e-12}
+    start = bench.aligned_start(free_rise, null)
+    centre = start + (null["first_ref"] - bench.START) + null["delay"]
+    assert start == pytest.approx(2.04e-9)
+    assert np.min(np.abs(free_rise - centre - 10e-12)) == pytest.approx(0, abs=1e-15)

@@ -151,13 +151,69 @@ def write_delay(corners):
             stream.write(f"{corner_name},nfet_switch,10,,,,{ron*10:.1f}\n")
 
 
+# ------------------------------------------------------------------------------
+# Native tank switch
+# ------------------------------------------------------------------------------
+
+NATIVE_WIDTH = 10.0
+NATIVE_LENGTH = 0.5
+TAP_FRACTION = 0.64
+
+
+def native_deck():
+    width = NATIVE_WIDTH
+    inner = "@m.xm1.msky130_fd_pr__nfet_03v3_nvt"
+    return f"""* native switch across the tank w={width} l={NATIVE_LENGTH}
+.include header.spice
+XM1 d g s 0 sky130_fd_pr__nfet_03v3_nvt w={width} l={NATIVE_LENGTH} ad={width*0.29} as={width*0.29} pd={2*width+0.58} ps={2*width+0.58}
+Vg g 0 {{vdd}}
+Vs s 0 {{{TAP_FRACTION}*vdd}}
+Vd d s 0.05
+.control
+save i(Vd) {inner}[vth] {inner}[cgg]
+op
+let ron = 0.05 / (-i(Vd))
+let vth = {inner}[vth]
+let cgg = {inner}[cgg]
+echo "ron $&ron vth $&vth cgg $&cgg" > native.txt
+.endc
+.end
+"""
+
+
+def write_native(corners):
+    path = OUT / "switch_native.csv"
+    with open(path, "w") as stream:
+        stream.write(GENERATED)
+        stream.write(f"# nfet_03v3_nvt l={NATIVE_LENGTH} um, gate at vdd, source at {TAP_FRACTION} of vdd, "
+                     "50 mV drain to source, body at vss\n")
+        stream.write("corner,vdd_v,source_v,vth_v,ron_ohm_um,cgg_ff_um\n")
+        for corner_name in corners:
+            folder = corner.prepare(RUN / corner_name / "native", corner_name)
+            (folder / "deck.cir").write_text(native_deck())
+            corner.run("deck.cir", folder)
+            words = (folder / "native.txt").read_text().split()
+            values = dict(zip(words[0::2], (float(word) for word in words[1::2])))
+            if set(values) != {"ron", "vth", "cgg"}:
+                raise ValueError(f"native switch figures missing in {folder}")
+            supply = corner.corners()[corner_name]["vdd"]
+            stream.write(f"{corner_name},{supply},{TAP_FRACTION * supply:.3f},{values['vth']:.4f},"
+                         f"{values['ron'] * NATIVE_WIDTH:.1f},{values['cgg'] / NATIVE_WIDTH * 1e15:.3f}\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="*", default=sorted(corner.corners()))
+    parser.add_argument("--tables", nargs="*", default=["gmid", "delay", "native"],
+                        choices=["gmid", "delay", "native"])
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    write_gmid(args.corners)
-    write_delay(args.corners)
+    if "gmid" in args.tables:
+        write_gmid(args.corners)
+    if "delay" in args.tables:
+        write_delay(args.corners)
+    if "native" in args.tables:
+        write_native(args.corners)
     return 0
 
 

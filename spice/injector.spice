@@ -73,7 +73,7 @@ xdrp    gate  p2      vdd vdd sky130_fd_pr__pfet_01v8 w=80   l=0.15 nf=16 ad=11.
 * the drive at the crossing follows vdd alone. It starts to conduct once its
 * gate passes the tank's lower node, so the driver keeps fast edges to hold
 * the on-time near the crossing.
-xsw     tankp gate    tankn vss sky130_fd_pr__nfet_03v3_nvt w=63 l=0.5 nf=16 ad=9.14 as=10.3 pd=67.6 ps=76.1  $ beta near 0.21 at slow and 0.41 at fast, about 33 ohm at tt
+xsw     tankp gate    tankn vss sky130_fd_pr__nfet_03v3_nvt w=63 l=0.5 nf=16 ad=9.14 as=10.3 pd=67.6 ps=76.1  $ beta near 0.21 at slow and 0.41 at fast, 47 ohm at tt
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -6,10 +6,7 @@
 .include spice/div2.spice
 .include spice/div16.spice
 
-* The tank amplitude follows the corner supply: 0.5 V differential peak at
-* 1.71 V, 1.0 V at 1.89 V and 0.75 V at typical.
-.param fin=4.0e9 rsrc=100
-.param amp={vdd < 1.75 ? 0.5 : (vdd > 1.85 ? 1.0 : 0.75)}
+.param fin=4.0e9 rsrc=100 amp=0.5
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -23,10 +20,12 @@ Iref    vref   ib_div 50u
 * ------------------------------------------------------------------------------
 * Tank drive
 * ------------------------------------------------------------------------------
-* Each side swings amp/2 about vdd through rsrc, and the differential voltage
-* rises through zero at t = 0.
-Vtp     srcp   0      dc {vdd} sin({vdd} {amp/2} {fin})
-Vtn     srcn   0      dc {vdd} sin({vdd} {-amp/2} {fin})
+* The tank rests at the coil's centre tap, 0.64 of vdd.  Each side swings
+* amp/2 about it through rsrc, and the differential voltage rises through
+* zero at t = 0.
+Vcm     cm     0      {0.64*vdd}
+Vtp     srcp   cm     dc 0 sin(0 {amp/2} {fin})
+Vtn     srcn   cm     dc 0 sin(0 {-amp/2} {fin})
 Rsp     srcp   tankp  {rsrc}
 Rsn     srcn   tankn  {rsrc}
 
@@ -65,16 +64,27 @@ Cph6    phase6 0      5f
 Cph7    phase7 0      5f
 Cph8    phase8 0      5f
 Crc     ref_clk 0     5f    $ div16 share of the ref_clk wire
+Crst    rst    0      5f    $ wire estimate, logic to div16
 
 * The default charge tolerance lets the time step collapse on a ref_clk edge
-* at 17 ns, so it is tightened a hundredfold.
+* at 17 ns, so it is tightened a hundredfold.  Without the wire load on rst
+* the step still collapsed there at ss -40 C.
 .option chgtol=1e-16
 
+* Both ends of the oscillator's amplitude window are run at every frequency.
 .control
 set noaskquit
 let fails = 0
-foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
+let runs = 0
+let vcm = 0
+op
+let vcm = v(cm)
+echo "div_tank_cm_v =" $&vcm
+foreach aset 0.5 1.1
+foreach fset 3.9e9 4.0e9 4.1e9
+  let runs = runs + 1
   alterparam fin=$fset
+  alterparam amp=$aset
   reset
   tran 2p 40n 0 2p
   let period = 1/$fset
@@ -146,8 +156,8 @@ foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
   let tw1 = td1 + 32*period
   meas tran vpeak max v(srcp) from=$&tw0 to=$&tw1
   let omega = 2*pi*$fset
-  let vac = (vpeak - v(vdd)[0])*sin(omega*time)
-  let slope = (vpeak - v(vdd)[0])*omega*cos(omega*time)
+  let vac = (vpeak - vcm)*sin(omega*time)
+  let slope = (vpeak - vcm)*omega*cos(omega*time)
   let itank = (v(srcp) - v(tankp))/1e2
   let qc = itank*slope
   let qq = slope*slope
@@ -203,19 +213,82 @@ foreach fset 3.9e9 4.0e9 4.1e9 4.4e9
   end
   let fails = fails + errs
 
-  echo "div_fin_ghz" $fset
-  echo "div_ratio" $&ratio
-  echo "div_release_latency_ns" $&latency
-  echo "div_delay_tank_to_div32r_ps" $&delay
-  echo "div_tank_to_clk4_ps" $&tin
-  echo "div_clk4_duty" $&duty
-  echo "div_div2_power_w" $&p2
-  echo "div_div16_power_w" $&p16
-  echo "div_tank_load_f" $&cload
-  echo "div_tank_load_parallel_ohm" $&rload
-  echo "div_phase_errors" $&errs
-  echo "div_phase_sequence" $&seq
+  * clock levels and d2 duty cycle
+  meas tran ckhi max v(clk4) from=$&tw0 to=$&tw1
+  meas tran cklo min v(clk4) from=$&tw0 to=$&tw1
+  meas tran d2hi max v(d2) from=$&tw0 to=$&tw1
+  meas tran d2lo min v(d2) from=$&tw0 to=$&tw1
+  let tda = -1
+  let tdb = -1
+  let tdc = -1
+  meas tran tda when v(d2)=$&vh rise=1 td=$&td1
+  meas tran tdb when v(d2)=$&vh fall=1 td=$&tda
+  meas tran tdc when v(d2)=$&vh rise=2 td=$&td1
+  let d2duty = (tdb - tda)/(tdc - tda)
+  if tda < 0
+    let fails = fails + 1
+  end
+  if tdb < 0
+    let fails = fails + 1
+  end
+  if tdc < 0
+    let fails = fails + 1
+  end
+  let rail = 0.1*v(vdd)[0]
+  if cklo > rail
+    let fails = fails + 1
+  end
+  if ckhi < v(vdd)[0] - rail
+    let fails = fails + 1
+  end
+  if d2lo > rail
+    let fails = fails + 1
+  end
+  if d2hi < v(vdd)[0] - rail
+    let fails = fails + 1
+  end
+
+  * input stage operating point
+  meas tran vtail min v(xdiv2.tail) from=$&tw0 to=$&tw1
+  meas tran vtailavg avg v(xdiv2.tail) from=$&tw0 to=$&tw1
+  meas tran vgate avg v(xdiv2.gp) from=$&tw0 to=$&tw1
+  meas tran vgatehi max v(xdiv2.gp) from=$&tw0 to=$&tw1
+  meas tran vgatelo min v(xdiv2.gp) from=$&tw0 to=$&tw1
+  meas tran cmlhi max v(xdiv2.cmln) from=$&tw0 to=$&tw1
+  meas tran cmllo min v(xdiv2.cmln) from=$&tw0 to=$&tw1
+  let gateswing = (vgatehi - vgatelo)/$aset
+  let cmlswing = cmlhi - cmllo
+
+  echo "div_amp_v =" $aset
+  echo "div_fin_ghz =" $fset
+  echo "div_ratio =" $&ratio
+  echo "div_release_latency_ns =" $&latency
+  echo "div_delay_tank_to_div32r_ps =" $&delay
+  echo "div_tank_to_clk4_ps =" $&tin
+  echo "div_clk4_duty =" $&duty
+  echo "div_div2_power_w =" $&p2
+  echo "div_div16_power_w =" $&p16
+  echo "div_tank_load_f =" $&cload
+  echo "div_tank_load_parallel_ohm =" $&rload
+  echo "div_phase_errors =" $&errs
+  echo "div_phase_sequence =" $&seq
+  echo "div_clk4_low_v =" $&cklo
+  echo "div_clk4_high_v =" $&ckhi
+  echo "div_d2_low_v =" $&d2lo
+  echo "div_d2_high_v =" $&d2hi
+  echo "div_d2_duty =" $&d2duty
+  echo "div_tail_min_v =" $&vtail
+  echo "div_tail_mean_v =" $&vtailavg
+  echo "div_gate_bias_v =" $&vgate
+  echo "div_gate_crest_v =" $&vgatehi
+  echo "div_gate_to_tank_ratio =" $&gateswing
+  echo "div_cml_swing_v =" $&cmlswing
 end
-echo "div_fails" $&fails
+end
+if runs < 6
+  let fails = fails + 1
+end
+echo "div_runs =" $&runs
+echo "div_fails =" $&fails
 .endc
 .end

@@ -11,12 +11,24 @@ xbn0    ib_div ib_div vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.5  ad=1.45 as=
 xbn1    tail   ib_div vss  vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5  nf=4 ad=2.90 as=4.35 pd=23.2 ps=34.8  $ 4x the diode, 200 uA tail
 
 * ------------------------------------------------------------------------------
+* Tank coupling and gate bias
+* ------------------------------------------------------------------------------
+* The gates are coupled through MIM capacitors and returned to vdd, so the
+* pair keeps its first operating point whatever level tap_reg holds.  Keep
+* them at vdd.  With the gates at 3/4 of vdd the tail fell to 0.39 V at the
+* slow corner and clk4's duty cycle moved with amplitude (0.52 at 0.5 V,
+* 0.48 at 0.85 V), and the tank itself rests lower still (1.09 V at slow).
+* The bottom plates face the tank.
+xcin1   tankp  gp     sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0  $ 100 fF, 10x the gate node, 0.9 of the tank swing
+xcin2   tankn  gn     sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xrg1    vdd    gp     vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0  $ 34 kohm, 30x the coupling reactance, settles in 4 ns
+xrg2    vdd    gn     vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
+
+* ------------------------------------------------------------------------------
 * CML input pair
 * ------------------------------------------------------------------------------
-* The gates sit on the tank at vdd, so the pair needs no coupling capacitors
-* and its tail has 0.8 V of headroom even at 1.71 V.
-xin1    cmln   tankp  tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 25 uA/um at gm/ID 10, fully switched by 0.5 V
-xin2    cmlp   tankn  tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xin1    cmln   gp     tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 25 uA/um at gm/ID 10, fully switched by 0.5 V
+xin2    cmlp   gn     tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xrl1    vdd    cmln   vss sky130_fd_pr__res_high_po w=0.69 l=6.8  $ 3.5 kohm, 0.7 V swing, pole near 6 GHz
 xrl2    vdd    cmlp   vss sky130_fd_pr__res_high_po w=0.69 l=6.8
 
@@ -87,6 +99,10 @@ xd2n2   d2w    d2z    vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45 as=
 * Wire estimates
 * ------------------------------------------------------------------------------
 Cwtail  tail   vss  2f   $ wire estimate
+Cwinp   tankp  vss  4f   $ wire estimate, bottom plate and route
+Cwinn   tankn  vss  4f   $ wire estimate, bottom plate and route
+Cwgp    gp     vss  1f   $ wire estimate
+Cwgn    gn     vss  1f   $ wire estimate
 Cwcmln  cmln   vss  2f   $ wire estimate
 Cwcmlp  cmlp   vss  2f   $ wire estimate
 Cwacp   acp    vss  1f   $ wire estimate

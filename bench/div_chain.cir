@@ -225,6 +225,17 @@ foreach fset 3.9e9 4.0e9 4.1e9
   meas tran tdb when v(d2)=$&vh fall=1 td=$&tda
   meas tran tdc when v(d2)=$&vh rise=2 td=$&td1
   let d2duty = (tdb - tda)/(tdc - tda)
+
+  * d2 alone, over 64 tank periods from a fixed time, so that div2 is judged
+  * apart from div16's sampling
+  let tqa = -1
+  let tqb = -1
+  meas tran tqa when v(d2)=$&vh rise=1 td=22n
+  meas tran tqb when v(d2)=$&vh rise=33 td=22n
+  let d2ratio = (tqb - tqa)/period
+  if abs(d2ratio - 64) > 0.02
+    let fails = fails + 1
+  end
   if tda < 0
     let fails = fails + 1
   end
@@ -277,6 +288,7 @@ foreach fset 3.9e9 4.0e9 4.1e9
   echo "div_d2_low_v =" $&d2lo
   echo "div_d2_high_v =" $&d2hi
   echo "div_d2_duty =" $&d2duty
+  echo "div_d2_ratio =" $&d2ratio
   echo "div_tail_min_v =" $&vtail
   echo "div_tail_mean_v =" $&vtailavg
   echo "div_gate_bias_v =" $&vgate

@@ -10,7 +10,7 @@
 .include spice/div16.spice
 .include preset.spice
 
-.param fin=4.0e9 rsrc=100 amp=0.75
+.param fin=4.0e9 rsrc=100 amp=0.85
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and tank drive
@@ -18,8 +18,9 @@
 Vdd     vdd    0      {vdd}
 Vref    vref   0      {vdd}
 Iref    vref   ib_div 50u
-Vtp     srcp   0      dc {vdd} sin({vdd} {amp/2} {fin})
-Vtn     srcn   0      dc {vdd} sin({vdd} {-amp/2} {fin})
+Vcm     cm     0      {0.64*vdd}   $ the coil's centre tap
+Vtp     srcp   cm     dc 0 sin(0 {amp/2} {fin})
+Vtn     srcn   cm     dc 0 sin(0 {-amp/2} {fin})
 Rsp     srcp   tankp  {rsrc}
 Rsn     srcn   tankn  {rsrc}
 Vrc     rcs    0      pulse(0 {vdd} 4.975n 50p 50p 3.95n 8n)
@@ -100,10 +101,10 @@ end
 if abs(ratio - 32) > 0.25
   let fails = fails + 1
 end
-echo "div_preset_edge_predicted" $&preset_edge
-echo "div_preset_edge_measured" $&edge
-echo "div_preset_first_rise_ns" $&td1
-echo "div_preset_ratio" $&ratio
-echo "div_preset_fails" $&fails
+echo "div_preset_edge_predicted =" $&preset_edge
+echo "div_preset_edge_measured =" $&edge
+echo "div_preset_first_rise_ns =" $&td1
+echo "div_preset_ratio =" $&ratio
+echo "div_preset_fails =" $&fails
 .endc
 .end

@@ -90,6 +90,11 @@ foreach fset 3.9e9 4.0e9 4.1e9
   let period = 1/$fset
   let vh = v(vdd)[0]/2
 
+  * div2's own figures come from 32 tank periods after 30 ns, so that they
+  * do not wait on div32r
+  let tw0 = 30n
+  let tw1 = 30n + 32*period
+
   * a failed measure keeps its last value, so every one starts from -1
   let tr0 = -1
   let td1 = -1
@@ -125,9 +130,9 @@ foreach fset 3.9e9 4.0e9 4.1e9
   let tin = (tk - tc)*1e12
 
   * clk4 duty cycle
-  meas tran tka when v(clk4)=$&vh rise=1 td=$&td1
+  meas tran tka when v(clk4)=$&vh rise=1 td=$&tw0
   meas tran tkb when v(clk4)=$&vh fall=1 td=$&tka
-  meas tran tkc when v(clk4)=$&vh rise=2 td=$&td1
+  meas tran tkc when v(clk4)=$&vh rise=2 td=$&tw0
   let duty = (tkb - tka)/(tkc - tka)
   if tc < 0
     let fails = fails + 1
@@ -145,15 +150,13 @@ foreach fset 3.9e9 4.0e9 4.1e9
     let fails = fails + 1
   end
 
-  * power over one output period
-  meas tran i2 avg i(Vdd2) from=$&td1 to=$&td2
-  meas tran i16 avg i(Vdd16) from=$&td1 to=$&td2
+  * power over 32 tank periods
+  meas tran i2 avg i(Vdd2) from=$&tw0 to=$&tw1
+  meas tran i16 avg i(Vdd16) from=$&tw0 to=$&tw1
   let p2 = -i2*v(vdd)[0]
   let p16 = -i16*v(vdd)[0]
 
-  * tank load on tankp over 32 tank periods
-  let tw0 = td1
-  let tw1 = td1 + 32*period
+  * tank load on tankp
   meas tran vpeak max v(srcp) from=$&tw0 to=$&tw1
   let omega = 2*pi*$fset
   let vac = (vpeak - vcm)*sin(omega*time)
@@ -221,9 +224,9 @@ foreach fset 3.9e9 4.0e9 4.1e9
   let tda = -1
   let tdb = -1
   let tdc = -1
-  meas tran tda when v(d2)=$&vh rise=1 td=$&td1
+  meas tran tda when v(d2)=$&vh rise=1 td=$&tw0
   meas tran tdb when v(d2)=$&vh fall=1 td=$&tda
-  meas tran tdc when v(d2)=$&vh rise=2 td=$&td1
+  meas tran tdc when v(d2)=$&vh rise=2 td=$&tw0
   let d2duty = (tdb - tda)/(tdc - tda)
 
   * d2 alone, over 64 tank periods from a fixed time, so that div2 is judged

@@ -84,12 +84,14 @@ xt3n2   t3x    t2     vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 * d2q rises one TSPC stage later than it falls, which leaves d2 at 40 % duty at
 * the slow corner and closes the sampling window in div16.  The output NAND
 * delays the falling edge of d2 by two inverters to even the duty cycle.
-* A minimum inverter on d2z could not drive the 10 um of NAND gate at ss
-* -40 C, where d2z reached only 1.49 V and d2 stayed between 1.0 and 1.7 V.
+* The two delay inverters taper at fan-out 2, so that the delay stays short
+* at the slow corner.  With minimum inverters d2z reached only 1.49 V at ss -40 C
+* and d2 stayed between 1.0 and 1.7 V, and with d2y alone minimum d2 ran at
+* 0.72 duty at the slow corner and its low level rose to 0.21 V at 4.1 GHz.
 xd1n    d2x    d2q    vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ FO2 on the dynamic node
 xd1p    d2x    d2q    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xd3n    d2y    d2x    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ duty delay, FO4 into the stage below
-xd3p    d2y    d2x    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3n    d2y    d2x    vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ duty delay, FO2 into the stage below
+xd3p    d2y    d2x    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xd4n    d2z    d2y    vss  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 4x, FO2 into both NAND gates
 xd4p    d2z    d2y    vdd  vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 xd2p1   d2     d2x    vdd  vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ NAND, FO3 into about 30 fF of counter clock

@@ -25,8 +25,12 @@ TRIM = [f"trim{k}" for k in range(4)]
 PHASE = [f"phase{k}" for k in range(9)]
 WIDTH = ["width0", "width1"]
 TOP_PORTS = (["ref", "tankp", "tankn", "outp", "outn", "clk_logic", "early"] + PHASE + BAND + FINE
-             + GAIN + TRIM + WIDTH + ["inj_en", "div_rst", "ct", "vdd", "0"])
+             + GAIN + TRIM + WIDTH + ["inj_en", "div_rst", "ct", "vsupply", "0"])
 
+# The supply node is not called vdd.  With the ct port added, a top level node
+# named vdd left the IP's supply port unconnected in the operating point (no
+# supply current, every node floating), while any other name connected it.
+# The corner header also defines a parameter named vdd.
 SPICEINIT = corner.SPICEINIT
 
 
@@ -107,7 +111,7 @@ def deck(title, header, netlist, vdd, tstop, ref_edges, kick_time, codes=None, c
              ".include spice/hodpulse.spice",
              ".include bench/coil.spice",
              "",
-             f"Vdd vdd 0 {vdd}",
+             f"Vdd vsupply 0 {vdd}",
              "Xcoil tankp tankn ct 0 coil",
              f"Vref refsrc 0 {reference_pwl(ref_edges, vdd)}" if len(ref_edges) else "Vref refsrc 0 0",
              f"Rref refsrc ref {SOURCE_OHMS}",

@@ -19,17 +19,17 @@ from measure import amplitude, differential_crossings, mean_frequency, read_wrda
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "fine_pair_ends.cir"
 WAVES = "ends.txt"
-VECTORS = ["v(tankp)", "v(tankn)", "sp", "sn", "satp", "satn", "ifine"]
+VECTORS = ["v(tankp)", "v(tankn)", "v(ct)", "sp", "sn", "satp", "satn", "ifine"]
 
 # ------------------------------------------------------------------------------
 # Schedule
 # ------------------------------------------------------------------------------
 # Windows in the deck's order as (code, gain).  Code 0 at gain 8 is read from
-# FIRST_READ, because start-up is still settling before then; every later
-# window is read from SETTLE after its start.
+# FIRST_READ, because the oscillator's start moves ct for about 50 ns; every
+# later window is read from SETTLE after its start.
 
 WINDOWS = [(0, 8), (1, 8), (32, 8), (33, 8), (63, 8), (64, 8), (0, 0), (0, 15)]
-FIRST_READ = 29e-9
+FIRST_READ = 65e-9
 SETTLE = 5e-9
 PERIODS = 40
 PERIOD_NOMINAL = 0.25e-9
@@ -75,8 +75,8 @@ def time_mean(time, value, start, stop):
 
 
 def window_figures(data, start, stop):
-    """Frequency, its drift across the window, level, amplitude, trough, the
-    smaller tail headroom and the fine pair's current of one window."""
+    """Frequency, its drift across the window, ct, level, amplitude, trough,
+    the smaller tail headroom and the fine pair's current of one window."""
     time = data["time"]
     plus, minus = data["v(tankp)"], data["v(tankn)"]
     rise = differential_crossings(time, plus, minus, "rise", (start, stop), minimum=PERIODS // 2)
@@ -89,7 +89,7 @@ def window_figures(data, start, stop):
                    time_mean(time, data["sn"] - data["satn"], start, stop))
     current = time_mean(time, data["ifine"], start, stop)
     return {"freq_hz": mean_frequency(rise), "drift_khz": (late - early) / 1e3,
-            "level_v": level, "amplitude_v": peak, "trough_v": level - peak / 2,
+            "ct_v": time_mean(time, data["v(ct)"], start, stop), "level_v": level, "amplitude_v": peak, "trough_v": level - peak / 2,
             "headroom_v": headroom, "current_ma": current * 1e3}
 
 
@@ -114,6 +114,7 @@ def figures(data, windows):
     result["range_mhz"] = (tuning[0][1]["freq_hz"] - tuning[-1][1]["freq_hz"]) / 1e6
 
     # worst over the codes at gain 8, then the other gains
+    result["ct_v"] = tuning[0][1]["ct_v"]
     result["level_v"] = tuning[0][1]["level_v"]
     result["amplitude_v"] = tuning[0][1]["amplitude_v"]
     result["trough_v"] = min(values["trough_v"] for _, values in tuning)

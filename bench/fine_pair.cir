@@ -2,6 +2,7 @@ fine_pair stepped fine code, frequency from averaged periods
 .include header.spice
 .include bench/coil.spice
 .include spice/bias.spice
+.include spice/tap_reg.spice
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
 .include spice/band_bank.spice
@@ -12,36 +13,29 @@ fine_pair stepped fine code, frequency from averaged periods
 * Code 0 runs until tstart, and every later code of the list holds for one
 * window of twin.  Each code is measured after tsettle by timing nper
 * rising differential crossings.
-* Code 0 is read from 29 ns, because amplitude and frequency are still
-* settling from start-up before then.
+* Code 0 is read from 65 ns, because the oscillator's start moves ct for
+* about 50 ns.
 
 .param gain=8 band=32
-.param tstart=50n twin=16n tedge=100p rdrv=500
+.param tstart=80n twin=16n tedge=100p rdrv=500
 .param vrest={0.64*vdd}
 
 * ==============================================================================
 * Supplies
 * ==============================================================================
 
-* An ideal source holds the coil's centre tap at 0.64 of vdd with 5 pF of MIM
-* beside it.  It stands in for tap_reg, which is not yet on transistors.
-
 Vdd    vdd   0     {vdd}
-Vct    ct    0     {vrest}
 Vss    vss   0     0
 Vfss   vssf  0     0
-
-XCct1  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
-XCct2  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
-XCct3  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
 * ==============================================================================
 * Oscillator
 * ==============================================================================
 
 Xcoil  tankp tankn ct vss coil
-Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xbias  vdd vss ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3 bias
+Xtap   ct vdd vss ib_tap tap_reg
+Xcore  tankp tankn vdd vss ib_core dco_core
 Xfine  tankp tankn vdd vssf ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17
 + fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28
@@ -176,11 +170,11 @@ Xf63   fine63  stepbit tstep={tstart+8*twin} level={vdd}
 * current in the coil.
 .ic v(tankp)={vrest+0.02} v(tankn)={vrest-0.02}
 .options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
-.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vct) i(Vdd)
+.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss) i(Vdd)
 
 .control
 set codes = ( 0 1 2 16 32 33 48 62 63 64 )
-let tstart = 50n
+let tstart = 80n
 let twin = 16n
 let tsettle = 5n
 let nper = 40
@@ -197,7 +191,7 @@ let index = 0
 foreach value $codes
   let t0 = tstart + (index - 1)*twin + tsettle
   if index = 0
-    let t0 = tstart - 21n
+    let t0 = tstart - 15n
   end
   let t1 = t0 + nper*0.25n
   meas tran tcross trig vd val=0 td=$&t0 rise=1 targ vd val=0 td=$&t0 rise=$&nrise

@@ -2,6 +2,7 @@ fine_pair fine range, end steps and tail headroom from averaged periods
 .include header.spice
 .include bench/coil.spice
 .include spice/bias.spice
+.include spice/tap_reg.spice
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
 .include spice/band_bank.spice
@@ -15,31 +16,25 @@ fine_pair fine range, end steps and tail headroom from averaged periods
 * schedule from this deck and measures each window after its settling time.
 
 .param gain=8 gainlow=0 gainhigh=15 band=32
-.param tstart=50n twin=16n tedge=100p rdrv=500
+.param tstart=80n twin=16n tedge=100p rdrv=500
 .param vrest={0.64*vdd}
 
 * ==============================================================================
 * Supplies
 * ==============================================================================
-* An ideal source holds the coil's centre tap at 0.64 of vdd with 5 pF of MIM
-* beside it.  It stands in for tap_reg, which is not yet on transistors.
 
 Vdd    vdd   0     {vdd}
-Vct    ct    0     {vrest}
 Vss    vss   0     0
 Vfss   vssf  0     0
-
-XCct1  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
-XCct2  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
-XCct3  ct    vss   sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
 * ==============================================================================
 * Oscillator
 * ==============================================================================
 
 Xcoil  tankp tankn ct vss coil
-Xbias  vdd vss ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-Xcore  tankp tankn vss ib_core dco_core
+Xbias  vdd vss ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3 bias
+Xtap   ct vdd vss ib_tap tap_reg
+Xcore  tankp tankn vdd vss ib_core dco_core
 Xfine  tankp tankn vdd vssf ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17
 + fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28
@@ -190,11 +185,11 @@ Xf63   fine63  finebit tstep={tstart+4*twin}
 * current in the coil.
 .ic v(tankp)={vrest+0.02} v(tankn)={vrest-0.02}
 .options klu method=trap reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-17
-.save v(tankp) v(tankn) v(xfine.sp) v(xfine.sn) i(Vfss)
+.save v(tankp) v(tankn) v(ct) v(xfine.sp) v(xfine.sn) i(Vfss)
 .save @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-let tstop = 50n + 7*16n + 1n
+let tstop = 80n + 7*16n + 1n
 tran 2.5p $&tstop 0 2.5p
 let satp = @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
 let satn = @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
@@ -203,7 +198,7 @@ let sn = v(xfine.sn)
 let ifine = i(Vfss)
 set wr_singlescale
 set wr_vecnames
-wrdata ends.txt v(tankp) v(tankn) sp sn satp satn ifine
+wrdata ends.txt v(tankp) v(tankn) v(ct) sp sn satp satn ifine
 rusage time trantime tranpoints traniter loadtime
 .endc
 .end

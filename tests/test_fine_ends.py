@@ -7,7 +7,7 @@ import pytest
 
 import fine_ends
 
-DECK = ".param tstart=50n twin=16n tedge=100p rdrv=500\n"
+DECK = ".param tstart=80n twin=16n tedge=100p rdrv=500\n"
 STEP = 2.5e-12
 FREQS = {(0, 8): 4.000e9, (1, 8): 3.9996e9, (32, 8): 3.9880e9, (33, 8): 3.9876e9,
          (63, 8): 3.9760e9, (64, 8): 3.9756e9, (0, 0): 4.01e9, (0, 15): 3.99e9}
@@ -25,24 +25,26 @@ def synthetic(freqs=FREQS, level=1.15, peak=0.8, source=(0.40, 0.36), vdsat=(0.1
     swing = peak / 2 * np.sin(phase)
     ripple = 0.05 * np.sin(2 * phase)
     return {"time": time, "v(tankp)": level + swing, "v(tankn)": level - swing,
+            "v(ct)": np.full(time.size, level + 0.004),
             "sp": source[0] + ripple, "sn": source[1] - ripple,
             "satp": np.full(time.size, vdsat[0]), "satn": np.full(time.size, vdsat[1]),
-            "ifine": np.where(time > 130e-9, 1.2e-3, 1.8e-3)}
+            "ifine": np.where(time > 160e-9, 1.2e-3, 1.8e-3)}
 
 
 def test_schedule_reads_the_deck():
     windows = fine_ends.schedule(DECK)
     assert [(code, gain) for code, gain, _, _ in windows] == fine_ends.WINDOWS
-    assert windows[0][2] == pytest.approx(29e-9)
-    assert windows[1][2] == pytest.approx(55e-9)
-    assert windows[7][2] == pytest.approx(50e-9 + 6 * 16e-9 + 5e-9)
+    assert windows[0][2] == pytest.approx(65e-9)
+    assert windows[1][2] == pytest.approx(85e-9)
+    assert windows[7][2] == pytest.approx(80e-9 + 6 * 16e-9 + 5e-9)
 
 
 @pytest.mark.parametrize("text, message", [
     (".param twin=16n\n", "tstart"),
-    (".param tstart=50n\n", "twin"),
-    (".param tstart=50n twin=8n\n", "too short"),
-    (".param tstart=50n twin=16q\n", "cannot read"),
+    (".param tstart=80n\n", "twin"),
+    (".param tstart=80n twin=8n\n", "too short"),
+    (".param tstart=50n twin=16n\n", "too short"),
+    (".param tstart=80n twin=16q\n", "cannot read"),
 ])
 def test_schedule_bad_deck_raises(text, message):
     with pytest.raises(ValueError, match=message):
@@ -58,6 +60,7 @@ def test_known_steps_levels_and_headroom():
     assert result["range_mhz"] == pytest.approx(24.4, abs=0.01)
     assert result["steps_positive"] == 1
     assert result["level_v"] == pytest.approx(1.15, abs=1e-3)
+    assert result["ct_v"] == pytest.approx(1.154, abs=1e-3)
     assert result["amplitude_v"] == pytest.approx(0.8, abs=0.01)
     assert result["trough_v"] == pytest.approx(0.75, abs=0.01)
     assert result["headroom_v"] == pytest.approx(0.26, abs=1e-3)
@@ -89,7 +92,7 @@ def test_reversed_step_is_flagged():
 
 def test_trough_takes_the_lowest_code():
     data = synthetic()
-    late = data["time"] > 98e-9
+    late = data["time"] > 128e-9
     data["v(tankp)"][late] -= 0.1
     data["v(tankn)"][late] -= 0.1
     result = fine_ends.figures(data, fine_ends.schedule(DECK))
@@ -99,7 +102,7 @@ def test_trough_takes_the_lowest_code():
 
 def test_dead_tank_raises():
     data = synthetic()
-    dead = data["time"] > 66e-9
+    dead = data["time"] > 96e-9
     data["v(tankp)"][dead] = 1.15
     data["v(tankn)"][dead] = 1.15
     with pytest.raises(ValueError):
@@ -114,6 +117,6 @@ def test_missing_run_folder_raises(tmp_path):
 
 def test_garbled_waves_raise(tmp_path):
     (tmp_path / "deck.cir").write_text(DECK)
-    (tmp_path / fine_ends.WAVES).write_text("0 1.1 1.1 0.4 0.4 0.1 0.1 1e-3\n1e-12 1.1 oops 0.4 0.4 0.1 0.1 1e-3\n")
+    (tmp_path / fine_ends.WAVES).write_text("0 1.1 1.1 1.1 0.4 0.4 0.1 0.1 1e-3\n1e-12 1.1 1.1 oops 0.4 0.4 0.1 0.1 1e-3\n")
     with pytest.raises(ValueError, match="does not parse"):
         fine_ends.measure(tmp_path, tmp_path / "deck.cir")

@@ -10,6 +10,7 @@ injector_dco.cir -- injection strength on the oscillator cells
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
 .include spice/band_bank.spice
+.include spice/tap_reg.spice
 
 * ------------------------------------------------------------------------------
 * Run settings
@@ -34,20 +35,12 @@ Vw0     width0 0 {w0*vdd}
 Vw1     width1 0 {w1*vdd}
 
 * ------------------------------------------------------------------------------
-* Centre tap
-* ------------------------------------------------------------------------------
-* Development stand-in for tap_reg: an ideal source holds ct at 0.64 of vdd,
-* with the 5 pF of MIM decoupling that tap_reg will carry on ct.
-Vct     ct    0  {0.64*vdd}
-xcct    ct    0  sky130_fd_pr__cap_mim_m3_1 w=50 l=50     $ 5 pF
-Cwct    ct    0  10f    $ wire estimate
-
-* ------------------------------------------------------------------------------
 * Tank
 * ------------------------------------------------------------------------------
 xcoil   tankp tankn ct 0 coil
-xbias   vdd 0 ib_core ib_fine ib_buf ib_div gain0 gain1 gain2 gain3 bias
-xcore   tankp tankn 0 ib_core dco_core
+xbias   vdd 0 ib_core ib_fine ib_buf ib_div ib_tap gain0 gain1 gain2 gain3 bias
+xtap    ct vdd 0 ib_tap tap_reg
+xcore   tankp tankn vdd 0 ib_core dco_core
 xfine   tankp tankn vdd 0 ib_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63 fine_pair
 xband   tankp tankn vdd 0 band0 band1 band2 band3 band4 band5 band_bank
 xlbuf   ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ out_buffer bias input

@@ -33,6 +33,19 @@ The table below gives attempt 2 at every corner and crossing. Level is the tank'
 
 Every step is positive at every corner and crossing. The level follows the source within 1 mV at every gain code.
 
-## 4. What was run and what was not
+## 4. Results with tap_reg
 
-Every figure is from the schematic with an ideal source on ct, because tap_reg was not yet on transistors, and with the bias on high-resistance poly, whose core and fine currents are lowest at ss -40 °C. The stepped testbench (all codes) was not run. The headroom is a window mean. Within the cycle the drain-source voltage dips below the mean, and at slow and gain 15 the smallest instantaneous value of vds less vdsat was -0.01 V.
+The ends testbench was then run with tap_reg and the LVT dco_core on transistors in place of the ideal source, and with the bias on n+ diffusion. The table below gives attempt 2 on that oscillator, with ct as its mean in the code-0 window at gain 8.
+
+| corner | ct | level | amplitude | trough | headroom at gain 0, 8, 15 | steps at 0, 32, 63 | mean steps 1 to 32, 33 to 63 | range | run folder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.155 V | 1.152 V | 0.730 V | 0.756 V | 0.525, 0.379, 0.240 V | 426, 358, 347 | 417, 367 | 25.1 MHz | build/dev/fine/ends_t1_tt |
+| slow | 1.097 V | 1.094 V | 0.606 V | 0.764 V | 0.412, 0.251, 0.125 V | 256, 297, 305 | 324, 316 | 20.4 MHz | build/dev/fine/ends_t1_slow |
+| ss -40 °C 1.71 V | 1.097 V | 1.095 V | 0.520 V | 0.813 V | 0.378, 0.278, 0.188 V | 285, 254, 255 | 296, 288 | 18.6 MHz | build/dev/fine/ends_t1_slow_cold |
+| ff 125 °C 1.71 V | 1.102 V | 1.098 V | 0.846 V | 0.645 V | 0.541, 0.348, 0.187 V | 425, 451, 414 | 473, 405 | 28.1 MHz | build/dev/fine/ends_t1_fast_hot |
+
+Every step is positive in every run. The gain windows do not read a settled tank. The gain code jumps from 8 to 0 and then from 0 to 15, and tap_reg takes several tens of nanoseconds to recover from the change in the pairs' current, so ct in the two windows was 1.211 and 1.074 V at tt, 1.158 and 1.028 V at slow and 1.176 and 1.007 V at ff 125 °C 1.71 V. The tails' headroom follows ct, so the figure at gain 15 is read in ct's dip and lies below the settled value, and the figure at gain 0 lies above it. A run that starts at gain 15 and reads code 0 from 65 ns, once ct has settled, gave 0.182 V at slow with ct at 1.098 V (build/dev/fine/settled_g15_slow). The 0.125 V of the ends testbench at slow is therefore the testbench's jump of 15 codes and not the tails. The ends testbench should hold each gain window until ct has settled, or move the gain in the steps that the sequencer uses, before its gain-15 figure can stand as the headroom.
+
+## 5. What was run and what was not
+
+Sections 2 and 3 are from the schematic with an ideal source on ct, before tap_reg was on transistors, and with the bias on high-resistance poly, whose core and fine currents are lowest at ss -40 °C. Section 4 is from the schematic with tap_reg, the LVT dco_core and the n+ diffusion bias. The fast corner was not run with tap_reg. The stepped testbench (all codes) was not run. The headroom is a window mean. Within the cycle the drain-source voltage dips below the mean, and with the ideal source at slow and gain 15 the smallest instantaneous value of vds less vdsat was -0.01 V.

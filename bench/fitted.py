@@ -7,6 +7,7 @@ parameters are fitted at the corner to the transistor tuning run."""
 
 import math
 import re
+import sys
 from pathlib import Path
 
 from cycles import wrapped
@@ -22,10 +23,11 @@ PASSES = 5
 FREQUENCY_PPM = 20         # a fifth of a fine step
 STEP_SHARE = 0.05
 AMPLITUDE_SHARE = 0.05
+SUPPLY_SHARE = 0.05
 DIVIDER_PS = 3.0           # the stand-in's bridges add up to one 5 ps step
 
 START = {"cfix": 1.273e-12, "cunit": 0.314e-15, "itail_core": 3.3e-3, "itail_fine": 1.9e-3,
-         "delay": 60e-12}
+         "delay": 60e-12, "idc_core": 0.0}
 
 
 # ------------------------------------------------------------------------------
@@ -50,7 +52,8 @@ def _set(text, name, value):
 def stand_ins(params, vdd):
     """Behavioural text of the swapped cells with the fitted parameters."""
     text = {name: (STAND_INS / f"{name}.spice").read_text() for name in SWAPPED}
-    text["dco_core"] = _set(_set(text["dco_core"], "itail", params["itail_core"]), "cfix", params["cfix"])
+    text["dco_core"] = _set(_set(_set(text["dco_core"], "itail", params["itail_core"]), "cfix", params["cfix"]),
+                            "idc", params["idc_core"])
     text["fine_pair"] = _set(_set(text["fine_pair"], "itail", params["itail_fine"]), "cunit", params["cunit"])
     text["div2"] = _set(text["div2"], "delay", params["delay"])
     for name in ("div2", "div16"):
@@ -99,30 +102,40 @@ def misfit(found, aim):
     return {"frequency_ppm": (found["f_fine16"] / aim["f_fine16"] - 1) * 1e6,
             "step_share": found["fine_step_hz"] / aim["fine_step_hz"] - 1,
             "amplitude_share": found["amplitude_v"] / aim["amplitude_v"] - 1,
+            "supply_share": found["supply_a"] / aim["supply_a"] - 1,
             "divider_ps": divider}
 
 
 def close_enough(error):
     return (abs(error["frequency_ppm"]) <= FREQUENCY_PPM and abs(error["step_share"]) <= STEP_SHARE
             and abs(error["amplitude_share"]) <= AMPLITUDE_SHARE
+            and abs(error["supply_share"]) <= SUPPLY_SHARE
             and (error["divider_ps"] is None or abs(error["divider_ps"]) <= DIVIDER_PS))
 
 
 def improve(params, found, aim):
-    """One Newton step of each parameter on its own figure."""
+    """One Newton step of each parameter on its own figure.  The divider's
+    delay is left alone once its place is within DIVIDER_PS: a move of its
+    events moves the simulator's time steps on the tank, and at 5 ps steps a
+    5 ps move of the delay alone moved the tank's frequency by 97 ppm (the
+    note on the loop bench on the raised tank), more than the frequency's
+    tolerance, so a delay that kept moving kept the frequency from closing."""
     frequency = found["f_fine16"]
     total = tank_capacitance(frequency)
     amplitude = aim["amplitude_v"] / found["amplitude_v"]
     delay = params["delay"]
     if aim["divider_phase"] is not None:
-        delay += wrapped(aim["divider_phase"] - found["divider_phase"], 1 / frequency)
+        move = wrapped(aim["divider_phase"] - found["divider_phase"], 1 / frequency)
+        if abs(move) * 1e12 > DIVIDER_PS:
+            delay += move
         if delay < 20e-12:
             delay += 1 / frequency
     return {"cfix": params["cfix"] + total * ((frequency / aim["f_fine16"]) ** 2 - 1),
             "cunit": params["cunit"] * aim["fine_step_hz"] / found["fine_step_hz"],
             "itail_core": params["itail_core"] * amplitude,
             "itail_fine": params["itail_fine"] * amplitude,
-            "delay": delay}
+            "delay": delay,
+            "idc_core": max(params["idc_core"] + aim["supply_a"] - found["supply_a"], 0.0)}
 
 
 def fit(run, aim, transistor_text, vdd, folder):
@@ -137,6 +150,8 @@ def fit(run, aim, transistor_text, vdd, folder):
         found = run(netlist, f"fit{number}")
         error = misfit(found, aim)
         history.append(dict(error, **params))
+        print(f"stand-in fit {number}: " + ", ".join(f"{key} {value:.4g}" for key, value in history[-1].items()
+                                                     if value is not None), file=sys.stderr)
         if close_enough(error):
             return netlist, params, history
         params = improve(params, found, aim)

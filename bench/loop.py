@@ -183,6 +183,7 @@ def tune(setting, netlist, band, name, next_band=True):
         "amplitude_v": measure.amplitude(data["time"], vdiff, window),
         "power_w": measure.mean_power(data["time"], -data["i(vdd)"], setting.vdd, window),
     }
+    result["supply_a"] = result["power_w"] / setting.vdd
     result.update(divider_place(data, rising, setting.vdd))
     if result["fine_step_hz"] <= 0:
         raise RuntimeError(f"fine code 48 is not slower than 16 at band {band}: {result}")

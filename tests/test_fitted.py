@@ -30,7 +30,8 @@ R1 vdd ib_core 10k
 
 
 def aim(**change):
-    figures = {"f_fine16": 4.0e9, "fine_step_hz": 400e3, "amplitude_v": 0.65, "divider_phase": 100e-12}
+    figures = {"f_fine16": 4.0e9, "fine_step_hz": 400e3, "amplitude_v": 0.65, "divider_phase": 100e-12,
+               "supply_a": 8e-3}
     figures.update(change)
     return figures
 
@@ -60,7 +61,8 @@ def test_a_close_run_fits():
 
 @pytest.mark.parametrize("change", [{"f_fine16": 4.0e9 * (1 + 30e-6)}, {"f_fine16": 4.0e9 * (1 - 30e-6)},
                                     {"fine_step_hz": 440e3}, {"amplitude_v": 0.6},
-                                    {"divider_phase": 103e-12}, {"divider_phase": 97e-12}])
+                                    {"divider_phase": 103e-12}, {"divider_phase": 97e-12},
+                                    {"supply_a": 8.5e-3}, {"supply_a": 7.5e-3}])
 def test_a_far_run_does_not_fit(change):
     assert not fitted.close_enough(fitted.misfit(aim(**change), aim()))
 
@@ -85,6 +87,25 @@ def test_improve_keeps_the_divider_delay_positive():
     found = aim(divider_phase=150e-12)
     better = fitted.improve(fitted.START, found, aim(divider_phase=100e-12))
     assert better["delay"] == pytest.approx(60e-12 - 50e-12 + 250e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("found_ma, drawn_ma", [(6.0, 7.0), (9.0, 4.0), (14.0, 0.0)])
+def test_improve_draws_the_missing_supply_current_from_the_tank(found_ma, drawn_ma):
+    better = fitted.improve(dict(fitted.START, idc_core=5e-3), aim(supply_a=found_ma * 1e-3), aim())
+    assert better["idc_core"] == pytest.approx(drawn_ma * 1e-3, abs=1e-12)
+
+
+def test_stand_in_core_carries_the_fitted_supply_current():
+    text = fitted.stand_ins(dict(fitted.START, idc_core=7.25e-3), 1.8)["dco_core"]
+    assert "idc=7.250000e-03" in text and "{idc/2}" in text
+
+
+@pytest.mark.parametrize("late_ps", [2.0, -2.0, 4.0, -4.0])
+def test_improve_leaves_a_close_divider_delay_alone(late_ps):
+    found = aim(divider_phase=(100 + late_ps) * 1e-12)
+    better = fitted.improve(fitted.START, found, aim())
+    moved = 0 if abs(late_ps) <= fitted.DIVIDER_PS else -late_ps * 1e-12
+    assert better["delay"] - fitted.START["delay"] == pytest.approx(moved, abs=1e-16)
 
 
 def test_fit_stops_when_close_and_fails_when_it_never_is(tmp_path):

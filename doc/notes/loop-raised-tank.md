@@ -7,3 +7,9 @@ With the cells of the raised tank and the ct pin added to the top level, the loo
 ## 2. Stand-in fit (attempt 1 at the loop)
 
 The tuning run on transistors at tt then found band 33 nearest 4.0 GHz, a 379 kHz fine step, 0.82 V amplitude and 15.9 mW, and lock code 30.7. The settling run's stand-ins did not fit it in 5 passes: amplitude, fine step and divider delay closed, but the frequency stayed 86 ppm low while cfix moved only 0.06 % between the last passes. tap_reg stays on transistors in the settling run, where the stand-in core draws no current through it, so ct, and the tank's capacitance through the pushing of ct, need not match the transistor run. The next attempt should read ct in both runs and give the stand-in core the core's DC current from ct. The loop was not run further.
+
+## 3. Why the frequency did not close (attempt 2 at the loop)
+
+The five passes of attempt 1 read 4.00589, 4.00596, 4.00580 and 4.00524 GHz against 4.00559 GHz, while cfix moved by 0.02 % or less between them: the frequency did not follow cfix. Its cause is the simulator's time step, not the circuit. At the bench's 5 ps largest step, trapezoidal integration lowers an LC tank's frequency by about (ωh)²/12, 1300 ppm at 4 GHz, and the events of the behavioural divider cut some steps short, so the lowering depends on where those events fall. Re-running the last pass's deck with only the stand-in divider's delay moved from 255.2 to 250.0 ps moved the tank's frequency from -86.0 to +10.9 ppm of the aim; at a 2.5 ps largest step the same move shifted it by 16 ppm, with the whole frequency 700 ppm higher (development runs in build/dev/me/tank_tt, folders xa to xd, schematic, tt). The fit moved the delay by 3 to 5 ps on every pass, because the divider's place was never quite inside its 3 ps, and each move threw the frequency by up to 100 ppm.
+
+Fix: the fit leaves the delay alone once the divider's place is within its 3 ps, so that the last passes move only cfix, cunit and the tails. The stand-in core also draws the swapped cells' supply current from the tank (fitted to the transistor run's supply current within 5 %), so that tap_reg carries its working current in the settling run: without it ct rose to 1.199 V, 47 mV over its target, which changes the native switch's drive in the settling run.

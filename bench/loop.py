@@ -341,7 +341,7 @@ def sampler_balance(setting):
 .control
 set noaskquit
 tran 0.5p 2.95n 0 1p
-let half = v(vsupply)[0] / 2
+let half = v(vdd)[0] / 2
 meas tran tstb WHEN v(xpd.strobe)=$&half RISE=1
 meas tran tdv WHEN v(div32r)=$&half RISE=1
 let lo = tstb - (tdv - 1.3e-9) - 100e-12
@@ -354,7 +354,7 @@ repeat 14
   alterparam tdiv = $midv
   reset
   tran 0.5p 2.95n 0 1p
-  let half = v(vsupply)[0] / 2
+  let half = v(vdd)[0] / 2
   meas tran qend FIND v(xpd.q) AT=2.9n
   if qend > half
     set lov = "$midv"
@@ -366,7 +366,7 @@ let balance = ($lov + $hiv) / 2
 alterparam tdiv = $&balance
 reset
 tran 0.5p 2.95n 0 1p
-let half = v(vsupply)[0] / 2
+let half = v(vdd)[0] / 2
 meas tran strobe_at_balance WHEN v(xpd.strobe)=$&half RISE=1
 meas tran div32r_at_balance WHEN v(div32r)=$&half RISE=1
 .endc

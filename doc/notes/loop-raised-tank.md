@@ -13,3 +13,5 @@ The tuning run on transistors at tt then found band 33 nearest 4.0 GHz, a 379 kH
 The five passes of attempt 1 read 4.00589, 4.00596, 4.00580 and 4.00524 GHz against 4.00559 GHz, while cfix moved by 0.02 % or less between them: the frequency did not follow cfix. Its cause is the simulator's time step, not the circuit. At the bench's 5 ps largest step, trapezoidal integration lowers an LC tank's frequency by about (ωh)²/12, 1300 ppm at 4 GHz, and the events of the behavioural divider cut some steps short, so the lowering depends on where those events fall. Re-running the last pass's deck with only the stand-in divider's delay moved from 255.2 to 250.0 ps moved the tank's frequency from -86.0 to +10.9 ppm of the aim; at a 2.5 ps largest step the same move shifted it by 16 ppm, with the whole frequency 700 ppm higher (development runs in build/dev/me/tank_tt, folders xa to xd, schematic, tt). The fit moved the delay by 3 to 5 ps on every pass, because the divider's place was never quite inside its 3 ps, and each move threw the frequency by up to 100 ppm.
 
 Fix: the fit leaves the delay alone once the divider's place is within its 3 ps, so that the last passes move only cfix, cunit and the tails. The stand-in core also draws the swapped cells' supply current from the tank (fitted to the transistor run's supply current within 5 %), so that tap_reg carries its working current in the settling run: without it ct rose to 1.199 V, 47 mV over its target, which changes the native switch's drive in the settling run.
+
+With both fixes the fit closed in four passes (development run build/dev/me/tank_tt2, tt, schematic): -14.1 ppm in frequency, -0.10 % in fine step, -0.02 % in amplitude, 0.0002 % in supply current and 1.4 ps in the divider's place, with the stand-in core drawing 7.43 mA from the tank. The run then stopped before any hold run, at the sampler's balance testbench: the supply node's rename had also been applied to the control text of that testbench, whose own circuit still names its supply vdd, so ngspice could not read v(vsupply). The control text names vdd again; the hold runs, the settling run and the transistor run on the raised tank have not been run yet.

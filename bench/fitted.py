@@ -124,10 +124,10 @@ def improve(params, found, aim):
     total = tank_capacitance(frequency)
     amplitude = aim["amplitude_v"] / found["amplitude_v"]
     delay = params["delay"]
-    if aim["divider_phase"] is not None:
-        move = wrapped(aim["divider_phase"] - found["divider_phase"], 1 / frequency)
-        if abs(move) * 1e12 > DIVIDER_PS:
-            delay += move
+    late_ps = misfit(found, aim)["divider_ps"]
+    if late_ps is not None:
+        if abs(late_ps) > DIVIDER_PS:
+            delay -= late_ps * 1e-12
         if delay < 20e-12:
             delay += 1 / frequency
     return {"cfix": params["cfix"] + total * ((frequency / aim["f_fine16"]) ** 2 - 1),

@@ -9,12 +9,15 @@
 * ------------------------------------------------------------------------------
 XM1    nb  nb  vss  vss  sky130_fd_pr__nfet_01v8  w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.2       $ 3.1 uA/um, gm/ID 12 at tt
-XM2    pb  nb  src  vss  sky130_fd_pr__nfet_01v8  w=32 l=1 nf=8
-+ ad=4.64 as=5.8 pd=34.3 ps=42.9        $ 4 times XM1 for gm = 1/Rs
+* A ratio of 16 rather than 4 runs XM2 deeper in weak inversion, which makes
+* the current less sensitive to the resistor's sheet corner and to temperature.
+* The corner spread fell from 1.41 to 1.36 to 1.
+XM2    pb  nb  src  vss  sky130_fd_pr__nfet_01v8  w=128 l=1 nf=32
++ ad=18.6 as=19.7 pd=137 ps=146         $ 16 times XM1
 * n+ diffusion rises with temperature about as fast as the mobility falls, so
 * the current holds within 1.4 to 1 over the corners where high-resistance
 * poly moved it 2.2 to 1.
-XRS    src  vss  vss  sky130_fd_pr__res_generic_nd  w=1 l=25.4   $ about 3 kohm, sets gm of XM1
+XRS    src  vss  vss  sky130_fd_pr__res_generic_nd  w=1 l=44.1   $ about 5.2 kohm, sets 25 uA at tt
 XM3    pb  pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.2 l=0.5 nf=7
 + ad=1.86 as=1.86 pd=15.1 ps=15.1       $ 7 units of 1.6 um, 2.3 uA/um at gm/ID 10
 XM4    nb  pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.2 l=0.5 nf=7
@@ -75,7 +78,7 @@ XSG3   trim3  gain3  ib_fine  vss  sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.15
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
-Cwnb   nb       vss  5f      $ wire estimate
+Cwnb   nb       vss  10f     $ wire estimate, gate row of XM2
 Cwpb   pb       vss  20f     $ wire estimate
 Cwic   ib_core  vss  20f     $ wire estimate
 Cwif   ib_fine  vss  20f     $ wire estimate

@@ -14,7 +14,14 @@ The table gives the outputs of the dco_bias testbench at gain 8, averaged from 2
 | ss -40 °C 1.71 V | 43.19 | 21.54 | 0.4987 | 0.409 | 1.00 |
 | ff 125 °C 1.71 V | 58.72 | 29.38 | 0.5003 | 0.555 | 0.69 |
 
-The spread is 58.72 / 43.19 = 1.359, set by the two crossings. The bias power at tt is 0.506 mW, as before. The start time is when ib_core passes 25 µA, and kick sits below 7 mV at every corner once the multiplier runs. With a supply ramp of 100 ns or 2 µs instead of 1 µs the multiplier also starts at all five points and settles to the same currents (build/dev/bias3/ramp100n, build/dev/bias3/ramp2u).
+The spread is 58.72 / 43.19 = 1.359, set by the two crossings. The bias power at tt is 0.506 mW, as before. The start time is when ib_core passes 25 µA, and kick sits below 7 mV at every corner once the multiplier runs. The gain trim's ends were run at the same five points, and ib_fine follows ib_core's spread at both. The table gives ib_fine in µA (build/dev/bias3/gain0, build/dev/bias3/gain15).
+
+| gain | tt | slow | fast | ss -40 °C 1.71 V | ff 125 °C 1.71 V |
+|---|---|---|---|---|---|
+| 0 | 21.94 | 22.19 | 22.03 | 18.57 | 25.43 |
+| 15 | 75.89 | 76.42 | 76.42 | 63.15 | 87.69 |
+
+With a supply ramp of 100 ns or 2 µs instead of 1 µs the multiplier also starts at all five points and settles to the same currents (build/dev/bias3/ramp100n, build/dev/bias3/ramp2u).
 
 ## 2. Where the spread comes from
 
@@ -78,4 +85,4 @@ With n+ diffusion the start-up circuit held the multiplier at 5.8 µA at ss -40 
 
 ## 5. What was run
 
-The dco_bias testbench ran at gain 8 only, at tt, slow, fast and both crossings, on the schematic with its wire estimates. Other gain codes, mismatch samples and the blocks' own testbenches on the new cell were not run. XM2 and XRS have no layout yet, so the larger XM2 (32 fingers) and the longer resistor are not yet in any extracted figure.
+The dco_bias testbench ran at gains 0, 8 and 15, at tt, slow, fast and both crossings, on the schematic with its wire estimates. The other gain codes, mismatch samples and the blocks' own testbenches on the new cell were not run. XM2 and XRS have no layout yet, so the larger XM2 (32 fingers) and the longer resistor are not yet in any extracted figure.

@@ -25,7 +25,7 @@ With a supply ramp of 100 ns or 2 µs instead of 1 µs the multiplier also start
 
 ## 2. Where the spread comes from
 
-Each factor was moved alone from tt (27 °C, 1.8 V, nominal resistor) in the same testbench, and the crossings were run once more at 1.8 V. The table gives ib_core in µA for the old cell (build/dev/bias3/decomp) and the new one (build/dev/bias3/decomp_final).
+Each factor was moved alone from tt (27 °C, 1.8 V, nominal resistor) in the same testbench, and the crossings were run once more at 1.8 V. The table gives ib_core in µA for the old cell (build/dev/bias3/decomp, its tt row from build/dev/bias3/base) and the new one (build/dev/bias3/decomp_final, its tt row from section 1).
 
 | point | ratio 4, l = 25.4 | ratio 16, l = 44.1 |
 |---|---|---|

@@ -66,7 +66,7 @@ XT3e   xtrim  trim3  vdd    vss bbpd_trim_unit
 XT3f   xtrim  trim3  vdd    vss bbpd_trim_unit
 XT3g   xtrim  trim3  vdd    vss bbpd_trim_unit
 XT3h   xtrim  trim3  vdd    vss bbpd_trim_unit
-XCfix  xtrim  vss    sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ 54 fF, about 47 ps of fixed delay, puts the strobe on the loop's aim at tt
+XCfix  xtrim  vss    sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 16 fF, puts the strobe on the loop's aim at tt with the native switch
 
 * replica length
 * Add or remove units here to move the strobe in steps of one unit delay.

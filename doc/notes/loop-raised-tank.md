@@ -15,3 +15,9 @@ The five passes of attempt 1 read 4.00589, 4.00596, 4.00580 and 4.00524 GHz agai
 Fix: the fit leaves the delay alone once the divider's place is within its 3 ps, so that the last passes move only cfix, cunit and the tails. The stand-in core also draws the swapped cells' supply current from the tank (fitted to the transistor run's supply current within 5 %), so that tap_reg carries its working current in the settling run: without it ct rose to 1.199 V, 47 mV over its target, which changes the native switch's drive in the settling run.
 
 With both fixes the fit closed in four passes (development run build/dev/me/tank_tt2, tt, schematic): -14.1 ppm in frequency, -0.10 % in fine step, -0.02 % in amplitude, 0.0002 % in supply current and 1.4 ps in the divider's place, with the stand-in core drawing 7.43 mA from the tank. The run then stopped before any hold run, at the sampler's balance testbench: the supply node's rename had also been applied to the control text of that testbench, whose own circuit still names its supply vdd, so ngspice could not read v(vsupply). The control text names vdd again; the hold runs, the settling run and the transistor run on the raised tank have not been run yet.
+
+## 4. The strobe beyond the trim (attempt 3 at the loop)
+
+With the balance testbench mended, the whole bench ran at tt (development run build/dev/me/tank_tt3, schematic). The stand-in fit closed as in section 3, the hold run on transistors put the null 0.4 ps early of the pulse centre, and the stand-in core was held there after a detuning of 231 ppm. The loop did not lock. The strobe replica, whose fixed load was set for the coupled switch, put the strobe 27.2 ps late of the aim in the settling run and 36.2 ps late in the transistor run, so the 4-bit trim railed at code 0 and left 11.2 and 20.2 ps. The settling run ended 7.4 ps late of the null with 15.6 ps of phase error and -41.9 dBc; the transistor run drifted to 15.6 ps early of the null with 23.1 ps of phase error, no response of the right sign to the reference step and -37.0 dBc. The bench took 44.3 CPU-minutes on a loaded machine (settling run 17.6, transistor run 7.5).
+
+Fix: the replica is re-centred at tt, as the plan allows when the trim cannot reach the null. Its fixed MIM load goes from 5 by 5 um (54 fF) to 2.6 by 2.6 um (about 16 fF), which moves the strobe 30.6 ps earlier at trim code 8 in the bbpd testbench at tt (build/dev/me/rep, 1.64 ps a code from 0 to 15 at 54 fF and 1.85 ps at 16 fF). Both residuals then lie within the trim, at about +3.4 and -5.6 ps of code 8. The 9 ps between the settling and the transistor runs' residuals is not explained yet; both runs read div32r against the tank in their own alignment run, and the stand-in divider was fitted within 1.4 ps.

@@ -17,7 +17,10 @@ STAND_INS = ROOT / "bench" / "behavioural"
 SWAPPED = ["dco_core", "fine_pair", "band_bank", "div2", "div16"]
 
 L_COIL = 1.0e-9            # differential inductance of the coil fixture
-PASSES = 5
+
+# Up to three passes after a late move of the divider's delay, whose events
+# shift the tank's time steps and can throw its frequency by 100 ppm
+PASSES = 8
 
 # Fit tolerances
 FREQUENCY_PPM = 20         # a fifth of a fine step

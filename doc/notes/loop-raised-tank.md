@@ -21,3 +21,11 @@ With both fixes the fit closed in four passes (development run build/dev/me/tank
 With the balance testbench mended, the whole bench ran at tt (development run build/dev/me/tank_tt3, schematic). The stand-in fit closed as in section 3, the hold run on transistors put the null 0.4 ps early of the pulse centre, and the stand-in core was held there after a detuning of 231 ppm. The loop did not lock. The strobe replica, whose fixed load was set for the coupled switch, put the strobe 27.2 ps late of the aim in the settling run and 36.2 ps late in the transistor run, so the 4-bit trim railed at code 0 and left 11.2 and 20.2 ps. The settling run ended 7.4 ps late of the null with 15.6 ps of phase error and -41.9 dBc; the transistor run drifted to 15.6 ps early of the null with 23.1 ps of phase error, no response of the right sign to the reference step and -37.0 dBc. The bench took 44.3 CPU-minutes on a loaded machine (settling run 17.6, transistor run 7.5).
 
 Fix: the replica is re-centred at tt, as the plan allows when the trim cannot reach the null. Its fixed MIM load goes from 5 by 5 um (54 fF) to 2.6 by 2.6 um (about 16 fF), which moves the strobe 30.6 ps earlier at trim code 8 in the bbpd testbench at tt (build/dev/me/rep, 1.64 ps a code from 0 to 15 at 54 fF and 1.85 ps at 16 fF). Both residuals then lie within the trim, at about +3.4 and -5.6 ps of code 8. The 9 ps between the settling and the transistor runs' residuals is not explained yet; both runs read div32r against the tank in their own alignment run, and the stand-in divider was fitted within 1.4 ps.
+
+## 5. The fit undone by the divider's place (attempt 4 at the loop)
+
+The run with the re-centred replica (development run build/dev/me/tank_tt4, tt, schematic) stopped in the stand-in fit. Passes 1 and 2 read the divider's place 2.26 and 2.22 ps late with the frequency 77.8 and 42.6 ppm off, pass 3 read it 5.82 ps late at the same delay with the frequency 2.5 ppm off, and the delay's move of 5.8 ps threw the frequency of pass 4 to 102.8 ppm, the fifth and last pass. The place of div32r is the mean of about six edges, and the stand-in divider sees the tank only at the simulator's time points, so the place read at one delay moves by a few picoseconds from run to run as the other parameters move the time steps.
+
+Fix: the fit may take eight passes instead of five, so that a late move of the delay is followed by passes that bring the frequency back. The tolerances are unchanged.
+
+The development runs at slow and fast with the replica's earlier 54 fF load (build/dev/me/tank_slow1 and tank_fast1) did not lock. At slow the band search chose band 14, divider coherence was 0.979, and the settling run ended 116 ps early of the null. The transistor run gave β 0.229, the right sign and -40.0 dBc, but its phase error was 102 ps. At fast the settling run held 5.7 ps but 15.8 ps early of the null, at -31.0 dBc. The transistor run slipped (33 tank cycles in a reference cycle, 121 ps) and gave -35.7 dBc. Each took 42 to 50 CPU-minutes on a loaded machine.

@@ -144,6 +144,25 @@ def spur_at_null(edges, fref, cycles=SPUR_CYCLES):
     return edge, harmonic, level
 
 
+def displaced_crossing(times, fref, cycles=SPUR_CYCLES):
+    """The crossing of the reference cycle that moves most against the mean of
+    its two neighbours, averaged over the last cycles reference cycles, as
+    (position in the cycle, seconds). Positive means it comes late."""
+    times = np.asarray(times, dtype=float)
+    count = RATIO * cycles
+    if times.ndim != 1 or times.size < count or not np.all(np.isfinite(times)):
+        raise ValueError(f"need the last {count} finite crossings, not {times.size}")
+    if not fref > 0:
+        raise ValueError(f"reference frequency must be positive, not {fref}")
+    error = tie(times[-count:], RATIO * fref)
+    index = np.arange(count)
+    error = error - np.polyval(np.polyfit(index, error, 1), index)
+    pattern = error.reshape(cycles, RATIO).mean(axis=0)
+    step = pattern - (np.roll(pattern, 1) + np.roll(pattern, -1)) / 2
+    position = int(np.argmax(np.abs(step)))
+    return position, float(step[position])
+
+
 def verdicts(checks, corner_name):
     """Verdict and whether it fails the run, for each named check. The beta
     window holds at the signoff corners; at a crossing a miss is reported."""
@@ -226,7 +245,9 @@ def at_null(setup, fosc, code):
     run = steady(waves, setup.supply)
     run["null"] = null_offset(run["phases"], run["period"])
     tank_fall = crossings(waves[0], waves[1], 0.0, "fall")
-    run["spur"] = spur_at_null({"rise": run["tank_rise"], "fall": tank_fall}, fref)
+    edges = {"rise": run["tank_rise"], "fall": tank_fall}
+    run["spur"] = spur_at_null(edges, fref)
+    run["step"] = displaced_crossing(edges[run["spur"][0]], fref)
     run["power"] = power
     return run
 
@@ -279,6 +300,7 @@ def chosen_code(setup, fosc, free_rise, code):
     print(f"width{code}_ct_v          {null['ct']:.3f}")
     print(f"width{code}_threshold_v   {null['threshold']:.3f}")
     print(f"width{code}_spur_dbc      {spur:.1f}  harmonic {harmonic}, {edge} crossings")
+    print(f"width{code}_spur_step_ps  {null['step'][1] * 1e12:+.2f}  crossing {null['step'][0]} of {RATIO}, {edge}")
     print(f"width{code}_phase_rad     {plus['phase']:+.4f} {minus['phase']:+.4f}  null {null['phase']:+.4f}")
     print(f"width{code}_crossing      {'rising' if null['rising'] else 'falling'}")
     print(f"width{code}_delay_ps      {null['delay'] * 1e12:.1f}")

@@ -183,3 +183,32 @@ def test_aligned_start_puts_the_first_pulse_on_the_null():
     centre = start + (null["first_ref"] - bench.START) + null["delay"]
     assert start == pytest.approx(2.04e-9)
     assert np.min(np.abs(free_rise - centre - 10e-12)) == pytest.approx(0, abs=1e-15)
+
+
+def test_displaced_crossing_sign_size_and_place():
+    fref = 125e6
+    edges = modulated(0.0)
+    early = edges.copy()
+    early[9::32] -= 5e-12
+    assert bench.displaced_crossing(early, fref) == (9, pytest.approx(-5e-12, abs=0.05e-12))
+    late = edges.copy()
+    late[20::32] += 2e-12
+    assert bench.displaced_crossing(late, fref) == (20, pytest.approx(2e-12, abs=0.05e-12))
+    # a slow drift of the whole clock moves no single crossing
+    drifting = early + 1e-15 * np.arange(edges.size)
+    assert bench.displaced_crossing(drifting, fref)[1] == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_displaced_crossing_refuses_short_or_broken_records():
+    fref = 125e6
+    whole = modulated(0.1e-12)
+    with pytest.raises(ValueError):
+        bench.displaced_crossing(whole[: 32 * 10], fref)
+    broken = whole.copy()
+    broken[-5] = np.nan
+    with pytest.raises(ValueError):
+        bench.displaced_crossing(broken, fref)
+    with pytest.raises(ValueError):
+        bench.displaced_crossing(np.delete(whole, 900), fref)
+    with pytest.raises(ValueError):
+        bench.displaced_crossing(whole, 0.0)

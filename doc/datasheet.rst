@@ -7,15 +7,23 @@ hodpulse 4.0 GHz clock multiplier
 
 hodpulse multiplies a 125 MHz reference by 32 for the transmitter of a
 serial-link PHY on SKY130 at 1.8 V. An LC oscillator is realigned at every
-reference edge by a pulse that closes an NMOS switch across its tank, so its
-phase follows the reference with an injection bandwidth near fREF/10. A
-bang-bang frequency-tracking loop (FTL) holds the free-running frequency on
-32 × fREF through a fine array based on capacitive degeneration, and a 6-bit
-MIM bank covers process and temperature.
+reference edge by a pulse that closes a native NMOS switch straight across
+its tank, so its phase follows the reference with an injection bandwidth near
+fREF/10. A bang-bang frequency-tracking loop (FTL) holds the free-running
+frequency on 32 × fREF through a fine array based on capacitive
+degeneration, and a 6-bit MIM bank covers process and temperature.
+
+A regulator (tap_reg) holds the coil's centre tap at 0.64 of vdd, and both
+cross-coupled pairs sit on tail current sources, so the tank rests near
+1.15 V. At that level the degenerated pair fits under the tank's trough, and
+the switch's gate drive at the zero crossing follows vdd alone. div2 and
+out_buffer take the tank through MIM capacitors, so their operating points
+do not depend on the tank's level.
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. No figure comes from an
-extracted layout yet, and the phase-domain model is not built yet.
+schematic, the model or an extracted layout. Development runs are named by
+their folder under build/dev/. No figure comes from an extracted layout yet,
+and the phase-domain model is not built yet.
 
 2. Pins
 =======
@@ -34,7 +42,11 @@ pins connect to the control logic (rtl/hodpulse_logic.sv).
      - reference clock, 121.9 to 128.1 MHz, CMOS levels, from 50 Ω
    * - tankp, tankn
      - inout
-     - tank pads to the off-chip coil, whose centre tap is at vdd
+     - tank pads to the off-chip coil
+   * - ct
+     - out
+     - centre tap of the coil, held at 0.64 of vdd (1.09 to 1.21 V) by
+       tap_reg, with 50 pF of MIM decoupling on chip
    * - outp, outn
      - out
      - CML output, 50 fF load on each side
@@ -78,7 +90,9 @@ pins connect to the control logic (rtl/hodpulse_logic.sv).
 Each block was designed against the budget of the architecture. The table
 gives the budget, the schematic figure from the block's own testbench at the
 typical corner (tt, 1.8 V, 27 °C) and the margin it keeps. Power is the
-mean supply power in the block's testbench.
+mean supply power in the block's testbench. A figure marked as from the
+earlier cells was measured with the coil's centre tap at vdd and the
+coupled switch, and has not been run on the cells of the tank at 1.15 V.
 
 .. list-table::
    :header-rows: 1
@@ -86,63 +100,426 @@ mean supply power in the block's testbench.
 
    * - Block
      - Budget
-     - Schematic, tt (testbench)
+     - Schematic, tt (testbench, run)
      - Margin and misses
    * - bias
-     - 0.5 mW, 4-bit gain trim of about 10 % in gm² a code
-     - 0.46 mW with 50.9 µA on each output, ib_fine 22.0 / 50.9 / 76.0 µA at
-       gain 0 / 8 / 15 (dco_bias)
-     - 8 % on power at gain 8; over budget at gain 15 (0.51 mW) and at fast
-       (0.50 to 0.55 mW)
+     - 0.6 mW with tap_reg's amplifier, core current within 1.4 to 1 over
+       the corners and crossings, 4-bit gain trim of about 10 % in gm² a
+       code
+     - 0.506 mW, ib_core 50.85 µA, ib_tap 25.40 µA, ib_fine 21.94 / 75.89 µA
+       at gain 0 / 15 (dco_bias, bias3/dco_bias_tt)
+     - spread 1.359 to 1; tap_reg's amplifier was not measured apart, so the
+       shared 0.6 mW is not checked; 0.555 mW at ff 125 °C 1.71 V
+   * - tap_reg
+     - ct at 0.64 of vdd (1.09 to 1.21 V), pass device 0.1 V over
+       saturation at slow, reference low-passed well below fREF/10,
+       compensation that does not rest on the tails' load
+     - ct 1.156 V against 1.152 V, pass device 0.426 V over saturation,
+       settles within 57 ns of a full gain step, sidebands -46.2 / -50.5 dBc
+       for 20 mV on vdd at 62.5 / 125 MHz, pushing 44 MHz/V (tap_reg,
+       core/final/tap_reg_tt)
+     - pass device 0.344 V over saturation at slow and 0.293 V at
+       ff 125 °C 1.71 V; ct 2.6 to 9.1 mV above its target; sideband
+       -40.3 dBc at ss -40 °C 1.71 V; the amplifier's offset (mismatch) not
+       run
    * - dco_core with fine_pair
-     - 10.5 mW, 0.5 to 1.0 V differential peak, start-up margin 2 at slow
-     - 9.50 mW, 0.82 to 0.90 V at band 32, start-up margin 2.7 (dco,
-       dco_margin, first fine_pair cut)
-     - 10 % on power; amplitude reaches 1.08 to 1.17 V at band 0 and 1.05 V
-       at fast, over the window; start-up margin 2.0 at slow and 3.7 GHz
+     - 10.5 mW, 0.5 to 1.1 V differential peak, trough 0.5 V or more, pair
+       A's tail 0.1 V over saturation, start-up margin 2 at slow and at
+       ss -40 °C 1.71 V
+     - 9.38 mW with the bias and tap_reg, 0.815 V at band 32, trough
+       0.745 V, pair A's tail 0.299 V over saturation at its lowest,
+       start-up margin 2.96 (dco, dco_margin, me/b2_dco_tt)
+     - about 15 % on power against the 11.1 mW of the core, bias and
+       tap_reg; amplitude 0.607 to 0.923 V over the corners and crossings,
+       trough 0.639 V or more, pair A's tail 0.168 V at slow, start-up
+       margin 2.14 at slow; band 32 and gain 8 only
    * - band_bank
-     - 3.66 to 4.34 GHz, largest step 14 MHz at slow
+     - 3.64 to 4.38 GHz at tt, largest step 15 MHz at slow
      - 3.635 to 4.345 GHz over band and fine codes, steps 12.1 to 13.1 MHz
-       near 4.0 GHz (dco)
-     - step 14.4 MHz at slow, 3 % over; the tank moves -5.8 % at slow and
-       +6.3 % at fast against ±4.5 % planned
+       near 4.0 GHz (dco), from the earlier cells
+     - the span stops 35 MHz short of 4.38 GHz and the step reached
+       14.4 MHz at slow, both on the earlier cells; at band 32 the new tank
+       moves from 3.922 GHz at tt by -5.8 % at slow and +6.1 % at fast
+       (dco, me/b2_dco_CORNER)
    * - fine_pair
-     - fine range 21 to 30 MHz, step 330 to 480 kHz equal within 5 %
-     - 28.1 MHz, steps 399 to 455 kHz, monotonic (fine_pair, PMOS
-       varactors, gain 8)
-     - steps spread -9 % to +4 %; 23.6 MHz and a 255 kHz first step at slow,
-       34.2 MHz and 544 kHz steps at fast before any gain trim
+     - fine range 23 to 28 MHz at every corner after GAIN, steps 480 kHz
+       or less and monotonic at every corner and equal within 5 % at tt,
+       tails 0.15 V over saturation at gains 0, 8 and 15
+     - 25.1 MHz at gain 8, steps 426 / 358 / 347 kHz at codes 0 / 32 / 63,
+       tails 0.525 / 0.379 / 0.240 V over saturation at gains 0 / 8 / 15
+       (fine pair ends, fine/ends_t1_tt)
+     - the first step at tt is 23 % above the last; at gain 8 the range is
+       20.4 MHz at slow and 18.6 MHz at ss -40 °C, below the window until
+       GAIN raises the gain; the tails' 0.125 V at slow and gain 15 is read
+       while ct recovers from the gain step (0.182 V settled); fast and all
+       64 codes not run
    * - ref_rx and injector
-     - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre)
-     - 0.30 mW, β 0.41 at width 0 (10.4 MHz), pulse 73 ps (injector,
-       stand-in oscillator)
-     - β 0.31 at slow and 0.42 at fast, inside 4 to 12.5 MHz at width 0 only;
-       the pulse pulls the tank by -5.5 MHz, which the FTL must take up
+     - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre), drive 0.15 V or
+       more, null inside the pulse, 0.7 ps of disturbance at the null
+     - β 0.300 (7.12 MHz) at width 0, drive 0.768 V, pulse 74.6 ps, null
+       -0.2 ps, spur at the null -49.1 dBc (injection_beta, inj/b1_tt);
+       0.30 mW from the earlier cells
+     - β 0.205 at slow and 0.391 at fast; the spur at the null is 0.88 ps
+       of correction at tt and 1.24 ps at fast against 0.7 ps; power with
+       the native switch, the crossings and the width sweep with tap_reg
+       not run
    * - div2
-     - 2.5 mW, 25 fF on each tank node, works at 0.5 V at slow
-     - 2.14 mW, 5.3 fF and 67 kΩ on each tank node (div_chain)
-     - 14 % on power; at slow with 0.5 V it divides at 3.9 and 4.0 GHz but not
-       at 4.4 GHz
+     - 2.5 mW, 25 fF on each tank node, divides from 0.5 V at slow
+     - 2.23 mW, 10.5 fF on each tank node, divides at 3.9 to 4.1 GHz from
+       0.5 and 1.1 V (div_chain, div/div_chain_tt)
+     - 11 % on power, 58 % on load; at ss -40 °C 1.71 V it stops above
+       3.9 GHz; driven from a sine source with an ideal 50 µA on ib_div
    * - div16
      - 1.5 mW
-     - 1.94 mW, phase code 0 to 31 in every passing run (div_chain)
-     - 29 % over budget at tt, 2.25 mW at fast
+     - 1.94 mW, phase code 0 to 31 in every passing run (div_chain), from
+       the earlier cells
+     - 29 % over budget at tt, 2.25 mW at fast; behind the new div2 the
+       phase code errs at slow and 4.1 GHz, and div32r never rises at
+       ss -40 °C 1.71 V
    * - bbpd
-     - with ref_rx and injector 1.0 mW, strobe trim about 2 ps a step
-     - 0.135 mW, trim 1.63 to 1.67 ps a step over 24.6 ps, sampler time
-       constant about 30 ps (bbpd, bbpd_meta)
-     - the replica's fixed load (54 fF) puts the strobe on the loop's aim
-       near the null at tt (0.4 ps left after trim); at fast the offset is
-       23 ps beyond the trim, and the replica does not track the path
+     - with ref_rx and injector 1.0 mW, strobe trim about 2 ps a step,
+       strobe within ±20 ps of div32r before trim
+     - strobe 819.8 / 835.1 / 847.6 ps after ref_clk at trim 0 / 8 / 15,
+       1.85 ps a step, with the fixed load of 16 fF (bbpd, me/rep); 0.135 mW
+       and a sampler time constant of about 30 ps from the earlier cells
+     - the fixed load was re-centred at tt for the native switch, moving the
+       strobe 30.6 ps earlier at code 8; the corners were not run with it,
+       and the replica does not copy div16's clock chain, so it does not
+       track the path over the corners
    * - out_buffer
      - 2.5 mW, 30 fF on each tank node
-     - 2.22 mW, 0.88 to 0.96 V differential swing into 50 fF, rise 42 ps,
-       18 fF on each tank node (out_buffer)
-     - 11 % on power, 40 % on load
+     - 2.17 mW at rest, 0.900 / 0.998 V differential swing into 50 fF from
+       0.5 / 1.1 V of tank amplitude, rise 41.6 / 32.3 ps, 27.0 fF on each
+       tank node (out_buffer, div/out_buffer_tt)
+     - 13 % on power and 10 % on load at tt; 2.27 mW at fast, 27.7 fF at
+       ss -40 °C 1.71 V; swing 0.788 V at its lowest
 
-The sum of the analog blocks' testbench figures at tt is about 16.7 mW
-against the 18.5 mW that the analog blocks share. The logic's power from the
+The sum of the analog blocks' testbench figures at tt is about 16.2 mW
+against the 18.6 mW that the analog blocks share. It adds the 9.38 mW of
+the dco testbench, which includes the bias and tap_reg, to 2.23 mW for div2
+and 2.17 mW for out_buffer, with 2.38 mW for div16, ref_rx with the
+injector and bbpd taken from the earlier cells. The logic's power from the
 flow report is not available yet.
+
+3.1 Bias
+--------
+
+The table gives the outputs of the dco_bias testbench (schematic) at each
+corner and crossing, read 2.5 to 3 µs after a 1 µs supply ramp. The start
+time is when ib_core passes 25 µA. The runs are bias3/dco_bias_CORNER, and
+ib_fine at gains 0 and 15 comes from bias3/gain0 and bias3/gain15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ib_core
+     - ib_tap
+     - ib_fine, gain 0 / 15
+     - Power
+     - Start
+   * - tt
+     - 50.85 µA
+     - 25.40 µA
+     - 21.94 / 75.89 µA
+     - 0.506 mW
+     - 0.81 µs
+   * - slow
+     - 51.48 µA
+     - 25.69 µA
+     - 22.19 / 76.42 µA
+     - 0.486 mW
+     - 0.74 µs
+   * - fast
+     - 50.97 µA
+     - 25.51 µA
+     - 22.03 / 76.42 µA
+     - 0.534 mW
+     - 0.88 µs
+   * - ss -40 °C 1.71 V
+     - 43.19 µA
+     - 21.54 µA
+     - 18.57 / 63.15 µA
+     - 0.409 mW
+     - 1.00 µs
+   * - ff 125 °C 1.71 V
+     - 58.72 µA
+     - 29.38 µA
+     - 25.43 / 87.69 µA
+     - 0.555 mW
+     - 0.69 µs
+
+The multiplier also starts at every point with a supply ramp of 100 ns or
+2 µs. Other gain codes and mismatch were not run.
+
+3.2 Centre-tap regulator
+------------------------
+
+The table gives the tap_reg testbench (schematic, bench/tap_reg.py, runs
+core/final/tap_reg_CORNER). Its tones case puts 20 mV on vdd at 62.5 and
+125 MHz, and the sidebands are the first sidebands of the free-running
+tank's frequency deviation at each tone. The pass margin is the pass
+device's drain-source voltage over saturation at gain 8 and 15. Settling is
+to within 2 mV of the final level after a step of the gain code between 0
+and 15, in each direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ct, target
+     - Pass margin, gain 8 / 15
+     - Settling, gain 0 to 15 / 15 to 0, larger overshoot
+     - Sidebands, 62.5 / 125 MHz
+     - Pushing of ct
+   * - tt
+     - 1.156 V, 1.152 V
+     - 0.426 / 0.413 V
+     - 57 / 57 ns, 10.6 mV
+     - -46.2 / -50.5 dBc
+     - 44 MHz/V
+   * - slow
+     - 1.099 V, 1.094 V
+     - 0.344 / 0.332 V
+     - 49 / 74 ns, 7.0 mV
+     - -44.6 / -52.6 dBc
+     - 98 MHz/V
+   * - fast
+     - 1.213 V, 1.210 V
+     - 0.494 / 0.482 V
+     - 42 / 45 ns, 13.1 mV
+     - -49.1 / -49.3 dBc
+     - 15 MHz/V
+   * - ss -40 °C 1.71 V
+     - 1.097 V, 1.094 V
+     - 0.463 / 0.456 V
+     - 31 / 52 ns, 5.0 mV
+     - -40.3 / -47.1 dBc
+     - 85 MHz/V
+   * - ff 125 °C 1.71 V
+     - 1.103 V, 1.094 V
+     - 0.293 / 0.279 V
+     - 56 / 67 ns, 11.7 mV
+     - -54.1 / -55.8 dBc
+     - 40 MHz/V
+
+A full gain step moves ct by 56 to 122 mV. Turning injection on moves it by
+0.6 mV or less. Most of the deviation at the supply tones comes from the
+tank's own dependence on vdd, through the varactor wells and the band
+switches, and not from ct. The tones case at slow ran with pair A at
+w = 80, before it was widened to 96. Mismatch was not run, so the
+amplifier's offset is not in these figures.
+
+3.3 Oscillator
+--------------
+
+The table gives the dco testbench (schematic, bench/dco.cir with bias,
+tap_reg, dco_core, fine_pair and band_bank on transistors, runs
+me/b2_dco_CORNER) at band 32, fine 32 and gain 8, read from 58 to 80 ns.
+The tail margins are the lowest vds less vdsat in the window, and the
+start-up margin comes from the small-signal testbench (dco_margin,
+me/b2_dco_margin_CORNER). Power includes the bias and tap_reg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude (diff. peak)
+     - Trough
+     - Tail margin, pair A / pair B
+     - Start-up margin
+     - Frequency
+     - Power
+   * - tt
+     - 0.815 V
+     - 0.745 V
+     - 0.299 / 0.278 V
+     - 2.96
+     - 3.922 GHz
+     - 9.38 mW
+   * - slow
+     - 0.686 V
+     - 0.754 V
+     - 0.168 / 0.157 V
+     - 2.14
+     - 3.696 GHz
+     - 8.94 mW
+   * - fast
+     - 0.907 V
+     - 0.756 V
+     - 0.425 / 0.398 V
+     - 3.79
+     - 4.163 GHz
+     - 9.79 mW
+   * - ss -40 °C 1.71 V
+     - 0.607 V
+     - 0.791 V
+     - 0.217 / 0.205 V
+     - 2.69
+     - 3.706 GHz
+     - 7.23 mW
+   * - ff 125 °C 1.71 V
+     - 0.923 V
+     - 0.639 V
+     - 0.257 / 0.233 V
+     - 2.94
+     - 4.131 GHz
+     - 10.20 mW
+
+Only band 32 and gain 8 were run, and mismatch was not run.
+
+3.4 Fine pair
+-------------
+
+The table gives the fine pair ends testbench (schematic, bench/fine_ends.py,
+runs fine/ends_t1_CORNER) with tap_reg, the LVT dco_core and the bias on
+transistors at band 32. Tail headroom is the window's mean vds less vdsat of
+the weaker of pair B's two tails at gains 0, 8 and 15, read at fine code 0.
+Steps are at gain 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range, gain 8
+     - Steps at codes 0 / 32 / 63
+     - Tail headroom, gain 0 / 8 / 15
+   * - tt
+     - 25.1 MHz
+     - 426 / 358 / 347 kHz
+     - 0.525 / 0.379 / 0.240 V
+   * - slow
+     - 20.4 MHz
+     - 256 / 297 / 305 kHz
+     - 0.412 / 0.251 / 0.125 V
+   * - ss -40 °C 1.71 V
+     - 18.6 MHz
+     - 285 / 254 / 255 kHz
+     - 0.378 / 0.278 / 0.188 V
+   * - ff 125 °C 1.71 V
+     - 28.1 MHz
+     - 425 / 451 / 414 kHz
+     - 0.541 / 0.348 / 0.187 V
+
+Every step read is positive. The testbench changes the gain code from 8 to
+0 and then to 15, and tap_reg takes several tens of nanoseconds to recover
+from the change in current, so the gain-15 column is read while ct is low
+(1.028 V at slow) and lies below the settled value. A run that starts at
+gain 15 and reads after ct has settled gives 0.182 V at slow
+(fine/settled_g15_slow). The fast corner, the gain codes that GAIN picks
+and the testbench of all 64 codes were not run with tap_reg.
+
+3.5 Injector
+------------
+
+The table gives the injection testbench (schematic, bench/injection_beta.py
+with bench/injector_dco.cir, runs inj/b1_CORNER) at width code 0, with
+ref_rx, the injector, bias, tap_reg, dco_core, fine_pair, band_bank and the
+coil on transistors at band 32. The null is the offset of the tank crossing
+from the gate pulse's centre with the reference at the free-running
+frequency over 32, positive when the crossing follows the centre. The drive
+is vdd less the tank's common mode and the switch's threshold at the
+crossing, and the spur at the null is the worse of the rising and falling
+crossings over the last 24 of 48 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - β (bandwidth)
+     - Drive
+     - Pulse
+     - Null
+     - Spur at the null
+     - Amplitude
+   * - tt
+     - 0.300 (7.12 MHz)
+     - 0.768 V
+     - 74.6 ps
+     - -0.2 ps
+     - -49.1 dBc
+     - 0.86 V
+   * - slow
+     - 0.205 (4.32 MHz)
+     - 0.787 V
+     - 96.9 ps
+     - +2.1 ps
+     - -51.4 dBc
+     - 0.71 V
+   * - fast
+     - 0.391 (10.51 MHz)
+     - 0.776 V
+     - 62.7 ps
+     - -0.4 ps
+     - -46.1 dBc
+     - 0.97 V
+
+β spreads 1.91 to 1 between fast and slow against the 2.37 that the window
+allows. A residual correction of c gives a spur of 20·log10(c/250 ps), so
+the spur at the null is 0.88 ps of correction at tt, 0.67 ps at slow and
+1.24 ps at fast, against the 0.7 ps budgeted for the disturbance inside the
+pulse. The crossings were not run. The width sweep was run only with an
+ideal source on ct, where every code above 0 lengthens the pulse and lowers
+β (0.316 at 74.6 ps to 0.212 at 109.4 ps at tt, inj/a1_tt). The fine pair in
+these runs is pair B on nfet_01v8, not the LVT pair with the wider tails.
+
+3.6 div2 and out_buffer
+-----------------------
+
+Both testbenches drive each tank node from a sine source about 0.64 of vdd
+(100 Ω for div2, 10 Ω for out_buffer) at 0.5 and 1.1 V differential peak and
+3.9, 4.0 and 4.1 GHz, because the MIM coupling passes only the tank's
+amplitude and frequency. div2 is loaded with div16 and takes an ideal 50 µA
+on ib_div, and out_buffer drives 50 fF on each output. The table gives the
+figures at 4.0 GHz (schematic, runs div/div_chain_CORNER and
+div/out_buffer_CORNER). The tank load is the small-signal load on each
+tank node. div2's power and tank load are taken at 0.5 V, and out_buffer's
+power at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - div2 divides, 0.5 V / 1.1 V
+     - div2 power, tank load
+     - out_buffer swing, 0.5 / 1.1 V
+     - out_buffer power, tank load
+   * - tt
+     - all / all
+     - 2.23 mW, 10.5 fF
+     - 0.900 / 0.998 V
+     - 2.17 mW, 27.0 fF
+   * - slow
+     - all / all
+     - 1.99 mW, 10.5 fF
+     - 0.965 / 1.121 V
+     - 2.03 mW, 26.5 fF
+   * - fast
+     - all / all
+     - 2.48 mW, 10.5 fF
+     - 0.794 / 0.867 V
+     - 2.27 mW, 27.3 fF
+   * - ss -40 °C 1.71 V
+     - 3.9 and 4.0 GHz / 3.9 GHz
+     - 1.68 mW, 10.6 fF
+     - 0.990 / 1.094 V
+     - 2.05 mW, 27.7 fF
+   * - ff 125 °C 1.71 V
+     - all / all
+     - 2.18 mW, 10.5 fF
+     - 0.791 / 0.897 V
+     - 2.03 mW, 26.2 fF
+
+"All" means 3.9, 4.0 and 4.1 GHz. At ss -40 °C 1.71 V the squaring chain
+after the CML pair has too little gain, and clk4 stops at the higher
+frequencies. A 250 µA tail restores the division there but leaves clk4 near
+0.4 duty, outside what div16 passes, so the stage needs both more swing and
+a duty cycle held near 0.5. Behind div2, div16 gives 33 phase-code errors at
+slow and 4.1 GHz, and its sampling clock fails in every case at
+ss -40 °C 1.71 V. div2 was not driven from the oscillator, and ib_div was
+not taken from the bias. out_buffer swings at least as far as the earlier
+cell at every corner, 0.788 V at its lowest (ff 125 °C 1.71 V, 4.1 GHz,
+0.5 V), with its duty cycle within 49.9 to 50.0 %.
 
 4. Closed loop
 ==============

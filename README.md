@@ -5,41 +5,45 @@ hodpulse is a 4.0 GHz injection-locked clock multiplier for the transmitter of a
 ## 1. Block diagram
 
 ```
- ref ─50Ω─► ref_rx ──┬──► injector ─MIM═ switch ═MIM─ tankp/tankn
+ ref ─50Ω─► ref_rx ──┬──► injector ── native switch ── tankp/tankn
                      ├──► bbpd (strobe replica, trim) ──► early
-                     └──► clk_logic = ref/2                 ▲
- coil (pi, Q=10, off-chip) ═ tankp/tankn                    │ div32r
- tank ─► dco_core, fine_pair (64 graded varactor pairs), band_bank
- tank ─► div2 ─► clk4, d2 ─► div16 (Johnson) ─► div32r ─────┘
-                              └─► phase[8:0] ──► logic ◄── early
- tank ─► out_buffer ─► outp/outn (50 fF each)   logic ─► band, fine[63:0], trims
- bias ─► tails of dco_core, fine_pair, out_buffer, div2 input stage
+                     └──► clk_logic = ref/2                     ▲
+ coil (pi, Q=10, off-chip) ═ tankp/tankn, centre tap ct         │ div32r
+ tank ─MIM─► div2 ─► clk4, d2 ─► div16 (Johnson) ─► div32r ─────┘
+                                  └─► phase[8:0] ──► logic ◄── early
+ tank ─MIM─► out_buffer ─► outp/outn (50 fF each)   logic ─► band, fine[63:0], trims
+ tank ─► dco_core (LVT pair A), fine_pair (LVT pair B, 64 graded varactor pairs), band_bank
+ tap_reg ─► ct at 0.64·vdd
+ bias ─► tails of dco_core, fine_pair, out_buffer, div2 input stage, tap_reg (ib_tap)
 ```
 
-Each analog block is a hand-written SPICE subcircuit under spice/, sized from the gm/ID and delay tables that sizing/tables.py makes ngspice generate (sizing/tables/). The top level spice/hodpulse.spice wires them. The control logic is SystemVerilog under rtl/ (register map in rtl/README.md). The coil fixture is bench/coil.spice.
+Each analog block is a hand-written SPICE subcircuit under spice/, sized from the gm/ID and delay tables that sizing/tables.py makes ngspice generate (sizing/tables/). The top level spice/hodpulse.spice wires them. Its pin ct is the coil's centre tap, which tap_reg holds at 0.64 of vdd, so the tank rests near 1.15 V. The control logic is SystemVerilog under rtl/ (register map in rtl/README.md). The coil fixture is bench/coil.spice.
 
 ## 2. Results
 
-The table below gives the figures measured so far at the typical corner (tt, 1.8 V, 27 °C). Every circuit figure is from the schematic, in the testbench named beside it, and the logic's figures are from the RTL in Icarus around the logic tests' own models; none comes from the phase-domain model (not built yet) or from an extracted layout (none drawn yet). The datasheet (doc/datasheet.rst) has the corners and each block's margin against its budget.
+The table below gives the figures measured so far at the typical corner (tt, 1.8 V, 27 °C). The block rows come from the cells of the tank at 1.15 V unless they say otherwise. Every circuit figure is from the schematic, in the testbench and development run (under build/dev/) named beside it, and the logic's figures are from the RTL in Icarus around the logic tests' own models; none comes from the phase-domain model (not built yet) or from an extracted layout (none drawn yet). The datasheet (doc/datasheet.rst) has the corners and each block's margin against its budget.
 
 | quantity | figure at tt | run | limit |
 |---|---|---|---|
-| tuning span over band and fine codes | 3.635 to 4.345 GHz | bench/dco.cir | 3.90 to 4.10 GHz |
-| band step near 4.0 GHz | 12.1 to 13.1 MHz | bench/dco.cir | |
-| fine range at band 32, gain 8 | 28.1 MHz | bench/fine_pair.cir | at least 1.5 band steps |
-| fine step | 399 to 455 kHz, monotonic | bench/fine_pair.cir | at most 500 kHz |
-| DCO amplitude at band 32 | 0.82 to 0.90 V differential peak | bench/dco.cir | 0.5 to 1.0 V (plan) |
-| injection ratio at width 0 | 0.41 (10.4 MHz) | bench/injector.cir, stand-in oscillator | 4 to 12.5 MHz |
-| analog power, sum of block testbenches | about 16.7 mW | block testbenches | 22 mW with the logic |
+| tuning span over band and fine codes | 3.635 to 4.345 GHz, earlier cells (tank at vdd), not run on the new cells | bench/dco.cir | 3.90 to 4.10 GHz |
+| band step near 4.0 GHz | 12.1 to 13.1 MHz, earlier cells (tank at vdd), not run on the new cells | bench/dco.cir | |
+| free-running frequency at band 32, fine 32, gain 8 | 3.922 GHz | bench/dco.cir, me/b2_dco_tt | |
+| DCO amplitude at band 32 | 0.815 V differential peak, trough 0.745 V | bench/dco.cir, me/b2_dco_tt | 0.5 to 1.1 V (plan) |
+| start-up margin at band 32 | 2.96 | bench/dco_margin.cir, me/b2_dco_margin_tt | 2 at slow (plan) |
+| centre tap ct | 1.156 V against 1.152 V, pass device 0.426 V over saturation | bench/tap_reg.py, core/final/tap_reg_tt | 1.09 to 1.21 V (plan) |
+| fine range at band 32, gain 8 | 25.1 MHz | bench/fine_ends.py, fine/ends_t1_tt | at least 1.5 band steps |
+| fine step | 426, 358 and 347 kHz at codes 0, 32 and 63, each step read positive (all 64 codes not run) | bench/fine_ends.py, fine/ends_t1_tt | at most 500 kHz, monotonic |
+| injection ratio at width 0 | 0.300 (7.12 MHz), null 0.2 ps early of the 74.6 ps pulse's centre, spur at the null -49.1 dBc | bench/injection_beta.py, inj/b1_tt | 4 to 12.5 MHz |
+| analog power, sum of block testbenches | about 16.2 mW, of which 2.4 mW (div16, ref_rx with the injector, bbpd) from the earlier cells | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
 | logic, cold start to LOCKED around the unit tests' start-up model (not the fitted phase-domain model) | 17.3 to 18.7 us over the reference, target and divider-phase sweeps, calibration under 0.5 LSB | make logic-test | 20 us (judged by the model bench) |
-| closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 4.1 ps worst phase error, -0.6 ppm, lock asserted, settled 0.36 LSB from the code for 32 × fREF, 8.3 min of CPU | loop bench, development run loop_tt5 (settling run) | ±12.5 ps, 10 ppm |
-| closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 6.5 ps worst phase error, the tank 3.6 ps early of the pulse's null, step corrected with the right sign, β 0.49 (13.3 MHz), spur -43.5 dBc, 16.6 mW analog, 0.66 V amplitude, 3.9 min of CPU | loop bench, development run loop_tt5 (transistor run) | locked, -40 dBc, 22 mW |
+| closed loop, earlier cells (tank at vdd, coupled switch), settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 4.1 ps worst phase error, -0.6 ppm, lock asserted, settled 0.36 LSB from the code for 32 × fREF, 8.3 min of CPU | loop bench, development run loop_tt5 (settling run) | ±12.5 ps, 10 ppm |
+| closed loop, earlier cells (tank at vdd, coupled switch), transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 6.5 ps worst phase error, the tank 3.6 ps early of the pulse's null, step corrected with the right sign, β 0.49 (13.3 MHz), spur -43.5 dBc, 16.6 mW analog, 0.66 V amplitude, 3.9 min of CPU | loop bench, development run loop_tt5 (transistor run) | locked, -40 dBc, 22 mW |
 
 The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The lock verdict of that run (5.8 ps) was taken with the strobe trim set the wrong way, the choice that left the fine code walking in the settling run (doc/notes/loop-strobe-balance.md), so it is not quoted as a result. The loop bench aims the tank 8 ps early of the pulse's null, the tank phase at which a pulse corrects nothing, which it reads on the transistors at each corner (doc/notes/loop-null-aim.md). The first loop aimed at the pulse centre, 22 ps from that null at tt, and its spur was -26.5 dBc. At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
 
-A trial of the tank at 0.8 V (core current fed into the coil's centre tap, a native switch straight across the tank, div2 and out_buffer coupled to the tank through MIM capacitors) was built with its testbenches and is kept in the project's history (commit 8b8d747), with its figures in doc/notes/. It is not in spice/, because the fine pair's degenerated pair B leaves saturation at that common mode and its fine range falls from 28.1 to 2.8 MHz at tt (doc/design_review.rst, finding 22).
+The cells of the tank at 1.15 V replaced the coupled-switch cells in spice/. The findings behind that revision are L20 to L34 of the design review (doc/design_review.rst, section on the tank revision).
 
 ## 3. Use
 

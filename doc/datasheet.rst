@@ -156,13 +156,12 @@ coupled switch, and has not been run on the cells of the tank at 1.15 V.
    * - ref_rx and injector
      - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre), drive 0.15 V or
        more, null inside the pulse, 0.7 ps of disturbance at the null
-     - β 0.300 (7.12 MHz) at width 0, drive 0.768 V, pulse 74.6 ps, null
-       -0.2 ps, spur at the null -49.1 dBc (injection_beta, inj/b1_tt);
+     - β 0.296 (6.98 MHz) at width 0, drive 0.766 V, pulse 74.7 ps, null
+       -0.7 ps, spur at the null -49.2 dBc (injection_beta, inj3/w_tt);
        0.30 mW from the earlier cells
-     - β 0.205 at slow and 0.391 at fast; the spur at the null is 0.88 ps
-       of correction at tt and 1.24 ps at fast against 0.7 ps; power with
-       the native switch, the crossings and the width sweep with tap_reg
-       not run
+     - β 0.201 at slow and 0.394 at fast; the spur at the null is 0.87 ps
+       of correction at tt and 1.14 ps at fast against 0.7 ps; -45.3 dBc
+       at ss -40 °C 1.71 V; power with the native switch not run
    * - div2
      - 2.5 mW, 25 fF on each tank node, divides from 0.5 V at slow
      - 2.23 mW, 10.5 fF on each tank node, divides at 3.9 to 4.1 GHz from
@@ -413,14 +412,15 @@ and the testbench of all 64 codes were not run with tap_reg.
 ------------
 
 The table gives the injection testbench (schematic, bench/injection_beta.py
-with bench/injector_dco.cir, runs inj/b1_CORNER) at width code 0, with
-ref_rx, the injector, bias, tap_reg, dco_core, fine_pair, band_bank and the
-coil on transistors at band 32. The null is the offset of the tank crossing
-from the gate pulse's centre with the reference at the free-running
-frequency over 32, positive when the crossing follows the centre. The drive
-is vdd less the tank's common mode and the switch's threshold at the
-crossing, and the spur at the null is the worse of the rising and falling
-crossings over the last 24 of 48 reference cycles.
+with bench/injector_dco.cir, runs inj3/w_tt, inj3/c3_CORNER and
+inj3/c2_CORNER for the crossings) at width code 0, with ref_rx, the
+injector, bias, tap_reg, dco_core, fine_pair, band_bank and the coil on
+transistors at band 32. The null is the offset of the tank crossing from
+the gate pulse's centre with the reference at the free-running frequency
+over 32, positive when the crossing follows the centre. The drive is vdd
+less the tank's common mode and the switch's threshold at the crossing, and
+the spur at the null is the worse of the rising and falling crossings over
+the last 24 of 48 reference cycles.
 
 .. list-table::
    :header-rows: 1
@@ -433,35 +433,50 @@ crossings over the last 24 of 48 reference cycles.
      - Spur at the null
      - Amplitude
    * - tt
-     - 0.300 (7.12 MHz)
-     - 0.768 V
-     - 74.6 ps
-     - -0.2 ps
-     - -49.1 dBc
-     - 0.86 V
+     - 0.296 (6.98 MHz)
+     - 0.766 V
+     - 74.7 ps
+     - -0.7 ps
+     - -49.2 dBc
+     - 0.84 V
    * - slow
-     - 0.205 (4.32 MHz)
-     - 0.787 V
+     - 0.201 (4.20 MHz)
+     - 0.790 V
      - 96.9 ps
-     - +2.1 ps
-     - -51.4 dBc
+     - +0.1 ps
+     - -51.7 dBc
      - 0.71 V
    * - fast
-     - 0.391 (10.51 MHz)
-     - 0.776 V
-     - 62.7 ps
-     - -0.4 ps
-     - -46.1 dBc
-     - 0.97 V
+     - 0.394 (10.53 MHz)
+     - 0.771 V
+     - 62.8 ps
+     - -0.5 ps
+     - -46.8 dBc
+     - 0.92 V
+   * - ss -40 °C 1.71 V
+     - 0.303 (6.79 MHz)
+     - 0.581 V
+     - 109.8 ps
+     - +9.7 ps
+     - -45.3 dBc
+     - 0.62 V
+   * - ff 125 °C 1.71 V
+     - 0.206 (4.82 MHz)
+     - 0.903 V
+     - 56.9 ps
+     - -2.6 ps
+     - -53.5 dBc
+     - 0.94 V
 
-β spreads 1.91 to 1 between fast and slow against the 2.37 that the window
-allows. A residual correction of c gives a spur of 20·log10(c/250 ps), so
-the spur at the null is 0.88 ps of correction at tt, 0.67 ps at slow and
-1.24 ps at fast, against the 0.7 ps budgeted for the disturbance inside the
-pulse. The crossings were not run. The width sweep was run only with an
-ideal source on ct, where every code above 0 lengthens the pulse and lowers
-β (0.316 at 74.6 ps to 0.212 at 109.4 ps at tt, inj/a1_tt). The fine pair in
-these runs is pair B on nfet_01v8, not the LVT pair with the wider tails.
+β spreads 1.96 to 1 between fast and slow against the 2.37 that the window
+allows, and slow sits 0.011 above its lower edge. At the crossings β is
+reported only. A residual correction of c gives a spur of
+20·log10(c/250 ps), so the spur at the null is 0.87 ps of correction at tt,
+0.65 ps at slow and 1.14 ps at fast, against the 0.7 ps budgeted for the
+disturbance inside the pulse. At ss -40 °C 1.71 V the spur meets -45 dBc
+by 0.3 dB; it comes from the rising crossing under the pulse, which the
+switch moves 7.2 ps early. Every wider width code lowers β: 0.296, 0.248,
+0.230 and 0.152 at 74.7, 93.8, 97.4 and 109.6 ps at tt (inj3/w_tt).
 
 3.6 div2 and out_buffer
 -----------------------

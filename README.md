@@ -33,7 +33,7 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | centre tap ct | 1.156 V against 1.152 V, pass device 0.426 V over saturation | bench/tap_reg.py, core/final/tap_reg_tt | 1.09 to 1.21 V (plan) |
 | fine range at band 32, gain 8 | 25.1 MHz | bench/fine_ends.py, fine/ends_t1_tt | at least 1.5 band steps |
 | fine step | 426, 358 and 347 kHz at codes 0, 32 and 63, each step read positive (all 64 codes not run) | bench/fine_ends.py, fine/ends_t1_tt | at most 500 kHz, monotonic |
-| injection ratio at width 0 | 0.300 (7.12 MHz), null 0.2 ps early of the 74.6 ps pulse's centre, spur at the null -49.1 dBc | bench/injection_beta.py, inj/b1_tt | 4 to 12.5 MHz |
+| injection ratio at width 0 | 0.296 (6.98 MHz), null 0.7 ps early of the 74.7 ps pulse's centre, spur at the null -49.2 dBc | bench/injection_beta.py, inj3/w_tt | 4 to 12.5 MHz |
 | analog power, sum of block testbenches | about 16.2 mW, of which 2.4 mW (div16, ref_rx with the injector, bbpd) from the earlier cells | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |

@@ -25,15 +25,26 @@ VECTORS = ["v(tankp)", "v(tankn)", "v(ct)", "sp", "sn", "satp", "satn", "ifine"]
 # Schedule
 # ------------------------------------------------------------------------------
 # Windows in the deck's order as (code, gain).  Code 0 at gain 8 is read from
-# FIRST_READ, because the oscillator's start moves ct for about 50 ns; every
-# later window is read from SETTLE after its start.
+# FIRST_READ, because the oscillator's start moves ct for about 50 ns, and
+# every later code window from SETTLE after its start.  The gain holds are
+# read at their ends, GUARD before the next change.
 
 WINDOWS = [(0, 8), (1, 8), (32, 8), (33, 8), (63, 8), (64, 8), (0, 0), (0, 15)]
 FIRST_READ = 65e-9
 SETTLE = 5e-9
+GUARD = 0.5e-9
 PERIODS = 40
 PERIOD_NOMINAL = 0.25e-9
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+# The first window and the gain holds count as settled where ct's mean over
+# each moved by no more than CT_DRIFT from the span of equal length just before
+# it, and the gain holds' ct lies within CT_OFFSET of the first window's.  The
+# code windows are left out, because the span before them holds the previous
+# code and a jump of 31 units moves ct by about 2 mV for good.  tap_reg's own
+# load regulation between gain codes is about 1 mV.
+CT_DRIFT = 2e-3
+CT_OFFSET = 5e-3
 
 
 def _seconds(text):
@@ -44,21 +55,28 @@ def _seconds(text):
 
 
 def schedule(deck_text):
-    """Measurement windows (code, gain, start, stop) from the deck's tstart and
-    twin. Raises if the deck does not set both."""
+    """Measurement windows (code, gain, start, stop) from the deck's tstart,
+    twin and tgain. Raises if the deck does not set all three."""
     found = {}
-    for name in ("tstart", "twin"):
+    for name in ("tstart", "twin", "tgain"):
         match = re.search(rf"^\.param\b.*\b{name}=(\S+)", deck_text, re.MULTILINE)
         if not match:
             raise ValueError(f"the deck sets no {name}")
         found[name] = _seconds(match.group(1))
-    tstart, twin = found["tstart"], found["twin"]
+    tstart, twin, tgain = found["tstart"], found["twin"], found["tgain"]
     length = PERIODS * PERIOD_NOMINAL
-    if SETTLE + length > twin or FIRST_READ + length > tstart:
-        raise ValueError(f"windows of {twin:.3e} s after {tstart:.3e} s are too short to read")
+    if SETTLE + length > twin or FIRST_READ + length > tstart or 2 * length + GUARD > tgain:
+        raise ValueError(f"windows of {twin:.3e} s and holds of {tgain:.3e} s "
+                         f"after {tstart:.3e} s are too short to read")
+    codes = sum(1 for _, gain in WINDOWS if gain == 8)
     windows = []
     for index, (code, gain) in enumerate(WINDOWS):
-        start = FIRST_READ if index == 0 else tstart + (index - 1) * twin + SETTLE
+        if index == 0:
+            start = FIRST_READ
+        elif index < codes:
+            start = tstart + (index - 1) * twin + SETTLE
+        else:
+            start = tstart + (codes - 1) * twin + (index - codes + 1) * tgain - GUARD - length
         windows.append((code, gain, start, start + length))
     return windows
 
@@ -88,8 +106,11 @@ def window_figures(data, start, stop):
     headroom = min(time_mean(time, data["sp"] - data["satp"], start, stop),
                    time_mean(time, data["sn"] - data["satn"], start, stop))
     current = time_mean(time, data["ifine"], start, stop)
+    ct = time_mean(time, data["v(ct)"], start, stop)
+    before = time_mean(time, data["v(ct)"], 2 * start - stop, start)
     return {"freq_hz": mean_frequency(rise), "drift_khz": (late - early) / 1e3,
-            "ct_v": time_mean(time, data["v(ct)"], start, stop), "level_v": level, "amplitude_v": peak, "trough_v": level - peak / 2,
+            "ct_v": ct, "ct_drift_mv": (ct - before) * 1e3, "level_v": level,
+            "amplitude_v": peak, "trough_v": level - peak / 2,
             "headroom_v": headroom, "current_ma": current * 1e3}
 
 
@@ -123,7 +144,31 @@ def figures(data, windows):
         if gain != 8:
             result[f"headroom_gain{gain}_v"] = values["headroom_v"]
             result[f"level_gain{gain}_v"] = values["level_v"]
+
+    # ct settled in the first window and the gain holds
+    reference = tuning[0][1]["ct_v"]
+    holds = [values for _, gain, values in each if gain != 8]
+    result["ct_drift_max_mv"] = max(abs(values["ct_drift_mv"]) for values in [tuning[0][1]] + holds)
+    result["ct_offset_max_mv"] = max(abs(values["ct_v"] - reference) for values in holds) * 1e3
+    result["ct_settled"] = int(result["ct_drift_max_mv"] <= CT_DRIFT * 1e3
+                               and result["ct_offset_max_mv"] <= CT_OFFSET * 1e3)
     return result
+
+
+def unsettled(result):
+    """Checked windows whose ct had not settled, as text, or an empty string."""
+    first = "gain{1}_code{0}".format(*WINDOWS[0])
+    holds = ["gain{1}_code{0}".format(code, gain) for code, gain in WINDOWS if gain != 8]
+    names = []
+    for window in [first] + holds:
+        drift = result[f"{window}_ct_drift_mv"]
+        if abs(drift) > CT_DRIFT * 1e3:
+            names.append(f"{window}_ct_drift_mv = {drift:.2f}")
+    for window in holds:
+        level = result[f"{window}_ct_v"]
+        if abs(level - result["ct_v"]) > CT_OFFSET:
+            names.append(f"{window}_ct_v = {level:.4f} against {result['ct_v']:.4f}")
+    return ", ".join(names)
 
 
 def measure(folder, deck=DECK):
@@ -155,6 +200,9 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if not result["ct_settled"]:
+        print(f"fine_ends: ct has not settled: {unsettled(result)}", file=sys.stderr)
+        return 1
     return 0
 
 

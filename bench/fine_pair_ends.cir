@@ -11,12 +11,14 @@ fine_pair fine range, end steps and tail headroom from averaged periods
 * Run plan
 * ==============================================================================
 * Code 0 runs until tstart, and codes 1, 32, 33, 63 and 64 follow, one window
-* of twin each, at gain 8.  Then every fine bit falls and two more windows
-* hold code 0 at gain 0 and at gain 15.  bench/fine_ends.py reads the same
-* schedule from this deck and measures each window after its settling time.
+* of twin each, at gain 8.  Then every fine bit falls and two holds of tgain
+* keep code 0 at gain 0 and then at gain 15.  A jump of the gain code moves ct
+* by up to 0.12 V for 30 to 75 ns while tap_reg recovers, so each gain hold is
+* read only at its end, and bench/fine_ends.py fails the run where ct has not
+* settled by then.  The script reads the same schedule from this deck.
 
 .param gain=8 gainlow=0 gainhigh=15 band=32
-.param tstart=80n twin=16n tedge=100p rdrv=500
+.param tstart=80n twin=16n tgain=90n tedge=100p rdrv=500
 .param vrest={0.64*vdd}
 
 * ==============================================================================
@@ -90,7 +92,7 @@ Rdrv   drv  out  {rdrv}
 .param level15={vdd*(floor(gainhigh/weight)%2)}
 Vbit   drv  0    PWL(0 0 0.5n 0 {0.5n+tedge} {level8}
 +                    {tstart+5*twin} {level8} {tstart+5*twin+tedge} {level0}
-+                    {tstart+6*twin} {level0} {tstart+6*twin+tedge} {level15})
++                    {tstart+5*twin+tgain} {level0} {tstart+5*twin+tgain+tedge} {level15})
 Rdrv   drv  out  {rdrv}
 .ends gainbit
 
@@ -189,7 +191,7 @@ Xf63   fine63  finebit tstep={tstart+4*twin}
 .save @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-let tstop = 80n + 7*16n + 1n
+let tstop = 80n + 5*16n + 2*90n + 1n
 tran 2.5p $&tstop 0 2.5p
 let satp = @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
 let satn = @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]

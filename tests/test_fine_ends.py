@@ -2,12 +2,14 @@
 # test_fine_ends.py         fine pair ends figures on known waveforms
 # ==============================================================================
 
+import sys
+
 import numpy as np
 import pytest
 
 import fine_ends
 
-DECK = ".param tstart=80n twin=16n tedge=100p rdrv=500\n"
+DECK = ".param tstart=80n twin=16n tgain=90n tedge=100p rdrv=500\n"
 STEP = 2.5e-12
 FREQS = {(0, 8): 4.000e9, (1, 8): 3.9996e9, (32, 8): 3.9880e9, (33, 8): 3.9876e9,
          (63, 8): 3.9760e9, (64, 8): 3.9756e9, (0, 0): 4.01e9, (0, 15): 3.99e9}
@@ -36,15 +38,20 @@ def test_schedule_reads_the_deck():
     assert [(code, gain) for code, gain, _, _ in windows] == fine_ends.WINDOWS
     assert windows[0][2] == pytest.approx(65e-9)
     assert windows[1][2] == pytest.approx(85e-9)
-    assert windows[7][2] == pytest.approx(80e-9 + 6 * 16e-9 + 5e-9)
+    assert windows[5][2] == pytest.approx(80e-9 + 4 * 16e-9 + 5e-9)
+    assert windows[6][2] == pytest.approx(80e-9 + 5 * 16e-9 + 90e-9 - 10.5e-9)
+    assert windows[7][2] == pytest.approx(80e-9 + 5 * 16e-9 + 180e-9 - 10.5e-9)
+    assert all(stop - start == pytest.approx(10e-9) for _, _, start, stop in windows)
 
 
 @pytest.mark.parametrize("text, message", [
-    (".param twin=16n\n", "tstart"),
-    (".param tstart=80n\n", "twin"),
-    (".param tstart=80n twin=8n\n", "too short"),
-    (".param tstart=50n twin=16n\n", "too short"),
-    (".param tstart=80n twin=16q\n", "cannot read"),
+    (".param twin=16n tgain=90n\n", "tstart"),
+    (".param tstart=80n tgain=90n\n", "twin"),
+    (".param tstart=80n twin=16n\n", "tgain"),
+    (".param tstart=80n twin=8n tgain=90n\n", "too short"),
+    (".param tstart=50n twin=16n tgain=90n\n", "too short"),
+    (".param tstart=80n twin=16n tgain=20n\n", "too short"),
+    (".param tstart=80n twin=16q tgain=90n\n", "cannot read"),
 ])
 def test_schedule_bad_deck_raises(text, message):
     with pytest.raises(ValueError, match=message):
@@ -120,3 +127,77 @@ def test_garbled_waves_raise(tmp_path):
     (tmp_path / fine_ends.WAVES).write_text("0 1.1 1.1 1.1 0.4 0.4 0.1 0.1 1e-3\n1e-12 1.1 1.1 oops 0.4 0.4 0.1 0.1 1e-3\n")
     with pytest.raises(ValueError, match="does not parse"):
         fine_ends.measure(tmp_path, tmp_path / "deck.cir")
+
+
+# ------------------------------------------------------------------------------
+# ct settling
+# ------------------------------------------------------------------------------
+
+GAIN_HOLD = 80e-9 + 5 * 16e-9
+
+
+def test_settled_ct_passes():
+    result = fine_ends.figures(synthetic(), fine_ends.schedule(DECK))
+    assert result["ct_drift_max_mv"] == pytest.approx(0, abs=0.01)
+    assert result["ct_offset_max_mv"] == pytest.approx(0, abs=0.01)
+    assert result["ct_settled"] == 1
+
+
+@pytest.mark.parametrize("slope, expected", [(0.3e6, 3.0), (-0.3e6, -3.0), (0.1e6, 1.0)])
+def test_ct_drift_is_read_against_the_span_before(slope, expected):
+    data = synthetic()
+    before = GAIN_HOLD + 180e-9 - 20.5e-9
+    ramp = data["time"] > before
+    data["v(ct)"][ramp] += slope * (data["time"][ramp] - before)
+    result = fine_ends.figures(data, fine_ends.schedule(DECK))
+    assert result["gain15_code0_ct_drift_mv"] == pytest.approx(expected, abs=0.02)
+    assert result["gain0_code0_ct_drift_mv"] == pytest.approx(0, abs=0.01)
+    assert result["ct_settled"] == int(abs(expected) <= 2)
+
+
+@pytest.mark.parametrize("offset, settled", [(0.008, 0), (-0.008, 0), (0.003, 1)])
+def test_ct_away_from_its_level_is_unsettled(offset, settled):
+    data = synthetic()
+    data["v(ct)"][data["time"] > GAIN_HOLD] += offset
+    result = fine_ends.figures(data, fine_ends.schedule(DECK))
+    assert result["ct_offset_max_mv"] == pytest.approx(abs(offset) * 1e3, abs=0.01)
+    assert result["ct_settled"] == settled
+    assert ("gain0_code0_ct_v" in fine_ends.unsettled(result)) == (not settled)
+
+
+def _write_run(folder, data):
+    (folder / "deck.cir").write_text(DECK)
+    columns = [data["time"]] + [data[name] for name in fine_ends.VECTORS]
+    np.savetxt(folder / fine_ends.WAVES, np.column_stack(columns), fmt="%.9e",
+               header=" ".join(["time"] + fine_ends.VECTORS), comments="")
+
+
+@pytest.mark.parametrize("dip, code", [(0.0, 0), (0.1, 1)])
+def test_run_fails_where_ct_has_not_settled(tmp_path, monkeypatch, capsys, dip, code):
+    data = synthetic()
+    hold = data["time"] > GAIN_HOLD + 90e-9
+    data["v(ct)"][hold] -= dip * np.exp(-(data["time"][hold] - GAIN_HOLD - 90e-9) / 30e-9)
+    _write_run(tmp_path, data)
+    monkeypatch.setattr(sys, "argv", ["fine_ends.py", "--measure-only", "--dir", str(tmp_path),
+                                      "--deck", str(tmp_path / "deck.cir")])
+    assert fine_ends.main() == code
+    assert ("has not settled" in capsys.readouterr().err) == bool(code)
+
+
+def test_code_windows_are_not_checked_for_settling():
+    data = synthetic()
+    data["v(ct)"][(data["time"] > 96e-9) & (data["time"] < 160e-9)] -= 0.003
+    result = fine_ends.figures(data, fine_ends.schedule(DECK))
+    assert result["gain8_code32_ct_drift_mv"] == pytest.approx(-1.5, abs=0.01)
+    assert result["ct_settled"] == 1
+    assert fine_ends.unsettled(result) == ""
+
+
+def test_unsettled_start_fails():
+    data = synthetic()
+    start = data["time"] < 70e-9
+    data["v(ct)"][start] += 0.3e6 * (70e-9 - data["time"][start])
+    result = fine_ends.figures(data, fine_ends.schedule(DECK))
+    assert result["gain8_code0_ct_drift_mv"] < -2
+    assert result["ct_settled"] == 0
+    assert "gain8_code0_ct_drift_mv" in fine_ends.unsettled(result)

@@ -24,13 +24,12 @@ VECTORS = ["v(tankp)", "v(tankn)", "v(ct)", "sp", "sn", "satp", "satn", "ifine"]
 # ------------------------------------------------------------------------------
 # Schedule
 # ------------------------------------------------------------------------------
-# Windows in the deck's order as (code, gain).  Code 0 at gain 8 is read from
-# FIRST_READ, because the oscillator's start moves ct for about 50 ns, and
-# every later code window from SETTLE after its start.  The gain holds are
-# read at their ends, GUARD before the next change.
+# Windows in the deck's order as (code, gain).  The first window and the gain
+# holds are read at their ends, GUARD before the next change, because the
+# oscillator's start and each jump of the gain code move ct for 50 to 80 ns.
+# Every other code window is read from SETTLE after its start.
 
 WINDOWS = [(0, 8), (1, 8), (32, 8), (33, 8), (63, 8), (64, 8), (0, 0), (0, 15)]
-FIRST_READ = 65e-9
 SETTLE = 5e-9
 GUARD = 0.5e-9
 PERIODS = 40
@@ -65,14 +64,14 @@ def schedule(deck_text):
         found[name] = _seconds(match.group(1))
     tstart, twin, tgain = found["tstart"], found["twin"], found["tgain"]
     length = PERIODS * PERIOD_NOMINAL
-    if SETTLE + length > twin or FIRST_READ + length > tstart or 2 * length + GUARD > tgain:
+    if SETTLE + length > twin or 2 * length + GUARD > min(tstart, tgain):
         raise ValueError(f"windows of {twin:.3e} s and holds of {tgain:.3e} s "
                          f"after {tstart:.3e} s are too short to read")
     codes = sum(1 for _, gain in WINDOWS if gain == 8)
     windows = []
     for index, (code, gain) in enumerate(WINDOWS):
         if index == 0:
-            start = FIRST_READ
+            start = tstart - GUARD - length
         elif index < codes:
             start = tstart + (index - 1) * twin + SETTLE
         else:

@@ -18,7 +18,7 @@ fine_pair fine range, end steps and tail headroom from averaged periods
 * settled by then.  The script reads the same schedule from this deck.
 
 .param gain=8 gainlow=0 gainhigh=15 band=32
-.param tstart=80n twin=16n tgain=90n tedge=100p rdrv=500
+.param tstart=100n twin=16n tgain=90n tedge=100p rdrv=500
 .param vrest={0.64*vdd}
 
 * ==============================================================================
@@ -191,7 +191,7 @@ Xf63   fine63  finebit tstep={tstart+4*twin}
 .save @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat] @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
-let tstop = 80n + 5*16n + 2*90n + 1n
+let tstop = 100n + 5*16n + 2*90n + 1n
 tran 2.5p $&tstop 0 2.5p
 let satp = @m.xfine.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
 let satn = @m.xfine.xmtn.msky130_fd_pr__nfet_01v8[vdsat]

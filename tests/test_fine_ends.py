@@ -36,7 +36,7 @@ def synthetic(freqs=FREQS, level=1.15, peak=0.8, source=(0.40, 0.36), vdsat=(0.1
 def test_schedule_reads_the_deck():
     windows = fine_ends.schedule(DECK)
     assert [(code, gain) for code, gain, _, _ in windows] == fine_ends.WINDOWS
-    assert windows[0][2] == pytest.approx(65e-9)
+    assert windows[0][2] == pytest.approx(80e-9 - 10.5e-9)
     assert windows[1][2] == pytest.approx(85e-9)
     assert windows[5][2] == pytest.approx(80e-9 + 4 * 16e-9 + 5e-9)
     assert windows[6][2] == pytest.approx(80e-9 + 5 * 16e-9 + 90e-9 - 10.5e-9)
@@ -49,7 +49,7 @@ def test_schedule_reads_the_deck():
     (".param tstart=80n tgain=90n\n", "twin"),
     (".param tstart=80n twin=16n\n", "tgain"),
     (".param tstart=80n twin=8n tgain=90n\n", "too short"),
-    (".param tstart=50n twin=16n tgain=90n\n", "too short"),
+    (".param tstart=20n twin=16n tgain=90n\n", "too short"),
     (".param tstart=80n twin=16n tgain=20n\n", "too short"),
     (".param tstart=80n twin=16q tgain=90n\n", "cannot read"),
 ])
@@ -195,9 +195,9 @@ def test_code_windows_are_not_checked_for_settling():
 
 def test_unsettled_start_fails():
     data = synthetic()
-    start = data["time"] < 70e-9
-    data["v(ct)"][start] += 0.3e6 * (70e-9 - data["time"][start])
+    start = data["time"] < 75e-9
+    data["v(ct)"][start] += 0.3e6 * (75e-9 - data["time"][start])
     result = fine_ends.figures(data, fine_ends.schedule(DECK))
-    assert result["gain8_code0_ct_drift_mv"] < -2
+    assert result["gain8_code0_ct_drift_mv"] == pytest.approx(-2.70, abs=0.02)
     assert result["ct_settled"] == 0
     assert "gain8_code0_ct_drift_mv" in fine_ends.unsettled(result)

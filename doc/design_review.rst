@@ -281,13 +281,13 @@ shown.
        to 2.8 MHz at tt, against 28.1 MHz at the 1.8 V tank. The present
        pair B does not tune at all there. No sizing meets the plan.
      - critical
-     - Not fixed. The plan needs a revision: a trough held at about 0.5 V
-       or more (a lower amplitude, or a higher common mode, which the
-       native switch allows), or pair B coupled to the tank through
-       capacitors (9.5 MHz range and 0.16 to 0.20 V of headroom at tt in a
-       trial, half the step).
+     - The plan was revised: the tank rests at 0.64·vdd on tap_reg, so the
+       trough stays at 0.5 V or more (section 6, L20 to L34). A coupled
+       pair B was tried first (9.5 MHz range and 0.16 to 0.20 V of headroom
+       at tt, half the step) and not kept.
      - Fine pair testbenches on the trial cells (notes on the fine pair at
-       0.7 V and on the centre-tap core); the corners stage stays open.
+       0.7 V and on the centre-tap core); on the present cells the dco and
+       fine pair ends testbenches (section 6).
 
 5. Review of the first loop and of the corners stage
 ====================================================
@@ -361,7 +361,148 @@ has no range at that common mode (finding 22).
      - Loop bench (loop.null_offset_ps); injection bench on the trial
        cells.
 
-6. Sequencer
+6. Review of the tank revision
+==============================
+
+The tank at 0.76 V could not carry the fine pair (finding 22), so the plan
+raised it to about 1.15 V. A kit trial of the bias, of β against pulse width
+and of a centre tap held by an ideal source came first, and two readings of
+the revised plan followed: one of the tank with a resistor under pair A and
+one of the regulated centre tap. The findings are listed below with the runs
+that print their figures. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L20
+     - Pair B sits under the tank's trough. With the tank at 0.69 V at tt
+       the trough falls to 0.27 V, pair B and its tails leave saturation and
+       the fine range drops from 28.1 to 2.8 MHz.
+     - critical
+     - The tank rests at 0.64·vdd on tap_reg. The trough is 0.638 V at
+       ff 125 °C 1.71 V and 0.745 to 0.801 V elsewhere, and pair B's tails
+       keep 0.183 V or more over saturation at gain 0, 8 and 15 at every
+       corner and crossing, and the fine range at tt is 25.9 MHz.
+     - dco testbench (build/dev/me/b2_dco_CORNER); fine pair ends
+       testbench (build/dev/fine3/ends_s1_CORNER and ends_s2_CORNER).
+   * - L21
+     - The raised common mode costs the native switch conductance. At
+       ff 125 °C 1.71 V the trial's switch fell to β 0.149.
+     - major
+     - The switch is 63 um wide, sized on the raised tank. At ff 125 °C 1.71 V β is 0.206 with 0.903 V of drive; the crossings are reported, not bound by the window.
+     - Injection testbench (build/dev/inj3/c2_CORNER and c3_CORNER).
+   * - L22
+     - The beta multiplier on high-resistance poly spread ib_core 2.16 to 1,
+       so the amplitude fell below 0.5 V at ss -40 °C.
+     - major
+     - The resistor is n+ diffusion and the multiplier's ratio is 16.
+       ib_core spreads 1.359 to 1 (43.2 uA at ss -40 °C 1.71 V to 58.7 uA
+       at ff 125 °C 1.71 V), and the lowest amplitude is
+       0.607 V differential peak at ss -40 °C 1.71 V.
+     - Bias testbench (build/dev/bias3/dco_bias_CORNER); dco testbench.
+   * - L23
+     - The PMOS centre-tap source had 12 mV over its saturation voltage
+       plus 0.1 V at slow.
+     - major
+     - Superseded by L30. tap_reg's pass device keeps 0.292 V over
+       saturation at its lowest (ff 125 °C 1.71 V) and 0.339 V at slow.
+     - dco testbench; tap_reg testbench at gain 15.
+   * - L24
+     - A pulse timed by a replica of the switch grows past β's peak at slow
+       and at ff 125 °C, and a replica node held above the common mode never
+       ends the pulse.
+     - critical
+     - The replica is dropped and a plain gate delay sets the pulse: 74.7,
+       96.9 and 62.8 ps at tt, slow and fast, 109.8 and 56.9 ps at the
+       crossings. Every wider code lowers β
+       (0.296, 0.248, 0.230 and 0.152 at codes 0 to 3 at tt with tap_reg
+       holding ct, build/dev/inj3/w_tt), so code 0 sits nearest each corner's peak.
+     - Injection testbench, β against width.
+   * - L25
+     - Each gain code moved the tank's common mode by about 24 mV through
+       the resistor under pair A.
+     - major
+     - Superseded by L30. tap_reg holds ct; a step of all 15 gain codes
+       moves ct by 56 to 122 mV for 31 to 74 ns, and the settled level
+       does not follow the code.
+     - tap_reg testbench (gain code stepped 0 to 15 and back).
+   * - L26
+     - The replica of L24 drew 0.3 to 1.4 mA from the centre tap.
+     - major
+     - Dropped with the replica.
+     - None needed.
+   * - L27
+     - The null moves against the strobe by half the change in pulse width,
+       about 20 ps from slow to fast.
+     - major
+     - The trim spans ±45 ps or more at fast, and the strobe budget
+       includes the width term. Not built yet: the tracking strobe is a
+       later part.
+     - Strobe testbench, not built; signoff/pending (lock_corners).
+   * - L28
+     - Lead: one grading cannot give equal steps at every corner.
+     - lead
+     - Carried by L32.
+     - Fine bench, not built; signoff/pending (fine_step).
+   * - L29
+     - The 58 um switch of the 0.8 V trial is too weak on the raised tank
+       (β 0.165 at slow at best).
+     - major
+     - The switch is 63 um with the pulse near 74 ps at tt. β is 0.300,
+       0.201 and 0.394 at tt, slow and fast, the spur at the null -49.2,
+       -51.7 and -46.8 dBc, with tap_reg holding ct. At the crossings β is
+       0.303 (ss -40 °C 1.71 V) and 0.206 (ff 125 °C 1.71 V), and the spur
+       at ss -40 °C 1.71 V is -45.3 dBc, 0.3 dB inside the limit.
+     - Injection testbench (build/dev/inj3/w_tt, c3_CORNER and c2_CORNER).
+   * - L30
+     - A level set by a resistor under pair A follows process; β stayed
+       2.43 to 1 apart.
+     - critical
+     - tap_reg holds ct at 0.64·vdd and both pairs sit on tails. The drive
+       is 0.766 to 0.790 V at the three corners and β spreads 1.96 to 1
+       between fast and slow. The pushing of ct is 15 to 98 MHz/V.
+     - Injection testbench; tap_reg testbench
+       (build/dev/core/final/tap_reg_CORNER).
+   * - L31
+     - Both tails lacked headroom at slow: pair A's 0.01 V and pair B's
+       0.085 V.
+     - major
+     - Pair A is LVT (w = 96) and pair B's split tails are twice as wide.
+       At slow pair A's tail keeps 0.168 V at its lowest and 0.250 V on
+       average, and pair B's tails 0.183 V at gain 15, read once ct has settled.
+     - dco testbench; fine pair ends testbench.
+   * - L32
+     - The step profile follows pair B's headroom, so grading to the mean
+       curvature leaves fast's first step at 551 kHz.
+     - major
+     - The array is graded so that the largest step over all corners is
+       smallest. Not built yet: it is the next part.
+     - Fine bench, not built; signoff/pending (fine_step).
+   * - L33
+     - Lead: a divider that follows vdd carries supply ripple into the
+       tank's frequency.
+     - lead
+     - tap_reg's divider is low-passed by two RC sections (84 kΩ and
+       0.26 pF each). A 20 mV tone on vdd leaves 3.6 to 7.7 mV on ct and
+       sidebands of -40.3 dBc (ss -40 °C 1.71 V, 62.5 MHz) to -55.8 dBc,
+       most of which is the tank's own dependence on vdd, not ct.
+     - tap_reg testbench, tones case.
+   * - L34
+     - Lead: tap_reg's load falls three to four times from slow to fast.
+     - lead
+     - A 1 pF MIM capacitor from the pass gate to ct splits the poles on
+       the pass device's gm. A step of all 15 gain codes overshoots by
+       13.1 mV at most (fast) and settles within 74 ns at every corner and
+       crossing.
+     - tap_reg testbench.
+
+7. Sequencer
 ============
 
 The findings of the reviews that bear on the sequencer are listed below with

@@ -145,14 +145,13 @@ coupled switch, and has not been run on the cells of the tank at 1.15 V.
      - fine range 23 to 28 MHz at every corner after GAIN, steps 480 kHz
        or less and monotonic at every corner and equal within 5 % at tt,
        tails 0.15 V over saturation at gains 0, 8 and 15
-     - 25.1 MHz at gain 8, steps 426 / 358 / 347 kHz at codes 0 / 32 / 63,
-       tails 0.525 / 0.379 / 0.240 V over saturation at gains 0 / 8 / 15
-       (fine pair ends, fine/ends_t1_tt)
-     - the first step at tt is 23 % above the last; at gain 8 the range is
-       20.4 MHz at slow and 18.6 MHz at ss -40 °C, below the window until
-       GAIN raises the gain; the tails' 0.125 V at slow and gain 15 is read
-       while ct recovers from the gain step (0.182 V settled); fast and all
-       64 codes not run
+     - 25.9 MHz at gain 8, steps 457 / 370 / 360 kHz at codes 0 / 32 / 63,
+       tails 0.478 / 0.379 / 0.311 V over saturation at gains 0 / 8 / 15
+       (fine pair ends, fine3/ends_s2_tt)
+     - the first step at tt is 27 % above the last; at gain 8 the range is
+       20.5 MHz at slow and 18.5 MHz at ss -40 °C, below the window, and
+       29.9 MHz at fast, above it, until GAIN trims the gain; tails 0.183 V
+       or more everywhere; all 64 codes not run
    * - ref_rx and injector
      - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre), drive 0.15 V or
        more, null inside the pulse, 0.7 ps of disturbance at the null
@@ -371,10 +370,12 @@ Only band 32 and gain 8 were run, and mismatch was not run.
 -------------
 
 The table gives the fine pair ends testbench (schematic, bench/fine_ends.py,
-runs fine/ends_t1_CORNER) with tap_reg, the LVT dco_core and the bias on
-transistors at band 32. Tail headroom is the window's mean vds less vdsat of
-the weaker of pair B's two tails at gains 0, 8 and 15, read at fine code 0.
-Steps are at gain 8.
+runs fine3/ends_s2_tt, fine3/ends_s1_CORNER and fine3/ends_s2_fast_hot) with
+tap_reg, the LVT dco_core and the bias on transistors at band 32. Each gain
+code is held for 90 ns and read at the end of its hold, and the run fails
+unless ct has settled there. Tail headroom is the window's mean vds less
+vdsat of the weaker of pair B's two tails at gains 0, 8 and 15, read at fine
+code 0. Steps are at gain 8.
 
 .. list-table::
    :header-rows: 1
@@ -384,29 +385,31 @@ Steps are at gain 8.
      - Steps at codes 0 / 32 / 63
      - Tail headroom, gain 0 / 8 / 15
    * - tt
-     - 25.1 MHz
-     - 426 / 358 / 347 kHz
-     - 0.525 / 0.379 / 0.240 V
+     - 25.9 MHz
+     - 457 / 370 / 360 kHz
+     - 0.478 / 0.379 / 0.311 V
    * - slow
-     - 20.4 MHz
-     - 256 / 297 / 305 kHz
-     - 0.412 / 0.251 / 0.125 V
+     - 20.5 MHz
+     - 270 / 294 / 303 kHz
+     - 0.362 / 0.252 / 0.183 V
+   * - fast
+     - 29.9 MHz
+     - 567 / 445 / 409 kHz
+     - 0.590 / 0.502 / 0.440 V
    * - ss -40 °C 1.71 V
-     - 18.6 MHz
-     - 285 / 254 / 255 kHz
-     - 0.378 / 0.278 / 0.188 V
+     - 18.5 MHz
+     - 288 / 249 / 252 kHz
+     - 0.350 / 0.279 / 0.230 V
    * - ff 125 °C 1.71 V
-     - 28.1 MHz
-     - 425 / 451 / 414 kHz
-     - 0.541 / 0.348 / 0.187 V
+     - 29.1 MHz
+     - 540 / 466 / 428 kHz
+     - 0.477 / 0.349 / 0.269 V
 
-Every step read is positive. The testbench changes the gain code from 8 to
-0 and then to 15, and tap_reg takes several tens of nanoseconds to recover
-from the change in current, so the gain-15 column is read while ct is low
-(1.028 V at slow) and lies below the settled value. A run that starts at
-gain 15 and reads after ct has settled gives 0.182 V at slow
-(fine/settled_g15_slow). The fast corner, the gain codes that GAIN picks
-and the testbench of all 64 codes were not run with tap_reg.
+Every step read is positive, and the tails keep 0.183 V or more everywhere.
+At gain 8, before GAIN's trim, the range and the first step lie above the
+plan's window at fast and ff 125 °C 1.71 V and the range below it at slow
+and ss -40 °C 1.71 V. The gain codes that GAIN picks and the testbench of
+all 64 codes were not run.
 
 3.5 Injector
 ------------

@@ -31,8 +31,8 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | DCO amplitude at band 32 | 0.815 V differential peak, trough 0.745 V | bench/dco.cir, me/b2_dco_tt | 0.5 to 1.1 V (plan) |
 | start-up margin at band 32 | 2.96 | bench/dco_margin.cir, me/b2_dco_margin_tt | 2 at slow (plan) |
 | centre tap ct | 1.156 V against 1.152 V, pass device 0.426 V over saturation | bench/tap_reg.py, core/final/tap_reg_tt | 1.09 to 1.21 V (plan) |
-| fine range at band 32, gain 8 | 25.1 MHz | bench/fine_ends.py, fine/ends_t1_tt | at least 1.5 band steps |
-| fine step | 426, 358 and 347 kHz at codes 0, 32 and 63, each step read positive (all 64 codes not run) | bench/fine_ends.py, fine/ends_t1_tt | at most 500 kHz, monotonic |
+| fine range at band 32, gain 8 | 25.9 MHz | bench/fine_ends.py, fine3/ends_s2_tt | at least 1.5 band steps |
+| fine step | 457, 370 and 360 kHz at codes 0, 32 and 63, each step read positive (all 64 codes not run) | bench/fine_ends.py, fine3/ends_s2_tt | at most 500 kHz, monotonic |
 | injection ratio at width 0 | 0.296 (6.98 MHz), null 0.7 ps early of the 74.7 ps pulse's centre, spur at the null -49.2 dBc | bench/injection_beta.py, inj3/w_tt | 4 to 12.5 MHz |
 | analog power, sum of block testbenches | about 16.2 mW, of which 2.4 mW (div16, ref_rx with the injector, bbpd) from the earlier cells | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |

@@ -29,3 +29,11 @@ The run with the re-centred replica (development run build/dev/me/tank_tt4, tt, 
 Fix: the fit may take eight passes instead of five, so that a late move of the delay is followed by passes that bring the frequency back. The tolerances are unchanged.
 
 The development runs at slow and fast with the replica's earlier 54 fF load (build/dev/me/tank_slow1 and tank_fast1) did not lock. At slow the band search chose band 14, divider coherence was 0.979, and the settling run ended 116 ps early of the null. The transistor run gave β 0.229, the right sign and -40.0 dBc, but its phase error was 102 ps. At fast the settling run held 5.7 ps but 15.8 ps early of the null, at -31.0 dBc. The transistor run slipped (33 tank cycles in a reference cycle, 121 ps) and gave -35.7 dBc. Each took 42 to 50 CPU-minutes on a loaded machine.
+
+## 6. Settling run locked, transistor run not held (attempt 5 at the loop)
+
+With eight passes the fit closed at its sixth (-1.8 ppm, divider 1.8 ps), and the whole bench ran at tt (development run build/dev/me/tank_tt5, schematic, 44.2 CPU-minutes on a loaded machine). The re-centred replica put both alignments inside the trim, at trim code 8 with 0.4 ps left in the settling run and 3.7 ps in the transistor run. The null read on transistors lay 0.4 ps early of the pulse centre, and the stand-in core was held there after a detuning of 219 ppm.
+
+The settling run locked: 1.8 ps of largest phase error, -6.2 ppm, lock asserted, settled 9.2 ps early of the null at fine code 28.31, 2.46 codes below the code for 32 × fREF, with -36.6 dBc. The transistor run, started from those codes, was not held. Its counts were right (32 tank cycles and one div32r edge in every cycle), but the tank moved to 75.9 ps early of the null, with 96 ps of largest phase error and a mean of -68 ps, no response of the right sign to the reference step, and -33.3 dBc. Its alignment read the free-running tank at the settled code 368 ppm slow of 32 × fREF.
+
+What stays open is why a tank that runs slow of 32 × fREF sits early of the null in both runs. A switch that shorts the tank around its zero crossing delays a crossing that comes early, so a tank held early of the null must run fast. The aim 8 ps early of the null was set for the coupled switch (the note on the loop's null aim), where the stand-in held only to about 5 ps late of its null. The next attempt should read the transistor run's tank crossing against the gate pulse cycle by cycle, and run the transistor run from the code for 32 × fREF with the tank at the null, before the aim or the stand-in's detuning is changed.

@@ -25,6 +25,10 @@ Cwqb    qb     vss  1f     $ wire estimate
 * ------------------------------------------------------------------------------
 * With rb low the first stage sees a zero, so the flop loads zero on every
 * clock edge and qb stays high.
+* A rising qb takes two stages after the clock, and it set the end of the
+* counter's settling (138 ps after d2 at ss -40 C, against 65 ps for a falling
+* qb), so the evaluate stack and the output pull-up are twice the snapshot
+* flop's.
 .subckt div16_flopr clk d rb qb vdd vss
 xp1a    x      d      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ NAND pull-up, 2x the n stack
 xp1b    x      rb     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -32,9 +36,9 @@ xp2     s1     clk    x    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 xn1a    s1     d      w    vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ 1.5x for the series stack
 xn1b    w      rb     vss  vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xp3     s2     clk    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ precharge, small to keep d2 load low
-xn2     s2     s1     y    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn3     y      clk    vss  vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-xp4     qb     s2     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives one inverter and a flop input
+xn2     s2     s1     y    vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 2x, the counter settles sooner
+xn3     y      clk    vss  vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
+xp4     qb     s2     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ drives an inverter and two or three flop inputs
 xn4     qb     clk    z    vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xn5     z      s2     vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Cws1    s1     vss  0.5f   $ wire estimate
@@ -97,29 +101,29 @@ xjp7    j7     jb7    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 * The counter bits settle one divide-by-2 flop, the d2 driver and one counter
 * flop after a clk4 edge, 280 to 420 ps between the corners, so no fixed point
 * of the clk4 period is safe at every corner.  The sampling flops run on clk4
-* delayed by six inverters (225 ps at tt), which scale with that path and keep
-* the sampling edge inside the settled window.
-xc1n    c1     clk4   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ FO1 chain, about 20 ps a stage
-xc1p    c1     clk4   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc2n    c2     c1     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc2p    c2     c1     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc3n    c3     c2     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc3p    c3     c2     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc4n    c4     c3     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc4p    c4     c3     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc7n    c7     c4     vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ taper, FO3
-xc7p    c7     c4     vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xc8n    clk4d  c7     vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 nf=2 ad=0.73 as=1.45 pd=5.58 ps=11.2  $ FO3 into about 30 fF of flop clocks
-xc8p    clk4d  c7     vdd  vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 nf=2 ad=1.45 as=2.90 pd=10.6 ps=21.2
+* delayed by six inverters (230 ps at tt), which scale with that path and keep
+* the sampling edge inside the settled window.  From c2 on the chain tapers at
+* a fan-out of 2, so that every stage swings rail to rail at ss -40 C and
+* 4.1 GHz.  At a fan-out of 3.5 the clock pulse faded in c4 and c7.
+xc1n    c1     clk4   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ light load on clk4, 0.2 um for 25 ps more at ss -40 C
+xc1p    c1     clk4   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc2n    c2     c1     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2p    c2     c1     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc3n    c3     c2     vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ FO2 taper
+xc3p    c3     c2     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xc4n    c4     c3     vss  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xc4p    c4     c3     vdd  vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.49 as=0.98 pd=3.94 ps=7.88
+xc7n    c7     c4     vss  vss sky130_fd_pr__nfet_01v8 w=3.4  l=0.15 nf=2 ad=0.49 as=0.98 pd=3.98 ps=7.96
+xc7p    c7     c4     vdd  vdd sky130_fd_pr__pfet_01v8 w=6.8  l=0.15 nf=2 ad=0.99 as=1.98 pd=7.38 ps=14.76
+xc8n    clk4d  c7     vss  vss sky130_fd_pr__nfet_01v8 w=6.8  l=0.15 nf=2 ad=0.99 as=1.98 pd=7.38 ps=14.76  $ FO1.7 into about 35 fF of flop clocks and wire
+xc8p    clk4d  c7     vdd  vdd sky130_fd_pr__pfet_01v8 w=13.6 l=0.15 nf=2 ad=1.97 as=3.94 pd=14.18 ps=28.36
 
-* Inverted d2 behind three inverters, so that the parity bit changes inside
-* the same sampling window as the counter bits
-xe1n    e1     d2     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ FO1 chain at 2 GHz
-xe1p    e1     d2     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xe2n    e2     e1     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xe2p    e2     e1     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xe3n    d2rb   e2     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xe3p    d2rb   e2     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Inverted d2 for the parity bit.  A single inverter puts its edge just ahead
+* of the counter bits, which change one flop stage after d2.  Behind three
+* inverters it trailed them by 70 ps at ss -40 C, and phase8 missed the
+* sampling edge at 4.1 GHz.
+xe3n    d2rb   d2     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ light load on d2
+xe3p    d2rb   d2     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Retiming flop

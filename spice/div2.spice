@@ -8,7 +8,7 @@
 * Bias mirror
 * ------------------------------------------------------------------------------
 xbn0    ib_div ib_div vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 10 uA/um at gm/ID 10, long for mirror match
-xbn1    tail   ib_div vss  vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5  nf=4 ad=2.90 as=4.35 pd=23.2 ps=34.8  $ 4x the diode, 200 uA tail
+xbn1    tail   ib_div vss  vss sky130_fd_pr__nfet_01v8 w=25.0 l=0.5  nf=5 ad=4.35 as=4.35 pd=34.8 ps=34.8  $ 5x the diode, 250 uA tail for 0.8 V of swing at ss -40 C
 
 * ------------------------------------------------------------------------------
 * Tank coupling and gate bias
@@ -29,7 +29,7 @@ xrg2    vdd    gn     vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
 * ------------------------------------------------------------------------------
 xin1    cmln   gp     tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 25 uA/um at gm/ID 10, fully switched by 0.5 V
 xin2    cmlp   gn     tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xrl1    vdd    cmln   vss sky130_fd_pr__res_high_po w=0.69 l=6.8  $ 3.5 kohm, 0.7 V swing, pole near 6 GHz
+xrl1    vdd    cmln   vss sky130_fd_pr__res_high_po w=0.69 l=6.8  $ 3.5 kohm, 0.8 V swing, pole near 6 GHz
 xrl2    vdd    cmlp   vss sky130_fd_pr__res_high_po w=0.69 l=6.8
 
 * ------------------------------------------------------------------------------
@@ -53,13 +53,18 @@ xs1p2   s1n    acn    vdd  vdd sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=
 * Squaring chain and clock driver
 * ------------------------------------------------------------------------------
 * Fan-out of 2 to 3 a stage, because an FO4 stage takes over half of the
-* 125 ps half period at the slow corner.
+* 125 ps half period at the slow corner.  s3 is coupled through a MIM
+* capacitor and held on its own threshold, as stage one is.  At ss -40 C the
+* stages before it do not reach the rails, and small shifts in their levels
+* moved clk4's duty cycle from 0.41 to 0.76 when coupled directly.
 xs5n    s5     s1p    vss  vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98  $ FO1 gain stage, same ratio as stage one
 xs5p    s5     s1p    vdd  vdd sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
 xs2n    s2     s5     vss  vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98  $ same ratio as stage one
 xs2p    s2     s5     vdd  vdd sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38
-xs3n    s3     s2     vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16  $ FO2.5
-xs3p    s3     s2     vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xcc3    s2     s3in   sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0  $ 75 fF, 6x the stage's gate
+xrf3    s3     s3in   vss sky130_fd_pr__res_xhigh_po w=0.35 l=15.0  $ about 100 kohm, as stage one
+xs3n    s3     s3in   vss  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16  $ FO2.5
+xs3p    s3     s3in   vdd  vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 xs4n    clk4   s3     vss  vss sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2  $ FO2 into 20 fF of clock load and wire
 xs4p    clk4   s3     vdd  vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
 
@@ -116,6 +121,7 @@ Cws1n   s1n    vss  1f   $ wire estimate
 Cws5    s5     vss  1f   $ wire estimate
 Cws2    s2     vss  1f   $ wire estimate
 Cws3    s3     vss  1f   $ wire estimate
+Cws3in  s3in   vss  1f   $ wire estimate
 Cwclk4  clk4   vss  3f   $ wire estimate
 Cwd2q   d2q    vss  1f   $ wire estimate
 Cwd2x   d2x    vss  1f   $ wire estimate

@@ -4,4 +4,4 @@ Sampling the counter on clk4 failed. The counter bits settle one divide-by-2 flo
 
 Two replicas of the path were tried first. Stacked inverters copying the TSPC stages shrank the clock pulse at every stage until it vanished, and a chain of long-channel inverters was too slow to pass a 4 GHz clock.
 
-The sampling flops (phase snapshot and div32r retiming) now run on clk4 behind six inverters (225 ps at tt, 280 ps at slow, 180 ps at fast), which puts the sampling edge inside the settled window at every corner. They read the counter from the dynamic stage-three nodes, which settle one inverter earlier, and phase8 samples d2 inverted and delayed by three inverters so that it moves with the counter bits.
+The sampling flops (phase snapshot and div32r retiming) now run on clk4 behind six inverters (230 ps at tt and about 285 ps at slow and 4.1 GHz), which puts the sampling edge inside the settled window at every corner but slow_cold at 4.1 GHz. They read the counter from the dynamic stage-three nodes, which settle one inverter earlier, and phase8 samples d2 behind one inverter so that it moves with the counter bits. The note "div16 sampling chain at ss -40 °C and 4.1 GHz" describes the chain's sizes and its figures by corner.

@@ -66,7 +66,7 @@ The preset testbench fails at tt in both states, because of the change to div2 a
 | old div2, new div16 | 1 / 1, 32.15 | not run | build/dev/div3/vS_preset_tt_s0 |
 | new div2, old div16 | 1 / 1, 63.64 | not run | build/dev/div3/vR_preset_tt_s0 |
 
-The preset script sets s3 in div2 high. s3 now holds its own input s3in through its feedback resistor, so the operating point puts s3in at vdd as well, and clk4 stays high for the first nanoseconds until s3in has discharged. A 10 kΩ feedback resistor shortened this but still lost 3.6 periods (35.62, build/dev/div3/vP_preset_tt_s0). A threshold replica in place of the feedback divided cleanly in the dividers testbench at tt (build/dev/div3/vQ_tt_40_a05) but gave no second div32r edge in the preset run (vQ_preset_tt_s0), and it was not pursued. The preset script must leave s3 to the operating point, or set s3in to its threshold, and the script was not changed here. Each preset run cost 0.4 to 0.5 CPU minutes.
+The preset script sets s3 in div2 high. s3 now holds its own input s3in through its feedback resistor, so the operating point puts s3in at vdd as well, and clk4 stays high for the first nanoseconds until s3in has discharged. The variants of s3's bias tried for this are listed in the note on div2's input on the tank at 0.64 of vdd, section 5. None passed both states. The preset script was not changed here. Each preset run cost 0.4 to 0.5 CPU minutes.
 
 ## 5. Open points
 

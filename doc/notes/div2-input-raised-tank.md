@@ -87,7 +87,17 @@ The sampling chain in div16 now tapers at a fan-out of 2, its parity input comes
 
 ## 5. Preset testbench
 
-The preset testbench starts div2 and div16 from initial conditions for states 0 and 17 at 0.85 V differential peak and checks the clk4 edge that launches the first div32r edge against the prediction of the divider preset script. With the self-biased s3 it fails at tt in both states, which the earlier cell passed. State 0 launches on the predicted edge 1 but the first period is 63.65 tank periods, and state 17 launches on edge 20 instead of 16 with no second edge in 17.5 ns (build/dev/div3/div_preset_tt_s0 and _s17). The preset script sets s3 high, and the feedback resistor then puts s3in at vdd in the operating point, so clk4 stays high until s3in has discharged. The new div16 with the earlier div2 passes state 0 (32.15 periods, build/dev/div3/vS_preset_tt_s0). The script must leave s3 to the operating point or set s3in to its threshold. It was not changed here, and no other corner was run. The note on div16's sampling chain lists the two variants of s3's bias that were tried for this.
+The preset testbench starts div2 and div16 from initial conditions for states 0 and 17 at 0.85 V differential peak and checks the clk4 edge that launches the first div32r edge against the prediction of the divider preset script. With the self-biased s3 it fails at tt in both states, which the earlier cell passed. State 0 launches on the predicted edge 1 but the first period is 63.65 tank periods, and state 17 launches on edge 20 instead of 16 with no second edge in 17.5 ns (build/dev/div3/div_preset_tt_s0 and _s17). The preset script sets s3 high, and the feedback resistor then puts s3in at vdd in the operating point, so clk4 stays high until s3in has discharged. The new div16 with the earlier div2 passes state 0 (32.15 periods, build/dev/div3/vS_preset_tt_s0). A fix needs the preset script to set s3in as well, so that the coupling capacitor starts with its working charge. The script was not changed here, and no other corner was run.
+
+The preset script also sets s2 low, so the coupling capacitor starts charged to s3's threshold and s3in starts that far above it whatever s3 is set to. The variants of s3's bias tried at tt are listed below, each from netlists in build/dev/div3.
+
+1. 10 kΩ feedback: state 0 runs 35.62 periods (vP_preset_tt_s0).
+2. A threshold replica in place of the feedback: clean in the dividers testbench at tt (vQ_tt_40_a05), no second div32r edge in the preset run (vQ_preset_tt_s0).
+3. s3's output renamed, so that the preset leaves it to the operating point: state 0 runs 44.38 periods and state 17 launches on edge 18 (vT_preset_tt_s0, _s17).
+4. The rename with 10 kΩ: state 17 passes (16 / 16, 32.00), and state 0 runs 32.35 periods, outside the 0.25 allowed (vU_preset_tt_s0, _s17).
+5. The rename with 5 kΩ: state 0 runs 32.30 periods (vV_preset_tt_s0), and at slow_cold, 4.1 GHz and 0.5 V s3 then swings only 0.23 to 1.17 V, with 4 code errors (vV_sc_41_a05).
+
+None of these was kept. The committed cell has the 100 kΩ feedback on s3.
 
 ## 6. Not run
 

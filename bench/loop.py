@@ -78,7 +78,9 @@ SETTLE_TIME = 1.0e-6
 LAST_CYCLES = 50
 
 # Transistor run
-TRANSISTOR_ALIGN = 12e-9
+# The transistor tank's frequency still moves by 600 ppm until about 30 ns
+# after the kick (bias and ct settling), so its period is read over 25 to 50 ns.
+TRANSISTOR_ALIGN = 50e-9
 STEADY_CYCLES = 6
 AFTER_STEP = 6
 PHASE_STEP = 20e-12

@@ -37,3 +37,62 @@ With eight passes the fit closed at its sixth (-1.8 ppm, divider 1.8 ps), and th
 The settling run locked: 1.8 ps of largest phase error, -6.2 ppm, lock asserted, settled 9.2 ps early of the null at fine code 28.31, 2.46 codes below the code for 32 × fREF, with -36.6 dBc. The transistor run, started from those codes, was not held. Its counts were right (32 tank cycles and one div32r edge in every cycle), but the tank moved to 75.9 ps early of the null, with 96 ps of largest phase error and a mean of -68 ps, no response of the right sign to the reference step, and -33.3 dBc. Its alignment read the free-running tank at the settled code 368 ppm slow of 32 × fREF.
 
 What stays open is why a tank that runs slow of 32 × fREF sits early of the null in both runs. A switch that shorts the tank around its zero crossing delays a crossing that comes early, so a tank held early of the null must run fast. The aim 8 ps early of the null was set for the coupled switch (the note on the loop's null aim), where the stand-in held only to about 5 ps late of its null. The next attempt should read the transistor run's tank crossing against the gate pulse cycle by cycle, and run the transistor run from the code for 32 × fREF with the tank at the null, before the aim or the stand-in's detuning is changed.
+
+## 7. The transistor run placed by a settled period (attempt 6 at the loop)
+
+### 7.1 Signs of the printed figures
+
+Every phase in the bench is a crossing time less the time it is compared with, so a positive value means the tank is late. The aim (the lock position) is the pulse delay plus the null less HOLD_MARGIN, taken from the reference edge, so it lies 8 ps before the null, and the loop's cycle errors are read against it. The figures that locate the tank are defined as follows.
+
+| figure | defined as | negative means |
+|---|---|---|
+| null_offset_ps | rising tank crossing, held at the free code's own frequency, less the grid of the pulse centres, modulo half a tank period | the null lies before the pulse centre |
+| settle_from_null_ps | settling run's error against the aim just before each pulse, mean of the last 50 cycles, less HOLD_MARGIN | the tank is held early of the null |
+| transistor_from_null_ps | transistor run's mean error against the aim over the six steady cycles, less HOLD_MARGIN, wrapped over a whole tank period | the tank is early of the null |
+
+A pulse delays a tank that crosses before the pulse centre, so a tank held early of the null must run fast of 32 × fREF, and one held late must run slow.
+
+### 7.2 Both runs of attempt 5, cycle by cycle
+
+The tank's rising and falling crossings nearest each gate pulse centre were read from the wave files of attempt 5 (build/dev/me/tank_tt5, settle and transistor, schematic, tt).
+
+In the settling run the stand-in tank ran free at +483 to +488 ppm at its start code of 28.78, which gains 3.9 ps a reference cycle. The first pulse found it 44.2 ps early of the pulse centre, and the next pulses moved it 3 to 6 ps later a cycle, so each pulse delayed it by 7 to 9 ps. The early flag stayed set and the fine code rose from 28 to 31 until pulse 16, when the tank was 4 ps early of the centre. The code then came back to 28 and 29, and from pulse 48 to the end the tank sat 8.1 to 9.8 ps early of the centre. That is a fast tank held early of the null, the stable side.
+
+The transistor tank at the settled code 28.31 was not slow. In the transistor run, before the first pulse, it ran at the following offsets from 32 × fREF (the tuning run gives +234 ppm at this code).
+
+| window after the kick | frequency offset |
+|---|---|
+| 6 to 12 ns | -368 ppm |
+| 15 to 20 ns | -5 ppm |
+| 20 to 30 ns | +206 ppm |
+| 30 to 40 ns | +305 ppm |
+| 40 to 60 ns | +288 ppm |
+| 60 to 80 ns | +267 ppm |
+
+The -368 ppm of attempt 5 is the first of these. The alignment ran only 12 ns and read the period over its last half, while the tank's frequency was still moving. The amplitude had settled (0.833 V) by 8 ns, so the move comes from a slower node, which was not identified. The reference was placed with a period of 250.092 ps against about 249.93 ps, over some 275 tank cycles from the last aligned crossing to the first pulse, so the first pulse found the tank 50.2 ps early of the centre instead of the 9.6 ps intended, an error of about 40 ps.
+
+At 50 ps early the pulse no longer delays the transistor tank. The rising crossing moved from 50.2 to 53.8, 57.6, 64.2, 72.5 and 84.5 ps early of the centre (the reference step falls after the sixth pulse), so each pulse advanced the tank beyond its own 2.2 ps a cycle, by 1.4 ps at first and by more as it moved away. The falling crossing then came to the centre and stayed between 0.5 ps late and 6.1 ps early of it over the last five pulses. This is the same hold, half a tank period away, and it is again a fast tank held early. The cycle errors are wrapped over a whole tank period, so the bench read it as 76 ps early of the null, and the step fell while the tank was still moving, which gave the wrong sign. The stand-in was held from 44 ps early, so its hold range on the early side is wider than the transistors', which matters only when the start is wrong.
+
+Both runs therefore sat on the stable side for their frequency error. The transistor run failed because its reference was placed by a period read during the tank's start-up.
+
+### 7.3 Runs with the alignment mended
+
+The transistor run's alignment now runs 50 ns instead of 12 ns, so its period is read over 25 to 50 ns. The alignment and the transistor run each grow by about 40 ns. Two transistor runs were made with the deck of the bench's transistor run and the timing of attempt 5 (null, pulse delay, strobe and balance), at trim code 8, without repeating the settling run. In the first the codes are the free code for 32 × fREF (30.78, band 33) and the tank is aimed at the null. In the second they are attempt 5's settled codes (28.31) with its settled phase, 9.2 ps early of the null. Both are schematic runs at tt, and the results are listed below.
+
+| figure | code 30.78 at the null | code 28.31, 9.2 ps early |
+|---|---|---|
+| run folder | build/dev/loop3/free_null | build/dev/loop3/settled50 |
+| free period read by the alignment | 249.978 ps (+89 ppm) | 249.928 ps (+287 ppm) |
+| first pulse, tank from the pulse centre | -2.0 ps | -9.7 ps |
+| held, tank from the pulse centre | -3.4 to -4.4 ps | -9.7 to -10.3 ps |
+| tank cycles and div32r edges a cycle | 32 and 1 | 32 and 1 |
+| largest steady error from the aim | 8.5 ps | 9.1 ps |
+| mean steady error from the null | -2.0 ps | -8.7 ps |
+| step response sign | right | right |
+| β | 0.285 | 0.223 |
+| reference spur | -50.9 dBc | -39.9 dBc |
+| analog power | 16.15 mW | 16.15 mW |
+| tank amplitude | 0.827 V | 0.824 V |
+| CPU (alignment and run) | 80 s and 342 s | 73 s and 380 s |
+
+The transistors hold the tank at the free code for 32 × fREF, 3 to 4 ps early of the centre, and hold it at the settled code 10 ps early of the centre. Both pass the transistor run's checks. Held 8.7 ps early of the null, the spur misses the specification's -40 dBc by 0.15 dB, while at the null it is -50.9 dBc. Most of the spur again comes from the aim, as with the coupled switch (the note on the loop's null aim, section 1). HOLD_MARGIN was set to keep the stand-in inside its hold range on the coupled switch. With the native switch the transistors hold a tank aimed at the null, so the next change is a smaller HOLD_MARGIN, provided that the settling run's stand-in is still held there.

@@ -96,3 +96,40 @@ The transistor run's alignment now runs 50 ns instead of 12 ns, so its period is
 | CPU (alignment and run) | 80 s and 342 s | 73 s and 380 s |
 
 The transistors hold the tank at the free code for 32 × fREF, 3 to 4 ps early of the centre, and hold it at the settled code 10 ps early of the centre. Both pass the transistor run's checks. Held 8.7 ps early of the null, the spur misses the specification's -40 dBc by 0.15 dB, while at the null it is -50.9 dBc. Most of the spur again comes from the aim, as with the coupled switch (the note on the loop's null aim, section 1). HOLD_MARGIN was set to keep the stand-in inside its hold range on the coupled switch. With the native switch the transistors hold a tank aimed at the null, so the next change is a smaller HOLD_MARGIN, provided that the settling run's stand-in is still held there.
+
+### 7.4 The tuning run's first segment
+
+The tuning run reads its first segment (band 33, fine 16) from 8 to 20 ns after the kick, and the transistor tank's frequency is still rising there. A single 80 ns segment at the same codes (build/dev/loop3/tune_long, schematic, tt, 153 s of CPU) gave the following offsets from 32 × fREF, with ct.
+
+| window after the kick | frequency offset | ct |
+|---|---|---|
+| 8 to 12 ns | +1340 ppm | 1.144 V |
+| 16 to 20 ns | +1448 ppm | 1.153 V |
+| 8 to 20 ns, as the tuning run reads it | +1401 ppm | 1.149 V |
+| 30 to 40 ns | +1482 ppm | 1.157 V |
+| 60 to 80 ns | +1468 ppm | 1.155 V |
+
+The frequency rises with ct while tap_reg settles, and fine 16 is read about 70 ppm below its settled value. That places the free code for 32 × fREF about 0.4 codes low, moves the aim of the stand-in fit by the same 70 ppm at fine 16, and sets the hold run's reference about 35 ppm off the free frequency at code 31, which moves the null read there by roughly 1 ps. In the loop deck, whose codes come from the logic, the start-up move is larger, as section 7.2 shows. The tuning run was not changed in this attempt.
+
+### 7.5 The whole bench with the mended alignment
+
+The whole bench then ran at tt with the 50 ns alignment (development run build/dev/loop3/tt_align50, schematic, 43.8 CPU-minutes on a loaded machine, settling run 16.5 and transistor run 7.3). The tuning, the stand-in fit, the hold runs and the settling run repeated attempt 5 to the printed digit, and the transistor run repeated build/dev/loop3/settled50. The figures are listed below.
+
+| figure | value |
+|---|---|
+| loop.locked | 1 |
+| settling run, largest phase error | 1.82 ps |
+| settling run, frequency error | -6.2 ppm |
+| settled fine code (from the free code) | 28.31 (-2.46) |
+| settling run, tank from the null | -9.2 ps |
+| transistor run, tank cycles and div32r edges a cycle | 32 and 1 |
+| transistor run, largest phase error | 9.1 ps |
+| transistor run, tank from the null | -8.7 ps |
+| step response sign | right |
+| β | 0.223 |
+| reference spur | -39.85 dBc |
+| analog power | 16.15 mW |
+| tank amplitude | 0.824 V |
+| strobe offset, settling and transistor runs | +0.4 and -2.4 ps |
+
+The loop locks at tt, but its reference spur misses the specification's -40 dBc by 0.15 dB, because the aim holds the tank 8.7 ps early of the null. The slow, fast, slow_cold and fast_hot corners were not run with this change, nor was a smaller HOLD_MARGIN.

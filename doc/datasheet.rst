@@ -550,22 +550,26 @@ the oscillator and dividers to it (frequency within 20 ppm, fine step and
 amplitude within 5 %, div32r's place on the tank within 3 ps), and measures
 the StrongARM's balance point. A hold run on transistors (injection on, the
 reference at the free-running frequency over 32) gives the pulse and strobe
-delays and the pulse's null, the place late of the pulse centre at which the
-tank is held. The stand-in core has no null of its own, so its free
-frequency is raised until it is held at the transistors' null, and the loop
-is aimed 8 ps early of that null, inside the coupled switch's hold range
-(doc/notes/loop-null-aim.md). The settling
-run (stand-ins for the oscillator and dividers, every other block on
-transistors, logic in d_cosim, lock count 16) starts 2 LSB fast and 40 ps
-early of that aim and runs 1.0 us. Lock is a phase error within ±12.5 ps of
-the aim and a mean frequency within 10 ppm over its last 50 reference
-cycles, with lock asserted by the logic throughout. The transistor run (every block on
-transistors, logic in d_cosim) starts in lock from the settled codes, runs
-six steady reference cycles and then six after a 20 ps reference step. It
-passes when every steady cycle holds 32 tank cycles and one div32r edge
-within ±12.5 ps, and the step is corrected with the right sign. The table
-gives the figures of the development runs at each corner (schematic,
-bench/loop.py --corner, runs loop_tt5, loop_slow4 and loop_fast4).
+delays and the pulse's null, the place near the pulse centre at which the
+tank is held. The stand-in core does not share the transistor core's
+response to the pulse, so its free frequency is raised until it is held at
+the transistors' null, and the loop is aimed 8 ps early of that null, a
+margin set for the earlier coupled switch (doc/notes/loop-null-aim.md). The
+settling run (stand-ins for the oscillator and dividers, every other block
+on transistors, logic in d_cosim, lock count 16) starts 2 LSB from the code
+for 32 × fREF and 40 ps early of that aim and runs 1.0 us. Lock is a phase
+error within ±12.5 ps of the aim and a mean frequency within 10 ppm over its
+last 50 reference cycles, with lock asserted by the logic throughout. The
+transistor run (every block on transistors, logic in d_cosim) reads the
+tank's period over 25 to 50 ns at the settled codes, starts in lock from
+them, runs six steady reference cycles and then six after a 20 ps reference
+step. It passes when every steady cycle holds 32 tank cycles and one div32r
+edge within ±12.5 ps, and the step is corrected with the right sign. The
+table gives the development runs on the cells of the tank at 1.15 V
+(schematic, bench/loop.py --corner). The tt column is build/dev/loop3/
+tt_align50. The slow and fast columns are tank_slow1 and tank_fast1, made
+with the strobe replica's earlier 54 fF load and a transistor-run alignment
+that read the period during start-up, so they stand for neither fix.
 
 .. list-table::
    :header-rows: 1
@@ -576,80 +580,78 @@ bench/loop.py --corner, runs loop_tt5, loop_slow4 and loop_fast4).
      - slow
      - fast
    * - Band, fine step near lock
-     - 35, 481 kHz
-     - 15, 429 kHz
-     - 61, 541 kHz
-   * - Null, late of the pulse centre (hold run on transistors)
-     - 22.3 ps
-     - none, the tank slips
-     - 18.6 ps
+     - 33, 379 kHz
+     - 14, 312 kHz
+     - 58, 407 kHz
+   * - Null from the pulse centre (hold run on transistors)
+     - -0.4 ps
+     - -7.5 ps
+     - +0.6 ps
    * - Stand-in frequency raised to hold it at the null
-     - 382 ppm
-     - no run
-     - 399 ppm
+     - 219 ppm
+     - 394 ppm
+     - 221 ppm
    * - Sampler balance, strobe offset left after trim
-     - 42.0 ps, -0.4 ps
-     - no run
-     - 22.2 ps, 23.3 ps
+     - 42.0 ps, 0.4 ps
+     - 77.0 ps, -7.4 ps (trim railed)
+     - 22.2 ps, 0.6 ps
    * - Settling run: worst phase error, frequency error
-     - 4.1 ps, -0.6 ppm
-     - no run
-     - 13.5 ps, 3.8 ppm
-   * - Settling run: lock asserted, locked
-     - yes, yes
-     - no run
-     - yes, no
+     - 1.8 ps, -6.2 ppm
+     - 109.6 ps, -7.8 ppm
+     - 5.7 ps, 4.5 ppm
+   * - Settling run: locked
+     - yes
+     - no
+     - no (lock not asserted)
    * - Settling run: settled code less the code for 32 × fREF, place from
        the null
-     - -0.36 LSB, 5.5 ps early
-     - no run
-     - -8.6 LSB, 24.9 ps early
+     - -2.46 LSB, 9.2 ps early
+     - +4.62 LSB, 116 ps early
+     - -6.61 LSB, 15.8 ps early
    * - Transistor run: tank cycles and div32r edges a cycle
      - 32 and 1
-     - no run
      - 32 and 1
+     - 32 to 33 and 1
    * - Transistor run: worst steady phase error, place from the null
-     - 6.5 ps, 3.6 ps early
-     - no run
-     - 17.7 ps, 18.7 ps early
+     - 9.1 ps, 8.7 ps early
+     - 102 ps, 88 ps late
+     - 121 ps, slipped
    * - Transistor run: step sign, β (bandwidth)
-     - right, 0.49 (13.3 MHz)
-     - no run
-     - right, no decay to fit
+     - right, 0.223 (5.0 MHz)
+     - right, 0.229
+     - wrong, none
    * - Reference spur (transistor run)
-     - -43.5 dBc
-     - no run
-     - -27.5 dBc
+     - -39.9 dBc
+     - -40.0 dBc
+     - -35.7 dBc
    * - Analog power, DCO amplitude (transistor run)
-     - 16.6 mW, 0.66 V
-     - no run
-     - 18.0 mW, 0.61 V
+     - 16.1 mW, 0.82 V
+     - 14.9 mW, 0.81 V
+     - 17.1 mW, 0.79 V
    * - CPU: settling run, transistor run, whole bench
-     - 8.3, 4.2, 26 min
-     - none, none, 7.5 min
-     - 8.9, 4.3, 27 min
+     - 16.5, 7.3, 43.8 min
+     - 18.1, 6.2, 42.1 min
+     - 18.2, 9.5, 50.1 min
    * - loop.locked
      - 1
      - 0
      - 0
 
-The figure below is the settling run's lock transient at tt (loop_tt5): the
-phase error against the aim, 8 ps early of the null, for each reference
+The figure below is the settling run's lock transient at tt (tt_align50):
+the phase error against the aim, 8 ps early of the null, for each reference
 cycle, the fine code and the logic's lock flag.
 
 .. image:: lock_transient_tt.png
 
-At tt the tank settles within 6 ps of the null, the fine code within 0.4 LSB
-of the code for 32 × fREF, and the spur is -43.5 dBc, against -26.5 dBc when
-the bench aimed the tank at the pulse centre. At slow the coupled switch has
-no null, so the loop cannot be aimed and is not run, and div16's sampling
-clock also fails near 4.0 GHz there (divider coherence 0.69,
-doc/notes/div-slow-4ghz.md). At fast the strobe replica misses the aim by
-23.3 ps more than the 4-bit trim reaches, so the loop settles 25 ps early of
-the null, every pulse corrects several picoseconds and the spur is
--27.5 dBc. β from the step at tt is 0.49, above the 0.45 that 12.5 MHz
-allows. The analog power is the mean supply power of the transistor run over
-its steady cycles, without the logic.
+At tt the settling run holds the tank 9.2 ps early of the null and the
+transistor run 8.7 ps early of it, and the spur is -39.9 dBc, 0.15 dB short
+of -40 dBc. With the codes for 32 × fREF and the tank aimed at the null the
+same transistor run holds it 3 to 4 ps early of the pulse centre with
+-50.9 dBc (doc/notes/loop-raised-tank.md, section 7), so the spur comes
+mostly from the 8 ps aim. At slow div16's sampling clock fails near 4.0 GHz
+(divider coherence 0.979, doc/notes/div-slow-4ghz.md). The analog power is
+the mean supply power of the transistor run over its steady cycles, without
+the logic.
 
 5. Start-up
 ===========

@@ -38,10 +38,10 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
 | logic, cold start to LOCKED around the unit tests' start-up model (not the fitted phase-domain model) | 17.3 to 18.7 us over the reference, target and divider-phase sweeps, calibration under 0.5 LSB | make logic-test | 20 us (judged by the model bench) |
-| closed loop, earlier cells (tank at vdd, coupled switch), settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 4.1 ps worst phase error, -0.6 ppm, lock asserted, settled 0.36 LSB from the code for 32 × fREF, 8.3 min of CPU | loop bench, development run loop_tt5 (settling run) | ±12.5 ps, 10 ppm |
-| closed loop, earlier cells (tank at vdd, coupled switch), transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 6.5 ps worst phase error, the tank 3.6 ps early of the pulse's null, step corrected with the right sign, β 0.49 (13.3 MHz), spur -43.5 dBc, 16.6 mW analog, 0.66 V amplitude, 3.9 min of CPU | loop bench, development run loop_tt5 (transistor run) | locked, -40 dBc, 22 mW |
+| closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 1.8 ps worst phase error, -6.2 ppm, lock asserted, settled 2.46 LSB below the code for 32 × fREF and 9.2 ps early of the pulse's null, 16.5 min of CPU | loop bench, development run loop3/tt_align50 (settling run) | ±12.5 ps, 10 ppm |
+| closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 9.1 ps worst phase error, the tank 8.7 ps early of the pulse's null, step corrected with the right sign, β 0.223 (5.0 MHz), spur -39.9 dBc, 16.1 mW analog, 0.82 V amplitude, 7.3 min of CPU | loop bench, development run loop3/tt_align50 (transistor run) | locked, -40 dBc, 22 mW |
 
-The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The lock verdict of that run (5.8 ps) was taken with the strobe trim set the wrong way, the choice that left the fine code walking in the settling run (doc/notes/loop-strobe-balance.md), so it is not quoted as a result. The loop bench aims the tank 8 ps early of the pulse's null, the tank phase at which a pulse corrects nothing, which it reads on the transistors at each corner (doc/notes/loop-null-aim.md). The first loop aimed at the pulse centre, 22 ps from that null at tt, and its spur was -26.5 dBc. At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
+The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The loop bench aims the tank 8 ps early of the pulse's null, the tank phase at which a pulse corrects nothing, which it reads on the transistors at each corner (doc/notes/loop-null-aim.md). That margin was set for the earlier coupled switch. With the native switch the transistor run held at the null gives -50.9 dBc against the -39.9 dBc of the 8 ps aim (doc/notes/loop-raised-tank.md, section 7). At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
 
 The cells of the tank at 1.15 V replaced the coupled-switch cells in spice/. The findings behind that revision are L20 to L34 of the design review (doc/design_review.rst, section on the tank revision).
 
@@ -49,7 +49,7 @@ The cells of the tank at 1.15 V replaced the coupled-switch cells in spice/. The
 
 The project needs the following tools, all on the machine it was built on: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3.11 (packages in requirements.txt) and the SKY130 PDK under $PDK_ROOT. Sign-off uses the machine's `signoff` command (`signoff run signoff/hodpulse.toml`). Only a run whose last line is SIGNOFF PASS is signed off; today the run ends SIGNOFF OPEN, with every row not met listed in signoff/pending.
 
-The main job, the closed loop at the typical corner in its two runs (about 26 minutes of one core), prints the lock figures and writes the settling run's lock-transient plot to build/loop-runs/tt/lock_transient.png:
+The main job, the closed loop at the typical corner in its two runs (about 44 minutes of one core on a loaded machine), prints the lock figures and writes the settling run's lock-transient plot to build/loop-runs/tt/lock_transient.png:
 
     make loop-runs
 

@@ -38,8 +38,8 @@ import fitted  # noqa: E402
 import measure  # noqa: E402
 from cycles import wrapped  # noqa: E402
 
-CELLS = ["bias", "dco_core", "fine_pair", "band_bank", "ref_rx", "injector", "div2", "div16",
-         "bbpd", "out_buffer"]
+CELLS = ["bias", "tap_reg", "dco_core", "fine_pair", "band_bank", "ref_rx", "injector", "div2",
+         "div16", "bbpd", "out_buffer"]
 TARGET = deck.RATIO * deck.F_REF
 T_REF = 1 / deck.F_REF
 GRID = T_REF / deck.RATIO
@@ -78,7 +78,9 @@ SETTLE_TIME = 1.0e-6
 LAST_CYCLES = 50
 
 # Transistor run
-TRANSISTOR_ALIGN = 12e-9
+# The transistor tank's frequency still moves by 600 ppm until about 30 ns
+# after the kick (bias and ct settling), so its period is read over 25 to 50 ns.
+TRANSISTOR_ALIGN = 50e-9
 STEADY_CYCLES = 6
 AFTER_STEP = 6
 PHASE_STEP = 20e-12
@@ -183,6 +185,7 @@ def tune(setting, netlist, band, name, next_band=True):
         "amplitude_v": measure.amplitude(data["time"], vdiff, window),
         "power_w": measure.mean_power(data["time"], -data["i(vdd)"], setting.vdd, window),
     }
+    result["supply_a"] = result["power_w"] / setting.vdd
     result.update(divider_place(data, rising, setting.vdd))
     if result["fine_step_hz"] <= 0:
         raise RuntimeError(f"fine code 48 is not slower than 16 at band {band}: {result}")

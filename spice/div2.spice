@@ -11,12 +11,24 @@ xbn0    ib_div ib_div vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.5  ad=1.45 as=
 xbn1    tail   ib_div vss  vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5  nf=4 ad=2.90 as=4.35 pd=23.2 ps=34.8  $ 4x the diode, 200 uA tail
 
 * ------------------------------------------------------------------------------
+* Tank coupling and gate bias
+* ------------------------------------------------------------------------------
+* The gates are coupled through MIM capacitors and returned to vdd, so the
+* pair keeps its first operating point whatever level tap_reg holds.  Keep
+* them at vdd.  With the gates at 3/4 of vdd the tail fell to 0.39 V at the
+* slow corner and clk4's duty cycle moved with amplitude (0.52 at 0.5 V,
+* 0.48 at 0.85 V), and the tank itself rests lower still (1.09 V at slow).
+* The bottom plates face the tank.
+xcin1   tankp  gp     sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0  $ 100 fF, 10x the gate node, 0.9 of the tank swing
+xcin2   tankn  gn     sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xrg1    vdd    gp     vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0  $ 34 kohm, 30x the coupling reactance, settles in 4 ns
+xrg2    vdd    gn     vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
+
+* ------------------------------------------------------------------------------
 * CML input pair
 * ------------------------------------------------------------------------------
-* The gates sit on the tank at vdd, so the pair needs no coupling capacitors
-* and its tail has 0.8 V of headroom even at 1.71 V.
-xin1    cmln   tankp  tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 25 uA/um at gm/ID 10, fully switched by 0.5 V
-xin2    cmlp   tankn  tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xin1    cmln   gp     tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 25 uA/um at gm/ID 10, fully switched by 0.5 V
+xin2    cmlp   gn     tail vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xrl1    vdd    cmln   vss sky130_fd_pr__res_high_po w=0.69 l=6.8  $ 3.5 kohm, 0.7 V swing, pole near 6 GHz
 xrl2    vdd    cmlp   vss sky130_fd_pr__res_high_po w=0.69 l=6.8
 
@@ -72,12 +84,16 @@ xt3n2   t3x    t2     vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 * d2q rises one TSPC stage later than it falls, which leaves d2 at 40 % duty at
 * the slow corner and closes the sampling window in div16.  The output NAND
 * delays the falling edge of d2 by two inverters to even the duty cycle.
+* The two delay inverters taper at fan-out 2, so that the delay stays short
+* at the slow corner.  With minimum inverters d2z reached only 1.49 V at ss -40 C
+* and d2 stayed between 1.0 and 1.7 V, and with d2y alone minimum d2 ran at
+* 0.72 duty at the slow corner and its low level rose to 0.21 V at 4.1 GHz.
 xd1n    d2x    d2q    vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ FO2 on the dynamic node
 xd1p    d2x    d2q    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xd3n    d2y    d2x    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ duty delay, about 45 ps for two
-xd3p    d2y    d2x    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd4n    d2z    d2y    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd4p    d2z    d2y    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3n    d2y    d2x    vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ duty delay, FO2 into the stage below
+xd3p    d2y    d2x    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xd4n    d2z    d2y    vss  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 4x, FO2 into both NAND gates
+xd4p    d2z    d2y    vdd  vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 xd2p1   d2     d2x    vdd  vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ NAND, FO3 into about 30 fF of counter clock
 xd2p2   d2     d2z    vdd  vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xd2n1   d2     d2x    d2w  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 2x for the series stack
@@ -87,6 +103,10 @@ xd2n2   d2w    d2z    vss  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45 as=
 * Wire estimates
 * ------------------------------------------------------------------------------
 Cwtail  tail   vss  2f   $ wire estimate
+Cwinp   tankp  vss  4f   $ wire estimate, bottom plate and route
+Cwinn   tankn  vss  4f   $ wire estimate, bottom plate and route
+Cwgp    gp     vss  1f   $ wire estimate
+Cwgn    gn     vss  1f   $ wire estimate
 Cwcmln  cmln   vss  2f   $ wire estimate
 Cwcmlp  cmlp   vss  2f   $ wire estimate
 Cwacp   acp    vss  1f   $ wire estimate

@@ -79,7 +79,7 @@ LAST_CYCLES = 50
 
 # Transistor run
 # The transistor tank's frequency still moves by 600 ppm until about 30 ns
-# after the kick (bias and ct settling), so its period is read over 25 to 50 ns.
+# after the kick, so its period is read over 25 to 50 ns.
 TRANSISTOR_ALIGN = 50e-9
 STEADY_CYCLES = 6
 AFTER_STEP = 6

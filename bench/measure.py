@@ -242,10 +242,52 @@ def crossings(t, v, level, edge, window=None, minimum=1):
     return times
 
 
-def differential_crossings(t, vp, vn, edge="rise", window=None, minimum=1):
+def differential_crossings(t, vp, vn, edge="rise", window=None, minimum=1, cubic=False):
     """Zero crossings of vp - vn (the tank's rising crossings by default)."""
     time, (plus, minus) = _waveform(t, vp, vn)
-    return crossings(time, plus - minus, 0.0, edge, window, minimum)
+    find = cubic_crossings if cubic else crossings
+    return find(time, plus - minus, 0.0, edge, window, minimum)
+
+
+def cubic_crossings(t, v, level, edge, window=None, minimum=1):
+    """Times at which v crosses level, from the cubic through the two samples
+    on each side of the crossing.
+
+    Linear interpolation misplaces a sine's crossing by a few femtoseconds at
+    uneven steps of a few picoseconds, which is a few ppm of frequency over a
+    window of ten periods.  A crossing with fewer than two samples on one side
+    is left out."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, (value,) = _waveform(t, v)
+    start, stop = _span(time, window)
+
+    above = value >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    index = index[(index >= 1) & (index + 2 < time.size)]
+    times = []
+    for at in index:
+        scale = time[at + 1] - time[at]
+        x = (time[at - 1:at + 3] - time[at]) / scale
+        y = value[at - 1:at + 3] - level
+        poly = np.polyfit(x, y, 3)
+        slope = np.polyder(poly)
+        root = -y[1] / (y[2] - y[1])
+        for _ in range(8):
+            root -= np.polyval(poly, root) / np.polyval(slope, root)
+        if not 0 <= root <= 1:
+            root = -y[1] / (y[2] - y[1])
+        times.append(time[at] + root * scale)
+    times = np.array(times)
+
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < minimum:
+        raise ValueError(f"{times.size} {edge} crossings of {level:g} in "
+                         f"({start:.6e}, {stop:.6e}), at least {minimum} needed")
+    return times
 
 
 def pulses(t, v, level, window=None, minimum=1):

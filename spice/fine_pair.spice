@@ -42,330 +42,334 @@ XCfix sp      sn      sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ tops Cs(0) up t
 * is used because the standard pfet sits at its threshold here and its
 * capacitance moves by a third with the source level.
 
-* Units grow from Cs of 149 fF at code 0 to 301 fF at code 64 for 445 kHz a
-* step.  The shift per fF of Cs falls closer to 1/Cs than to 1/Cs^2 once
-* pair B switches hard, so the grading follows measured single steps.
-* Widths use 2.11 fF per um on to off (l=0.35, gate at 0.97 V, tt).
+* The units grow from 1.41 um at code 0 to 3.75 um at code 63, so that Cs
+* runs from 149 fF to about 450 fF.  The tank's shift per fF of Cs falls
+* about as 1/Cs here, not as 1/Cs^2, because pair B switches hard, so the
+* widths follow single steps measured by the fine bench (flat at tt with a
+* tilt of 2 % down the code, which evens the largest step over the corners).
 
-XVp0    fine0   sp      fine0   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.66 l=0.35
+* units begin, written by sizing/fine_grading.py
+
+XVp0     fine0   sp      fine0   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.41 l=0.35
++ ad=0.409 as=0.409 pd=3.40 ps=3.40      $ 3.03 fF on to off
+XVn0     fine0   sn      fine0   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.41 l=0.35
++ ad=0.409 as=0.409 pd=3.40 ps=3.40      $ matches XVp0
+
+XVp1     fine1   sp      fine1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.42 l=0.35
++ ad=0.412 as=0.412 pd=3.42 ps=3.42      $ 3.05 fF on to off
+XVn1     fine1   sn      fine1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.42 l=0.35
++ ad=0.412 as=0.412 pd=3.42 ps=3.42      $ matches XVp1
+
+XVp2     fine2   sp      fine2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.43 l=0.35
++ ad=0.415 as=0.415 pd=3.44 ps=3.44      $ 3.07 fF on to off
+XVn2     fine2   sn      fine2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.43 l=0.35
++ ad=0.415 as=0.415 pd=3.44 ps=3.44      $ matches XVp2
+
+XVp3     fine3   sp      fine3   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.35
++ ad=0.420 as=0.420 pd=3.48 ps=3.48      $ 3.12 fF on to off
+XVn3     fine3   sn      fine3   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.35
++ ad=0.420 as=0.420 pd=3.48 ps=3.48      $ matches XVp3
+
+XVp4     fine4   sp      fine4   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.46 l=0.35
++ ad=0.423 as=0.423 pd=3.50 ps=3.50      $ 3.14 fF on to off
+XVn4     fine4   sn      fine4   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.46 l=0.35
++ ad=0.423 as=0.423 pd=3.50 ps=3.50      $ matches XVp4
+
+XVp5     fine5   sp      fine5   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.47 l=0.35
++ ad=0.426 as=0.426 pd=3.52 ps=3.52      $ 3.16 fF on to off
+XVn5     fine5   sn      fine5   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.47 l=0.35
++ ad=0.426 as=0.426 pd=3.52 ps=3.52      $ matches XVp5
+
+XVp6     fine6   sp      fine6   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.49 l=0.35
++ ad=0.432 as=0.432 pd=3.56 ps=3.56      $ 3.20 fF on to off
+XVn6     fine6   sn      fine6   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.49 l=0.35
++ ad=0.432 as=0.432 pd=3.56 ps=3.56      $ matches XVp6
+
+XVp7     fine7   sp      fine7   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.50 l=0.35
++ ad=0.435 as=0.435 pd=3.58 ps=3.58      $ 3.22 fF on to off
+XVn7     fine7   sn      fine7   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.50 l=0.35
++ ad=0.435 as=0.435 pd=3.58 ps=3.58      $ matches XVp7
+
+XVp8     fine8   sp      fine8   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.52 l=0.35
++ ad=0.441 as=0.441 pd=3.62 ps=3.62      $ 3.27 fF on to off
+XVn8     fine8   sn      fine8   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.52 l=0.35
++ ad=0.441 as=0.441 pd=3.62 ps=3.62      $ matches XVp8
+
+XVp9     fine9   sp      fine9   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35
++ ad=0.444 as=0.444 pd=3.64 ps=3.64      $ 3.29 fF on to off
+XVn9     fine9   sn      fine9   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35
++ ad=0.444 as=0.444 pd=3.64 ps=3.64      $ matches XVp9
+
+XVp10    fine10  sp      fine10  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.55 l=0.35
++ ad=0.449 as=0.449 pd=3.68 ps=3.68      $ 3.33 fF on to off
+XVn10    fine10  sn      fine10  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.55 l=0.35
++ ad=0.449 as=0.449 pd=3.68 ps=3.68      $ matches XVp10
+
+XVp11    fine11  sp      fine11  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.57 l=0.35
++ ad=0.455 as=0.455 pd=3.72 ps=3.72      $ 3.38 fF on to off
+XVn11    fine11  sn      fine11  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.57 l=0.35
++ ad=0.455 as=0.455 pd=3.72 ps=3.72      $ matches XVp11
+
+XVp12    fine12  sp      fine12  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35
++ ad=0.458 as=0.458 pd=3.74 ps=3.74      $ 3.40 fF on to off
+XVn12    fine12  sn      fine12  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35
++ ad=0.458 as=0.458 pd=3.74 ps=3.74      $ matches XVp12
+
+XVp13    fine13  sp      fine13  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.60 l=0.35
++ ad=0.464 as=0.464 pd=3.78 ps=3.78      $ 3.44 fF on to off
+XVn13    fine13  sn      fine13  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.60 l=0.35
++ ad=0.464 as=0.464 pd=3.78 ps=3.78      $ matches XVp13
+
+XVp14    fine14  sp      fine14  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.62 l=0.35
++ ad=0.470 as=0.470 pd=3.82 ps=3.82      $ 3.48 fF on to off
+XVn14    fine14  sn      fine14  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.62 l=0.35
++ ad=0.470 as=0.470 pd=3.82 ps=3.82      $ matches XVp14
+
+XVp15    fine15  sp      fine15  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.64 l=0.35
++ ad=0.476 as=0.476 pd=3.86 ps=3.86      $ 3.53 fF on to off
+XVn15    fine15  sn      fine15  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.64 l=0.35
++ ad=0.476 as=0.476 pd=3.86 ps=3.86      $ matches XVp15
+
+XVp16    fine16  sp      fine16  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.66 l=0.35
 + ad=0.481 as=0.481 pd=3.90 ps=3.90      $ 3.57 fF on to off
-XVn0    fine0   sn      fine0   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.66 l=0.35
-+ ad=0.481 as=0.481 pd=3.90 ps=3.90      $ matches XVp0
+XVn16    fine16  sn      fine16  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.66 l=0.35
++ ad=0.481 as=0.481 pd=3.90 ps=3.90      $ matches XVp16
 
-XVp1    fine1   sp      fine1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
-+ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ 3.59 fF on to off
-XVn1    fine1   sn      fine1   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
-+ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ matches XVp1
+XVp17    fine17  sp      fine17  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
++ ad=0.487 as=0.487 pd=3.94 ps=3.94      $ 3.61 fF on to off
+XVn17    fine17  sn      fine17  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
++ ad=0.487 as=0.487 pd=3.94 ps=3.94      $ matches XVp17
 
-XVp2    fine2   sp      fine2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
-+ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ 3.61 fF on to off
-XVn2    fine2   sn      fine2   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35
-+ ad=0.484 as=0.484 pd=3.92 ps=3.92      $ matches XVp2
+XVp18    fine18  sp      fine18  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.70 l=0.35
++ ad=0.493 as=0.493 pd=3.98 ps=3.98      $ 3.65 fF on to off
+XVn18    fine18  sn      fine18  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.70 l=0.35
++ ad=0.493 as=0.493 pd=3.98 ps=3.98      $ matches XVp18
 
-XVp3    fine3   sp      fine3   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94      $ 3.62 fF on to off
-XVn3    fine3   sn      fine3   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94      $ matches XVp3
-
-XVp4    fine4   sp      fine4   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.69 l=0.35
-+ ad=0.490 as=0.490 pd=3.96 ps=3.96      $ 3.64 fF on to off
-XVn4    fine4   sn      fine4   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.69 l=0.35
-+ ad=0.490 as=0.490 pd=3.96 ps=3.96      $ matches XVp4
-
-XVp5    fine5   sp      fine5   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.70 l=0.35
-+ ad=0.493 as=0.493 pd=3.98 ps=3.98      $ 3.66 fF on to off
-XVn5    fine5   sn      fine5   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.70 l=0.35
-+ ad=0.493 as=0.493 pd=3.98 ps=3.98      $ matches XVp5
-
-XVp6    fine6   sp      fine6   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.71 l=0.35
-+ ad=0.496 as=0.496 pd=4.00 ps=4.00      $ 3.68 fF on to off
-XVn6    fine6   sn      fine6   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.71 l=0.35
-+ ad=0.496 as=0.496 pd=4.00 ps=4.00      $ matches XVp6
-
-XVp7    fine7   sp      fine7   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
+XVp19    fine19  sp      fine19  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
 + ad=0.499 as=0.499 pd=4.02 ps=4.02      $ 3.70 fF on to off
-XVn7    fine7   sn      fine7   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
-+ ad=0.499 as=0.499 pd=4.02 ps=4.02      $ matches XVp7
+XVn19    fine19  sn      fine19  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
++ ad=0.499 as=0.499 pd=4.02 ps=4.02      $ matches XVp19
 
-XVp8    fine8   sp      fine8   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.73 l=0.35
-+ ad=0.502 as=0.502 pd=4.04 ps=4.04      $ 3.72 fF on to off
-XVn8    fine8   sn      fine8   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.73 l=0.35
-+ ad=0.502 as=0.502 pd=4.04 ps=4.04      $ matches XVp8
-
-XVp9    fine9   sp      fine9   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.74 l=0.35
+XVp20    fine20  sp      fine20  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.74 l=0.35
 + ad=0.505 as=0.505 pd=4.06 ps=4.06      $ 3.74 fF on to off
-XVn9    fine9   sn      fine9   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.74 l=0.35
-+ ad=0.505 as=0.505 pd=4.06 ps=4.06      $ matches XVp9
+XVn20    fine20  sn      fine20  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.74 l=0.35
++ ad=0.505 as=0.505 pd=4.06 ps=4.06      $ matches XVp20
 
-XVp10   fine10  sp      fine10  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35
-+ ad=0.507 as=0.507 pd=4.08 ps=4.08      $ 3.77 fF on to off
-XVn10   fine10  sn      fine10  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35
-+ ad=0.507 as=0.507 pd=4.08 ps=4.08      $ matches XVp10
+XVp21    fine21  sp      fine21  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.76 l=0.35
++ ad=0.510 as=0.510 pd=4.10 ps=4.10      $ 3.78 fF on to off
+XVn21    fine21  sn      fine21  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.76 l=0.35
++ ad=0.510 as=0.510 pd=4.10 ps=4.10      $ matches XVp21
 
-XVp11   fine11  sp      fine11  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.76 l=0.35
-+ ad=0.510 as=0.510 pd=4.10 ps=4.10      $ 3.79 fF on to off
-XVn11   fine11  sn      fine11  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.76 l=0.35
-+ ad=0.510 as=0.510 pd=4.10 ps=4.10      $ matches XVp11
+XVp22    fine22  sp      fine22  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.79 l=0.35
++ ad=0.519 as=0.519 pd=4.16 ps=4.16      $ 3.85 fF on to off
+XVn22    fine22  sn      fine22  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.79 l=0.35
++ ad=0.519 as=0.519 pd=4.16 ps=4.16      $ matches XVp22
 
-XVp12   fine12  sp      fine12  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.77 l=0.35
-+ ad=0.513 as=0.513 pd=4.12 ps=4.12      $ 3.81 fF on to off
-XVn12   fine12  sn      fine12  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.77 l=0.35
-+ ad=0.513 as=0.513 pd=4.12 ps=4.12      $ matches XVp12
-
-XVp13   fine13  sp      fine13  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.79 l=0.35
-+ ad=0.519 as=0.519 pd=4.16 ps=4.16      $ 3.84 fF on to off
-XVn13   fine13  sn      fine13  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.79 l=0.35
-+ ad=0.519 as=0.519 pd=4.16 ps=4.16      $ matches XVp13
-
-XVp14   fine14  sp      fine14  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.80 l=0.35
-+ ad=0.522 as=0.522 pd=4.18 ps=4.18      $ 3.87 fF on to off
-XVn14   fine14  sn      fine14  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.80 l=0.35
-+ ad=0.522 as=0.522 pd=4.18 ps=4.18      $ matches XVp14
-
-XVp15   fine15  sp      fine15  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.81 l=0.35
+XVp23    fine23  sp      fine23  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.81 l=0.35
 + ad=0.525 as=0.525 pd=4.20 ps=4.20      $ 3.89 fF on to off
-XVn15   fine15  sn      fine15  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.81 l=0.35
-+ ad=0.525 as=0.525 pd=4.20 ps=4.20      $ matches XVp15
+XVn23    fine23  sn      fine23  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.81 l=0.35
++ ad=0.525 as=0.525 pd=4.20 ps=4.20      $ matches XVp23
 
-XVp16   fine16  sp      fine16  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.82 l=0.35
-+ ad=0.528 as=0.528 pd=4.22 ps=4.22      $ 3.92 fF on to off
-XVn16   fine16  sn      fine16  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.82 l=0.35
-+ ad=0.528 as=0.528 pd=4.22 ps=4.22      $ matches XVp16
+XVp24    fine24  sp      fine24  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.83 l=0.35
++ ad=0.531 as=0.531 pd=4.24 ps=4.24      $ 3.93 fF on to off
+XVn24    fine24  sn      fine24  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.83 l=0.35
++ ad=0.531 as=0.531 pd=4.24 ps=4.24      $ matches XVp24
 
-XVp17   fine17  sp      fine17  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.84 l=0.35
-+ ad=0.534 as=0.534 pd=4.26 ps=4.26      $ 3.95 fF on to off
-XVn17   fine17  sn      fine17  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.84 l=0.35
-+ ad=0.534 as=0.534 pd=4.26 ps=4.26      $ matches XVp17
+XVp25    fine25  sp      fine25  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.86 l=0.35
++ ad=0.539 as=0.539 pd=4.30 ps=4.30      $ 4.00 fF on to off
+XVn25    fine25  sn      fine25  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.86 l=0.35
++ ad=0.539 as=0.539 pd=4.30 ps=4.30      $ matches XVp25
 
-XVp18   fine18  sp      fine18  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.85 l=0.35
-+ ad=0.536 as=0.536 pd=4.28 ps=4.28      $ 3.98 fF on to off
-XVn18   fine18  sn      fine18  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.85 l=0.35
-+ ad=0.536 as=0.536 pd=4.28 ps=4.28      $ matches XVp18
-
-XVp19   fine19  sp      fine19  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35
-+ ad=0.542 as=0.542 pd=4.32 ps=4.32      $ 4.01 fF on to off
-XVn19   fine19  sn      fine19  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35
-+ ad=0.542 as=0.542 pd=4.32 ps=4.32      $ matches XVp19
-
-XVp20   fine20  sp      fine20  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.35
+XVp26    fine26  sp      fine26  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.35
 + ad=0.545 as=0.545 pd=4.34 ps=4.34      $ 4.04 fF on to off
-XVn20   fine20  sn      fine20  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.35
-+ ad=0.545 as=0.545 pd=4.34 ps=4.34      $ matches XVp20
+XVn26    fine26  sn      fine26  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.88 l=0.35
++ ad=0.545 as=0.545 pd=4.34 ps=4.34      $ matches XVp26
 
-XVp21   fine21  sp      fine21  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.90 l=0.35
-+ ad=0.551 as=0.551 pd=4.38 ps=4.38      $ 4.08 fF on to off
-XVn21   fine21  sn      fine21  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.90 l=0.35
-+ ad=0.551 as=0.551 pd=4.38 ps=4.38      $ matches XVp21
-
-XVp22   fine22  sp      fine22  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.91 l=0.35
+XVp27    fine27  sp      fine27  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.91 l=0.35
 + ad=0.554 as=0.554 pd=4.40 ps=4.40      $ 4.11 fF on to off
-XVn22   fine22  sn      fine22  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.91 l=0.35
-+ ad=0.554 as=0.554 pd=4.40 ps=4.40      $ matches XVp22
+XVn27    fine27  sn      fine27  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.91 l=0.35
++ ad=0.554 as=0.554 pd=4.40 ps=4.40      $ matches XVp27
 
-XVp23   fine23  sp      fine23  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.93 l=0.35
-+ ad=0.560 as=0.560 pd=4.44 ps=4.44      $ 4.15 fF on to off
-XVn23   fine23  sn      fine23  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.93 l=0.35
-+ ad=0.560 as=0.560 pd=4.44 ps=4.44      $ matches XVp23
+XVp28    fine28  sp      fine28  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.94 l=0.35
++ ad=0.563 as=0.563 pd=4.46 ps=4.46      $ 4.17 fF on to off
+XVn28    fine28  sn      fine28  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.94 l=0.35
++ ad=0.563 as=0.563 pd=4.46 ps=4.46      $ matches XVp28
 
-XVp24   fine24  sp      fine24  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.95 l=0.35
-+ ad=0.566 as=0.566 pd=4.48 ps=4.48      $ 4.18 fF on to off
-XVn24   fine24  sn      fine24  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.95 l=0.35
-+ ad=0.566 as=0.566 pd=4.48 ps=4.48      $ matches XVp24
+XVp29    fine29  sp      fine29  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.97 l=0.35
++ ad=0.571 as=0.571 pd=4.52 ps=4.52      $ 4.24 fF on to off
+XVn29    fine29  sn      fine29  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.97 l=0.35
++ ad=0.571 as=0.571 pd=4.52 ps=4.52      $ matches XVp29
 
-XVp25   fine25  sp      fine25  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.97 l=0.35
-+ ad=0.571 as=0.571 pd=4.52 ps=4.52      $ 4.22 fF on to off
-XVn25   fine25  sn      fine25  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.97 l=0.35
-+ ad=0.571 as=0.571 pd=4.52 ps=4.52      $ matches XVp25
-
-XVp26   fine26  sp      fine26  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.98 l=0.35
-+ ad=0.574 as=0.574 pd=4.54 ps=4.54      $ 4.26 fF on to off
-XVn26   fine26  sn      fine26  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.98 l=0.35
-+ ad=0.574 as=0.574 pd=4.54 ps=4.54      $ matches XVp26
-
-XVp27   fine27  sp      fine27  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35
+XVp30    fine30  sp      fine30  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35
 + ad=0.580 as=0.580 pd=4.58 ps=4.58      $ 4.30 fF on to off
-XVn27   fine27  sn      fine27  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35
-+ ad=0.580 as=0.580 pd=4.58 ps=4.58      $ matches XVp27
+XVn30    fine30  sn      fine30  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35
++ ad=0.580 as=0.580 pd=4.58 ps=4.58      $ matches XVp30
 
-XVp28   fine28  sp      fine28  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.02 l=0.35
-+ ad=0.586 as=0.586 pd=4.62 ps=4.62      $ 4.34 fF on to off
-XVn28   fine28  sn      fine28  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.02 l=0.35
-+ ad=0.586 as=0.586 pd=4.62 ps=4.62      $ matches XVp28
+XVp31    fine31  sp      fine31  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.03 l=0.35
++ ad=0.589 as=0.589 pd=4.64 ps=4.64      $ 4.36 fF on to off
+XVn31    fine31  sn      fine31  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.03 l=0.35
++ ad=0.589 as=0.589 pd=4.64 ps=4.64      $ matches XVp31
 
-XVp29   fine29  sp      fine29  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.04 l=0.35
-+ ad=0.592 as=0.592 pd=4.66 ps=4.66      $ 4.38 fF on to off
-XVn29   fine29  sn      fine29  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.04 l=0.35
-+ ad=0.592 as=0.592 pd=4.66 ps=4.66      $ matches XVp29
-
-XVp30   fine30  sp      fine30  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35
+XVp32    fine32  sp      fine32  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35
 + ad=0.597 as=0.597 pd=4.70 ps=4.70      $ 4.43 fF on to off
-XVn30   fine30  sn      fine30  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35
-+ ad=0.597 as=0.597 pd=4.70 ps=4.70      $ matches XVp30
+XVn32    fine32  sn      fine32  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35
++ ad=0.597 as=0.597 pd=4.70 ps=4.70      $ matches XVp32
 
-XVp31   fine31  sp      fine31  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.08 l=0.35
-+ ad=0.603 as=0.603 pd=4.74 ps=4.74      $ 4.47 fF on to off
-XVn31   fine31  sn      fine31  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.08 l=0.35
-+ ad=0.603 as=0.603 pd=4.74 ps=4.74      $ matches XVp31
+XVp33    fine33  sp      fine33  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.09 l=0.35
++ ad=0.606 as=0.606 pd=4.76 ps=4.76      $ 4.49 fF on to off
+XVn33    fine33  sn      fine33  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.09 l=0.35
++ ad=0.606 as=0.606 pd=4.76 ps=4.76      $ matches XVp33
 
-XVp32   fine32  sp      fine32  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.11 l=0.35
-+ ad=0.612 as=0.612 pd=4.80 ps=4.80      $ 4.52 fF on to off
-XVn32   fine32  sn      fine32  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.11 l=0.35
-+ ad=0.612 as=0.612 pd=4.80 ps=4.80      $ matches XVp32
+XVp34    fine34  sp      fine34  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.12 l=0.35
++ ad=0.615 as=0.615 pd=4.82 ps=4.82      $ 4.56 fF on to off
+XVn34    fine34  sn      fine34  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.12 l=0.35
++ ad=0.615 as=0.615 pd=4.82 ps=4.82      $ matches XVp34
 
-XVp33   fine33  sp      fine33  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.13 l=0.35
-+ ad=0.618 as=0.618 pd=4.84 ps=4.84      $ 4.56 fF on to off
-XVn33   fine33  sn      fine33  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.13 l=0.35
-+ ad=0.618 as=0.618 pd=4.84 ps=4.84      $ matches XVp33
+XVp35    fine35  sp      fine35  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.15 l=0.35
++ ad=0.623 as=0.623 pd=4.88 ps=4.88      $ 4.62 fF on to off
+XVn35    fine35  sn      fine35  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.15 l=0.35
++ ad=0.623 as=0.623 pd=4.88 ps=4.88      $ matches XVp35
 
-XVp34   fine34  sp      fine34  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.15 l=0.35
-+ ad=0.624 as=0.624 pd=4.88 ps=4.88      $ 4.61 fF on to off
-XVn34   fine34  sn      fine34  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.15 l=0.35
-+ ad=0.624 as=0.624 pd=4.88 ps=4.88      $ matches XVp34
+XVp36    fine36  sp      fine36  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.19 l=0.35
++ ad=0.635 as=0.635 pd=4.96 ps=4.96      $ 4.71 fF on to off
+XVn36    fine36  sn      fine36  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.19 l=0.35
++ ad=0.635 as=0.635 pd=4.96 ps=4.96      $ matches XVp36
 
-XVp35   fine35  sp      fine35  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.18 l=0.35
-+ ad=0.632 as=0.632 pd=4.94 ps=4.94      $ 4.66 fF on to off
-XVn35   fine35  sn      fine35  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.18 l=0.35
-+ ad=0.632 as=0.632 pd=4.94 ps=4.94      $ matches XVp35
+XVp37    fine37  sp      fine37  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.22 l=0.35
++ ad=0.644 as=0.644 pd=5.02 ps=5.02      $ 4.77 fF on to off
+XVn37    fine37  sn      fine37  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.22 l=0.35
++ ad=0.644 as=0.644 pd=5.02 ps=5.02      $ matches XVp37
 
-XVp36   fine36  sp      fine36  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.20 l=0.35
-+ ad=0.638 as=0.638 pd=4.98 ps=4.98      $ 4.71 fF on to off
-XVn36   fine36  sn      fine36  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.20 l=0.35
-+ ad=0.638 as=0.638 pd=4.98 ps=4.98      $ matches XVp36
+XVp38    fine38  sp      fine38  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.26 l=0.35
++ ad=0.655 as=0.655 pd=5.10 ps=5.10      $ 4.86 fF on to off
+XVn38    fine38  sn      fine38  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.26 l=0.35
++ ad=0.655 as=0.655 pd=5.10 ps=5.10      $ matches XVp38
 
-XVp37   fine37  sp      fine37  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.23 l=0.35
-+ ad=0.647 as=0.647 pd=5.04 ps=5.04      $ 4.77 fF on to off
-XVn37   fine37  sn      fine37  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.23 l=0.35
-+ ad=0.647 as=0.647 pd=5.04 ps=5.04      $ matches XVp37
+XVp39    fine39  sp      fine39  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.30 l=0.35
++ ad=0.667 as=0.667 pd=5.18 ps=5.18      $ 4.95 fF on to off
+XVn39    fine39  sn      fine39  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.30 l=0.35
++ ad=0.667 as=0.667 pd=5.18 ps=5.18      $ matches XVp39
 
-XVp38   fine38  sp      fine38  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35
-+ ad=0.652 as=0.652 pd=5.08 ps=5.08      $ 4.82 fF on to off
-XVn38   fine38  sn      fine38  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35
-+ ad=0.652 as=0.652 pd=5.08 ps=5.08      $ matches XVp38
+XVp40    fine40  sp      fine40  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.34 l=0.35
++ ad=0.679 as=0.679 pd=5.26 ps=5.26      $ 5.03 fF on to off
+XVn40    fine40  sn      fine40  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.34 l=0.35
++ ad=0.679 as=0.679 pd=5.26 ps=5.26      $ matches XVp40
 
-XVp39   fine39  sp      fine39  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.28 l=0.35
-+ ad=0.661 as=0.661 pd=5.14 ps=5.14      $ 4.88 fF on to off
-XVn39   fine39  sn      fine39  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.28 l=0.35
-+ ad=0.661 as=0.661 pd=5.14 ps=5.14      $ matches XVp39
+XVp41    fine41  sp      fine41  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.38 l=0.35
++ ad=0.690 as=0.690 pd=5.34 ps=5.34      $ 5.12 fF on to off
+XVn41    fine41  sn      fine41  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.38 l=0.35
++ ad=0.690 as=0.690 pd=5.34 ps=5.34      $ matches XVp41
 
-XVp40   fine40  sp      fine40  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.31 l=0.35
-+ ad=0.670 as=0.670 pd=5.20 ps=5.20      $ 4.94 fF on to off
-XVn40   fine40  sn      fine40  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.31 l=0.35
-+ ad=0.670 as=0.670 pd=5.20 ps=5.20      $ matches XVp40
+XVp42    fine42  sp      fine42  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.42 l=0.35
++ ad=0.702 as=0.702 pd=5.42 ps=5.42      $ 5.20 fF on to off
+XVn42    fine42  sn      fine42  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.42 l=0.35
++ ad=0.702 as=0.702 pd=5.42 ps=5.42      $ matches XVp42
 
-XVp41   fine41  sp      fine41  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
-+ ad=0.676 as=0.676 pd=5.24 ps=5.24      $ 5.00 fF on to off
-XVn41   fine41  sn      fine41  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.35
-+ ad=0.676 as=0.676 pd=5.24 ps=5.24      $ matches XVp41
+XVp43    fine43  sp      fine43  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.46 l=0.35
++ ad=0.713 as=0.713 pd=5.50 ps=5.50      $ 5.29 fF on to off
+XVn43    fine43  sn      fine43  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.46 l=0.35
++ ad=0.713 as=0.713 pd=5.50 ps=5.50      $ matches XVp43
 
-XVp42   fine42  sp      fine42  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.36 l=0.35
-+ ad=0.684 as=0.684 pd=5.30 ps=5.30      $ 5.06 fF on to off
-XVn42   fine42  sn      fine42  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.36 l=0.35
-+ ad=0.684 as=0.684 pd=5.30 ps=5.30      $ matches XVp42
+XVp44    fine44  sp      fine44  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.51 l=0.35
++ ad=0.728 as=0.728 pd=5.60 ps=5.60      $ 5.40 fF on to off
+XVn44    fine44  sn      fine44  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.51 l=0.35
++ ad=0.728 as=0.728 pd=5.60 ps=5.60      $ matches XVp44
 
-XVp43   fine43  sp      fine43  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.39 l=0.35
-+ ad=0.693 as=0.693 pd=5.36 ps=5.36      $ 5.12 fF on to off
-XVn43   fine43  sn      fine43  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.39 l=0.35
-+ ad=0.693 as=0.693 pd=5.36 ps=5.36      $ matches XVp43
+XVp45    fine45  sp      fine45  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.55 l=0.35
++ ad=0.740 as=0.740 pd=5.68 ps=5.68      $ 5.48 fF on to off
+XVn45    fine45  sn      fine45  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.55 l=0.35
++ ad=0.740 as=0.740 pd=5.68 ps=5.68      $ matches XVp45
 
-XVp44   fine44  sp      fine44  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.43 l=0.35
-+ ad=0.705 as=0.705 pd=5.44 ps=5.44      $ 5.19 fF on to off
-XVn44   fine44  sn      fine44  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.43 l=0.35
-+ ad=0.705 as=0.705 pd=5.44 ps=5.44      $ matches XVp44
+XVp46    fine46  sp      fine46  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.60 l=0.35
++ ad=0.754 as=0.754 pd=5.78 ps=5.78      $ 5.59 fF on to off
+XVn46    fine46  sn      fine46  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.60 l=0.35
++ ad=0.754 as=0.754 pd=5.78 ps=5.78      $ matches XVp46
 
-XVp45   fine45  sp      fine45  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.46 l=0.35
-+ ad=0.713 as=0.713 pd=5.50 ps=5.50      $ 5.26 fF on to off
-XVn45   fine45  sn      fine45  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.46 l=0.35
-+ ad=0.713 as=0.713 pd=5.50 ps=5.50      $ matches XVp45
+XVp47    fine47  sp      fine47  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.65 l=0.35
++ ad=0.768 as=0.768 pd=5.88 ps=5.88      $ 5.70 fF on to off
+XVn47    fine47  sn      fine47  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.65 l=0.35
++ ad=0.768 as=0.768 pd=5.88 ps=5.88      $ matches XVp47
 
-XVp46   fine46  sp      fine46  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.49 l=0.35
-+ ad=0.722 as=0.722 pd=5.56 ps=5.56      $ 5.33 fF on to off
-XVn46   fine46  sn      fine46  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.49 l=0.35
-+ ad=0.722 as=0.722 pd=5.56 ps=5.56      $ matches XVp46
+XVp48    fine48  sp      fine48  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.70 l=0.35
++ ad=0.783 as=0.783 pd=5.98 ps=5.98      $ 5.81 fF on to off
+XVn48    fine48  sn      fine48  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.70 l=0.35
++ ad=0.783 as=0.783 pd=5.98 ps=5.98      $ matches XVp48
 
-XVp47   fine47  sp      fine47  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35
-+ ad=0.731 as=0.731 pd=5.62 ps=5.62      $ 5.40 fF on to off
-XVn47   fine47  sn      fine47  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35
-+ ad=0.731 as=0.731 pd=5.62 ps=5.62      $ matches XVp47
+XVp49    fine49  sp      fine49  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.76 l=0.35
++ ad=0.800 as=0.800 pd=6.10 ps=6.10      $ 5.93 fF on to off
+XVn49    fine49  sn      fine49  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.76 l=0.35
++ ad=0.800 as=0.800 pd=6.10 ps=6.10      $ matches XVp49
 
-XVp48   fine48  sp      fine48  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.35
-+ ad=0.742 as=0.742 pd=5.70 ps=5.70      $ 5.47 fF on to off
-XVn48   fine48  sn      fine48  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.35
-+ ad=0.742 as=0.742 pd=5.70 ps=5.70      $ matches XVp48
+XVp50    fine50  sp      fine50  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.81 l=0.35
++ ad=0.815 as=0.815 pd=6.20 ps=6.20      $ 6.04 fF on to off
+XVn50    fine50  sn      fine50  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.81 l=0.35
++ ad=0.815 as=0.815 pd=6.20 ps=6.20      $ matches XVp50
 
-XVp49   fine49  sp      fine49  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.60 l=0.35
-+ ad=0.754 as=0.754 pd=5.78 ps=5.78      $ 5.55 fF on to off
-XVn49   fine49  sn      fine49  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.60 l=0.35
-+ ad=0.754 as=0.754 pd=5.78 ps=5.78      $ matches XVp49
+XVp51    fine51  sp      fine51  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.87 l=0.35
++ ad=0.832 as=0.832 pd=6.32 ps=6.32      $ 6.17 fF on to off
+XVn51    fine51  sn      fine51  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.87 l=0.35
++ ad=0.832 as=0.832 pd=6.32 ps=6.32      $ matches XVp51
 
-XVp50   fine50  sp      fine50  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.63 l=0.35
-+ ad=0.763 as=0.763 pd=5.84 ps=5.84      $ 5.63 fF on to off
-XVn50   fine50  sn      fine50  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.63 l=0.35
-+ ad=0.763 as=0.763 pd=5.84 ps=5.84      $ matches XVp50
+XVp52    fine52  sp      fine52  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.93 l=0.35
++ ad=0.850 as=0.850 pd=6.44 ps=6.44      $ 6.30 fF on to off
+XVn52    fine52  sn      fine52  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.93 l=0.35
++ ad=0.850 as=0.850 pd=6.44 ps=6.44      $ matches XVp52
 
-XVp51   fine51  sp      fine51  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35
-+ ad=0.774 as=0.774 pd=5.92 ps=5.92      $ 5.71 fF on to off
-XVn51   fine51  sn      fine51  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35
-+ ad=0.774 as=0.774 pd=5.92 ps=5.92      $ matches XVp51
+XVp53    fine53  sp      fine53  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.99 l=0.35
++ ad=0.867 as=0.867 pd=6.56 ps=6.56      $ 6.43 fF on to off
+XVn53    fine53  sn      fine53  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.99 l=0.35
++ ad=0.867 as=0.867 pd=6.56 ps=6.56      $ matches XVp53
 
-XVp52   fine52  sp      fine52  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.71 l=0.35
-+ ad=0.786 as=0.786 pd=6.00 ps=6.00      $ 5.80 fF on to off
-XVn52   fine52  sn      fine52  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.71 l=0.35
-+ ad=0.786 as=0.786 pd=6.00 ps=6.00      $ matches XVp52
+XVp54    fine54  sp      fine54  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.05 l=0.35
++ ad=0.885 as=0.885 pd=6.68 ps=6.68      $ 6.56 fF on to off
+XVn54    fine54  sn      fine54  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.05 l=0.35
++ ad=0.885 as=0.885 pd=6.68 ps=6.68      $ matches XVp54
 
-XVp53   fine53  sp      fine53  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35
-+ ad=0.798 as=0.798 pd=6.08 ps=6.08      $ 5.89 fF on to off
-XVn53   fine53  sn      fine53  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35
-+ ad=0.798 as=0.798 pd=6.08 ps=6.08      $ matches XVp53
+XVp55    fine55  sp      fine55  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.12 l=0.35
++ ad=0.905 as=0.905 pd=6.82 ps=6.82      $ 6.71 fF on to off
+XVn55    fine55  sn      fine55  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.12 l=0.35
++ ad=0.905 as=0.905 pd=6.82 ps=6.82      $ matches XVp55
 
-XVp54   fine54  sp      fine54  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.80 l=0.35
-+ ad=0.812 as=0.812 pd=6.18 ps=6.18      $ 5.98 fF on to off
-XVn54   fine54  sn      fine54  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.80 l=0.35
-+ ad=0.812 as=0.812 pd=6.18 ps=6.18      $ matches XVp54
+XVp56    fine56  sp      fine56  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.18 l=0.35
++ ad=0.922 as=0.922 pd=6.94 ps=6.94      $ 6.84 fF on to off
+XVn56    fine56  sn      fine56  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.18 l=0.35
++ ad=0.922 as=0.922 pd=6.94 ps=6.94      $ matches XVp56
 
-XVp55   fine55  sp      fine55  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
-+ ad=0.824 as=0.824 pd=6.26 ps=6.26      $ 6.07 fF on to off
-XVn55   fine55  sn      fine55  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
-+ ad=0.824 as=0.824 pd=6.26 ps=6.26      $ matches XVp55
+XVp57    fine57  sp      fine57  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.26 l=0.35
++ ad=0.945 as=0.945 pd=7.10 ps=7.10      $ 7.01 fF on to off
+XVn57    fine57  sn      fine57  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.26 l=0.35
++ ad=0.945 as=0.945 pd=7.10 ps=7.10      $ matches XVp57
 
-XVp56   fine56  sp      fine56  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.89 l=0.35
-+ ad=0.838 as=0.838 pd=6.36 ps=6.36      $ 6.17 fF on to off
-XVn56   fine56  sn      fine56  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.89 l=0.35
-+ ad=0.838 as=0.838 pd=6.36 ps=6.36      $ matches XVp56
+XVp58    fine58  sp      fine58  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.33 l=0.35
++ ad=0.966 as=0.966 pd=7.24 ps=7.24      $ 7.16 fF on to off
+XVn58    fine58  sn      fine58  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.33 l=0.35
++ ad=0.966 as=0.966 pd=7.24 ps=7.24      $ matches XVp58
 
-XVp57   fine57  sp      fine57  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.94 l=0.35
-+ ad=0.853 as=0.853 pd=6.46 ps=6.46      $ 6.27 fF on to off
-XVn57   fine57  sn      fine57  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.94 l=0.35
-+ ad=0.853 as=0.853 pd=6.46 ps=6.46      $ matches XVp57
+XVp59    fine59  sp      fine59  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.41 l=0.35
++ ad=0.989 as=0.989 pd=7.40 ps=7.40      $ 7.33 fF on to off
+XVn59    fine59  sn      fine59  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.41 l=0.35
++ ad=0.989 as=0.989 pd=7.40 ps=7.40      $ matches XVp59
 
-XVp58   fine58  sp      fine58  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.99 l=0.35
-+ ad=0.867 as=0.867 pd=6.56 ps=6.56      $ 6.37 fF on to off
-XVn58   fine58  sn      fine58  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.99 l=0.35
-+ ad=0.867 as=0.867 pd=6.56 ps=6.56      $ matches XVp58
+XVp60    fine60  sp      fine60  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.49 l=0.35
++ ad=1.012 as=1.012 pd=7.56 ps=7.56      $ 7.50 fF on to off
+XVn60    fine60  sn      fine60  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.49 l=0.35
++ ad=1.012 as=1.012 pd=7.56 ps=7.56      $ matches XVp60
 
-XVp59   fine59  sp      fine59  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.04 l=0.35
-+ ad=0.882 as=0.882 pd=6.66 ps=6.66      $ 6.48 fF on to off
-XVn59   fine59  sn      fine59  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.04 l=0.35
-+ ad=0.882 as=0.882 pd=6.66 ps=6.66      $ matches XVp59
+XVp61    fine61  sp      fine61  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.57 l=0.35
++ ad=1.035 as=1.035 pd=7.72 ps=7.72      $ 7.68 fF on to off
+XVn61    fine61  sn      fine61  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.57 l=0.35
++ ad=1.035 as=1.035 pd=7.72 ps=7.72      $ matches XVp61
 
-XVp60   fine60  sp      fine60  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.09 l=0.35
-+ ad=0.896 as=0.896 pd=6.76 ps=6.76      $ 6.59 fF on to off
-XVn60   fine60  sn      fine60  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.09 l=0.35
-+ ad=0.896 as=0.896 pd=6.76 ps=6.76      $ matches XVp60
+XVp62    fine62  sp      fine62  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.66 l=0.35
++ ad=1.061 as=1.061 pd=7.90 ps=7.90      $ 7.87 fF on to off
+XVn62    fine62  sn      fine62  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.66 l=0.35
++ ad=1.061 as=1.061 pd=7.90 ps=7.90      $ matches XVp62
 
-XVp61   fine61  sp      fine61  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.14 l=0.35
-+ ad=0.911 as=0.911 pd=6.86 ps=6.86      $ 6.71 fF on to off
-XVn61   fine61  sn      fine61  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.14 l=0.35
-+ ad=0.911 as=0.911 pd=6.86 ps=6.86      $ matches XVp61
-
-XVp62   fine62  sp      fine62  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.20 l=0.35
-+ ad=0.928 as=0.928 pd=6.98 ps=6.98      $ 6.83 fF on to off
-XVn62   fine62  sn      fine62  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.20 l=0.35
-+ ad=0.928 as=0.928 pd=6.98 ps=6.98      $ matches XVp62
-
-XVp63   fine63  sp      fine63  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.26 l=0.35
-+ ad=0.945 as=0.945 pd=7.10 ps=7.10      $ 6.95 fF on to off
-XVn63   fine63  sn      fine63  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.26 l=0.35
-+ ad=0.945 as=0.945 pd=7.10 ps=7.10      $ matches XVp63
+XVp63    fine63  sp      fine63  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35
++ ad=1.087 as=1.087 pd=8.08 ps=8.08      $ 8.06 fF on to off
+XVn63    fine63  sn      fine63  vdd  sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35
++ ad=1.087 as=1.087 pd=8.08 ps=8.08      $ matches XVp63
+* units end
 
 * ------------------------------------------------------------------------------
 * Wire estimates

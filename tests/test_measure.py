@@ -225,6 +225,44 @@ def test_differential_crossings():
     assert swapped[0] == pytest.approx(first - T_DCO / 2, abs=1e-14)
 
 
+def test_cubic_crossings_of_a_distorted_sine():
+    # a tank-like wave with a third harmonic, sampled at uneven 5 ps steps
+    time = uneven_time(5e-9, 5e-12, seed=7)
+    omega = 2 * np.pi * F_DCO
+
+    def wave(at):
+        return 0.4 * np.sin(omega * at) + 0.03 * np.sin(3 * omega * at + 0.5)
+
+    exact = []
+    for cycle in range(1, 19):
+        guess = cycle * T_DCO
+        for _ in range(20):
+            slope = 0.4 * omega * np.cos(omega * guess) + 0.09 * omega * np.cos(3 * omega * guess + 0.5)
+            guess -= wave(guess) / slope
+        exact.append(guess)
+    exact = np.array(exact)
+    cubic = measure.cubic_crossings(time, wave(time), 0.0, "rise", window=(0.9 * T_DCO, 18.1 * T_DCO))
+    linear = measure.crossings(time, wave(time), 0.0, "rise", window=(0.9 * T_DCO, 18.1 * T_DCO))
+    assert cubic.size == exact.size
+    # linear interpolation errs by up to 41 fs here, the cubic by 1.3 fs
+    assert np.max(np.abs(cubic - exact)) < 2e-15
+    assert np.max(np.abs(linear - exact)) > 20e-15
+    falling = measure.cubic_crossings(time, wave(time), 0.0, "fall", window=(T_DCO, 2 * T_DCO))
+    assert falling[0] == pytest.approx(exact[0] + T_DCO / 2, abs=0.5e-12)
+    plus = measure.differential_crossings(time, 1.1 + wave(time) / 2, 1.1 - wave(time) / 2, cubic=True,
+                                          window=(0.9 * T_DCO, 18.1 * T_DCO))
+    np.testing.assert_allclose(plus, exact, rtol=0, atol=2e-15)
+
+
+def test_cubic_crossings_too_few_or_bad_edge_raise():
+    time = uneven_time(1e-9, 5e-12)
+    value = np.sin(2 * np.pi * F_DCO * time)
+    with pytest.raises(ValueError, match="at least 10"):
+        measure.cubic_crossings(time, value, 0.0, "rise", minimum=10)
+    with pytest.raises(ValueError, match="edge"):
+        measure.cubic_crossings(time, value, 0.0, "up")
+
+
 def test_pulse_centres_and_widths():
     time = uneven_time(40e-9, 5e-12, seed=3)
     centre = 8e-9 * np.arange(6) + 1e-9

@@ -7,7 +7,7 @@ CORNER  ?= tt
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all tables test pytest loop loop-runs signoff ci clean
+.PHONY: all tables test pytest loop loop-runs tune fine tuning-curves signoff ci clean
 
 all: test
 
@@ -37,6 +37,24 @@ loop:
 loop-runs:
 	$(PYTHON) bench/loop.py --corner $(CORNER) --dir build/loop-runs/$(CORNER)
 	@echo "lock transient of the settling run: build/loop-runs/$(CORNER)/lock_transient.png"
+
+# ------------------------------------------------------------------------------
+# Tuning at one corner, and the tuning curves at three
+# ------------------------------------------------------------------------------
+tune:
+	$(PYTHON) bench/tune.py --corner $(CORNER) --dir build/tune/$(CORNER)
+
+fine:
+	$(PYTHON) bench/fine.py --corner $(CORNER) --dir build/fine/$(CORNER)
+
+tuning-curves:
+	$(PYTHON) bench/tune.py --every-band --corner tt --dir build/tuning-curves/tt & \
+	$(PYTHON) bench/tune.py --every-band --corner slow --dir build/tuning-curves/slow & \
+	$(PYTHON) bench/tune.py --every-band --corner fast --dir build/tuning-curves/fast & \
+	wait
+	$(PYTHON) bench/tuning_plot.py tt=build/tuning-curves/tt slow=build/tuning-curves/slow \
+	    fast=build/tuning-curves/fast --out doc/tuning_curves.png \
+	    --title "every band at GAIN's code, schematic (make tuning-curves)"
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -31,7 +31,8 @@ def step_figures(frequencies, drifts):
     each step's uncertainty, and the figures printed from them.  What is
     left of the settling in a window reads as its drift (late half less
     early half), so a step is uncertain by the change of drift between its
-    two windows."""
+    two windows, which is held against the mean step: a step near zero is
+    then still known to a twentieth of a step."""
     frequencies = np.asarray(frequencies, dtype=float)
     drifts = np.asarray(drifts, dtype=float)
     if frequencies.ndim != 1 or len(frequencies) < 3 or len(drifts) != len(frequencies):
@@ -41,7 +42,7 @@ def step_figures(frequencies, drifts):
     mean = float(np.mean(steps))
     if mean <= 0:
         raise ValueError("the fine range is not positive")
-    relative = error / np.maximum(np.abs(steps), mean / 10)
+    relative = error / mean
     largest, smallest = int(np.argmax(steps)), int(np.argmin(steps))
     return {
         "steps_hz": steps,

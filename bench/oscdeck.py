@@ -143,6 +143,7 @@ def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="
               f"save {vectors}",
               "run",
               "set wr_singlescale",
+              "set numdgt=15",
               f"wrdata wave.dat {vectors}",
               "rusage time",
               ".endc",

@@ -19,10 +19,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tuning  # noqa: E402
 
 ENDS = (0, 63)
-SETTLE = 2.0e-9
-READ = 1.5e-9
-MINIMUM = 4                 # periods in a window at 3.64 GHz and above
+SETTLE = 1.75e-9
+READ = 1.25e-9
+MINIMUM = 3                 # periods in a window, down to 3.4 GHz
+PREAMBLE = 25e-9            # from GAIN's check run, at its gain
 JUMP = 6e-9                 # settle after a jump across many bands
+
+# An opened bit's plates charge to vdd through the coil from ct, and the
+# tank follows ct while tap_reg recovers, so a step that opens bits waits
+# for the largest of them.  10 ns after bit 5 opens the tank is within
+# 0.3 MHz at every corner, against 100 kHz after 26 ns.
+OPEN_WAIT = (2e-9, 3e-9, 4e-9, 6e-9, 8e-9, 10e-9)
+
+
+def wait(before, after, settle):
+    """Settle before reading band `after` when coming from band `before`."""
+    opened = before & ~after
+    if not opened:
+        return settle
+    return max(settle, OPEN_WAIT[opened.bit_length() - 1])
 
 
 def band_figures(table, window=tuning.WINDOW):
@@ -70,39 +85,36 @@ def sweep_bands(visit):
 
 
 def sweep_codes(gain, visit):
-    """GAIN's check counts at band 32, band 0 at fine 0, then the bands at
-    fine 0 and again at fine 63, each sweep rising from a lead band one below
-    the first, and band 63 at fine 63 last; with the settle before each.
-    Within a sweep every band follows a band step, so what is left of the
-    step in each window is alike and cancels from the fine ranges, overlaps
-    and band steps."""
-    codes = [(tuning.GAIN_BAND, 0, gain), (tuning.GAIN_BAND, 63, gain), (0, 0, gain)]
-    settles = [tuning.SETTLE + tuning.READ, JUMP]
+    """Band 0 at fine 0 from the operating point, where every bit is open,
+    then the bands at fine 0 and again at fine 63, each sweep rising from a
+    lead band one below the first, and band 63 at fine 63 last; with the
+    settle before each.  Within a sweep every band follows a band step, so
+    what is left of the step in each window is alike and cancels from the
+    fine ranges, overlaps and band steps."""
+    codes = [(0, 0, gain)]
     for fine in (0, 63):
-        for index, band in enumerate(sweep_bands(visit)):
+        for band in sweep_bands(visit):
             codes.append((band, fine, gain))
-            settles.append(SETTLE if index else JUMP)
     codes.append((63, 63, gain))
-    settles.append(JUMP)
+    settles = []
+    for (before, _, _), (after, _, _) in zip(codes[:-1], codes[1:]):
+        step = SETTLE if abs(after - before) == 1 else JUMP
+        settles.append(wait(before, after, step))
     return codes, settles
 
 
 def run(setting, every=False):
     found = tuning.gain_first(setting)
-    visit = list(range(64)) if every else tuning.bands_to_visit(found["low"], found["high"], margin=3)
+    gain = tuning.gain_second(setting, found["first"])
+    visit = list(range(64)) if every else tuning.bands_to_visit(found["low"], found["high"], margin=2)
     bands = sweep_bands(visit)
-    first = found["first"]
-    codes, settles = sweep_codes(first, visit)
-    read = setting.stepped(f"sweep_gain{first}", codes, settles, read=READ, minimum=MINIMUM)
-    gain = tuning.gain_check(first, tuning.gain_rule(read[0][0], read[1][0], first))
-    if gain != first:
-        codes, settles = sweep_codes(gain, visit)
-        read = setting.stepped(f"sweep_gain{gain}", codes, settles, read=READ, minimum=MINIMUM)
+    codes, settles = sweep_codes(gain, visit)
+    read = setting.stepped(f"sweep_gain{gain}", codes, settles, PREAMBLE, READ, MINIMUM)
     values = [frequency for frequency, _ in read]
-    high = dict(zip(bands, values[3:3 + len(bands)]))
-    low = dict(zip(bands, values[3 + len(bands):3 + 2 * len(bands)]))
+    high = dict(zip(bands, values[1:1 + len(bands)]))
+    low = dict(zip(bands, values[1 + len(bands):1 + 2 * len(bands)]))
     table = {band: (high[band], low[band]) for band in bands}
-    ends = {0: values[2], 63: values[-1]}
+    ends = {0: values[0], 63: values[-1]}
     with open(setting.folder / "tuning.csv", "w") as stream:
         stream.write("band,f_fine0_hz,f_fine63_hz\n")
         for band in bands:

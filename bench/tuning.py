@@ -7,6 +7,7 @@ runs of the oscillator that every tuning measurement starts with."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,12 +23,24 @@ F_REF = 125e6
 RATIO = 32
 WINDOW = (3.90e9, 4.10e9)
 
-# GAIN register defaults (GAIN_COUNT, GAIN_RULE, GAIN preset)
-GAIN_CYCLES = 96
-GAIN_TARGET = 39
-GAIN_OFFSET = 6
-GAIN_START = 8
+# GAIN's register defaults, read from the logic's reset values
+REGISTERS = ROOT / "rtl" / "hodpulse_regs.sv"
 GAIN_BAND = 32
+
+
+def reset_value(name, text=None):
+    """Reset value of a register field of the logic, as `name <= N'dV;`."""
+    text = REGISTERS.read_text() if text is None else text
+    found = re.findall(rf"^\s*{name}\s*<=\s*\d+'d(\d+)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{REGISTERS.name}: {len(found)} reset values of {name}, one needed")
+    return int(found[0])
+
+
+GAIN_CYCLES = reset_value("gain_cycles")
+GAIN_TARGET = reset_value("gain_target")
+GAIN_OFFSET = reset_value("gain_offset")
+GAIN_START = 8
 
 # Run plan
 # A code step settles with a time constant near 0.7 ns at tt and slower at
@@ -48,7 +61,7 @@ CHECK_PREAMBLE = 20e-9      # from the first pass's state
 # last run's state the drift at 35 ns is 1 to 5 kHz/ns.
 HELD = ["v(ct)", "v(xtap.gate)", "v(xtap.mir)", "v(xtap.tail)", "v(ib_tap)", "v(ib_fine)",
         "v(ib_core)", "v(ib_buf)", "v(ib_div)"]
-SETTLE = 2.0e-9
+SETTLE = 1.75e-9
 READ = 2.0e-9
 LEAD = (4.0e-9, 3.0e-9, 2.5e-9, 2.2e-9)
 MIN_PERIODS = 5
@@ -240,19 +253,20 @@ class Setting:
 
 
 def gain_first(setting):
-    """GAIN's first pass at band 32 and the preset gain, with the extreme
-    bands beside it: the first gain code, and the band models at fine 0 and
-    fine 63 (1/f^2 through band 0 and band 32, and band 32 and band 63).
-    The check pass at the first code is left to the bench's own run."""
-    codes = [(GAIN_BAND, 0, GAIN_START), (GAIN_BAND, 63, GAIN_START),
-             (0, 0, GAIN_START), (63, 63, GAIN_START)]
-    settles = [SETTLE + READ, 3 * SETTLE, 3 * SETTLE]
-    (f0, _), (f63, _), (top, _), (bottom, _) = setting.stepped("gain_first", codes, settles, GAIN_PREAMBLE)
-    return {"first": gain_rule(f0, f63, GAIN_START), "pass_first": (f0, f63),
-            "high": band_model([(0, top), (GAIN_BAND, f0)]),
-            "low": band_model([(GAIN_BAND, f63), (63, bottom)])}
-
-
+    """GAIN's first pass at band 32 and the preset gain, and band 63 beside
+    it: the first gain code, and the band models at fine 0 and fine 63.
+    Both models take the slope of 1/f^2 against the band from band 32 and
+    band 63 at fine 63, since the bank's unit is the same at every fine
+    code.  Band 63 follows by closing bits only, because an opened bit
+    settles slowly.  The check pass at the first code is left to the
+    bench's own run."""
+    codes = [(GAIN_BAND, 0, GAIN_START), (GAIN_BAND, 63, GAIN_START), (63, 63, GAIN_START)]
+    (f0, _), (f63, _), (bottom, _) = setting.stepped("gain_first", codes, [SETTLE + READ, 2 * SETTLE],
+                                                     GAIN_PREAMBLE)
+    low = band_model([(GAIN_BAND, f63), (63, bottom)])
+    slope = (bottom ** -2 - f63 ** -2) / (63 - GAIN_BAND)
+    high = band_model([(GAIN_BAND, f0), (63, (f0 ** -2 + slope * (63 - GAIN_BAND)) ** -0.5)])
+    return {"first": gain_rule(f0, f63, GAIN_START), "pass_first": (f0, f63), "high": high, "low": low}
 
 
 def gain_second(setting, first):

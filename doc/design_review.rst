@@ -565,3 +565,57 @@ concern it too.
        then settles at TRACK's gain before the reading
        (doc/notes/sequencer-calibration-slew.md).
      - l17_calibration_measures_its_gain, case β 0.45 and 2 ps.
+
+8. Tuning
+=========
+
+The tune and fine benches, the first to step every band and every fine
+code on the tank at 1.15 V, showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - An opened band bit charged its plates through a pull-up of
+       w = 0.42 um and l = 1 um, about 10 uA. After band 31 to band 32 at
+       tt the tank was still 13 MHz below its settled frequency 58 ns later,
+       so BAND, which counts 64 ns after each bit, counted an unsettled
+       tank, and a stepped bench read band 0 at fine 0 as 4.387 GHz against
+       4.411 GHz settled.
+     - major
+     - Pull-ups scaled with the bit at about 35 kohm a unit of plate and
+       the switches widened by half; the plates settle in about 10 ns and
+       the tank within 100 kHz 7.5 ns after band 31 to 32 at tt and
+       16.5 ns at slow, the rest being ct's recovery
+       (doc/notes/band_bank-open-bits.md).
+     - tune bench at every corner, with a wait after each step that opens
+       a bit.
+   * - 25
+     - GAIN assumes the fine range grows as (6 + gain). At slow it grows
+       as about (12.6 + gain) and at ss -40 °C 1.71 V as (10.7 + gain),
+       against (6.5 + gain) at tt and (6.9 + gain) at fast, so the first
+       pass from gain 8 lands short and the check moved the code by two
+       (9 then 11 at slow, 12 then 14 at ss -40 °C 1.71 V), which ends in
+       FAIL.
+     - critical
+     - GAIN_RULE's offset defaults to 9, which passes the check with a
+       move of one code or none at the three corners and both crossings.
+     - fine and tune benches at every corner (GAIN's rule on their own
+       counts), logic unit tests.
+   * - 26
+     - GAIN scales its target by the band-32 frequency over 32 × fREF
+       because the plan had the fine range growing in proportion to
+       frequency (finding L9). On the tank at 1.15 V it hardly moves with
+       the band, so at fast, where band 32 runs 5 % high, the range at the
+       band in use reads 27.4 MHz against the 25.4 MHz aimed at.
+     - minor
+     - None yet: the range stays inside 23 to 28 MHz and the largest step
+       at 442 kHz or less; the scaling is left to the next revision of the
+       logic.
+     - fine bench at fast and ff 125 °C 1.71 V (range and largest step).

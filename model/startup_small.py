@@ -22,7 +22,7 @@ DEFAULTS = {
     "fine_range_hz":    25e6,       # R8, fine range at gain 8
     "fixed_pull":       1.3,        # FIXED, in fine ranges
     "range_exponent":   0.0,        # R grows as (f_band / 32 fREF) to this power
-    "gain_offset":      6,          # OFFSET, tail units beside the gain code
+    "gain_offset":      9,          # OFFSET, tail units beside the gain code
     "drift_start_s":    0.0,
     "drift_rate_hz_s":  0.0,
     "tank_phase":       0.0,        # theta at t = 0, tank cycles

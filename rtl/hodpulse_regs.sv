@@ -136,7 +136,7 @@ module hodpulse_regs #(
             step_settle     <= 4'd4;
             gain_cycles     <= 8'd96;
             gain_target     <= 8'd39;
-            gain_offset     <= 5'd6;
+            gain_offset     <= 5'd9;
             band_fine       <= 6'd11;
             band_cycles     <= 8'd32;
             final_cycles    <= 8'd64;

@@ -61,13 +61,14 @@ def sensitivity(width, step):
     a quadratic in log Cs through log(step / width)."""
     _, middle = source_capacitance(width)
     poly = np.polyfit(np.log(middle), np.log(step / width), 2)
-    low, high = middle[0], middle[-1]
+    low, high = middle[0], 1.3 * middle[-1]
     return lambda cs: np.exp(np.polyval(poly, np.log(np.clip(cs, low, high))))
 
 
-def grade(width, step, tilt=0.0):
+def grade(width, step, tilt=0.0, scale=1.0):
     """New widths whose steps follow 1 + tilt at code 0 falling linearly to
-    1 - tilt at code 63, times one level, with the total width held."""
+    1 - tilt at code 63, times one level, with the total width scaled by
+    `scale` (1 holds it)."""
     rate = sensitivity(width, step)
     profile = 1 + tilt * (1 - 2 * np.arange(UNITS) / (UNITS - 1))
 
@@ -81,14 +82,22 @@ def grade(width, step, tilt=0.0):
             cs += FARAD_PER_UM * unit
         return np.array(result)
 
-    low, high = 0.5 * np.mean(step), 2 * np.mean(step)
+    low, high = 0.5 * np.mean(step), 2 * scale * np.mean(step)
     for _ in range(40):
         level = (low + high) / 2
-        if solve(level).sum() > width.sum():
+        if solve(level).sum() > scale * width.sum():
             high = level
         else:
             low = level
     return np.round(solve((low + high) / 2) / GRID) * GRID
+
+
+def correct(width, step, tilt=0.0):
+    """Each width scaled by its own step's miss of the profile, with the
+    total width held: a last pass on an array already near its grading."""
+    profile = 1 + tilt * (1 - 2 * np.arange(UNITS) / (UNITS - 1))
+    new = width * profile * np.mean(step) / step
+    return np.round(new * width.sum() / new.sum() / GRID) * GRID
 
 
 def unit_lines(width):
@@ -120,11 +129,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("steps", help="steps.csv of a fine bench run on the present array")
     parser.add_argument("--tilt", type=float, default=0.0, help="share added at code 0, taken at 63")
+    parser.add_argument("--scale", type=float, default=1.0, help="total width against today's")
+    parser.add_argument("--local", action="store_true",
+                        help="correct each unit by its own step instead of solving the grading")
     parser.add_argument("--write", action="store_true", help="rewrite spice/fine_pair.spice")
     args = parser.parse_args()
     text = CELL.read_text()
     old = widths(text)
-    new = grade(old, steps(args.steps), args.tilt)
+    if args.local:
+        new = correct(old, steps(args.steps), args.tilt)
+    else:
+        new = grade(old, steps(args.steps), args.tilt, args.scale)
     if not np.all(np.isfinite(new)) or np.any(new <= 0):
         raise SystemExit("fine_grading: the grading did not converge")
     print(f"total width {old.sum():.2f} -> {new.sum():.2f} um, "

@@ -30,6 +30,15 @@ def test_grading_flattens_steps_and_holds_the_total():
     assert np.ptp(after) / np.mean(after) < 0.03
 
 
+def test_grading_scale_widens_the_span():
+    width = np.full(64, 2.2)
+    step = measured(width)
+    new = fine_grading.grade(width, step, scale=1.15)
+    assert new.sum() == pytest.approx(1.15 * width.sum(), abs=0.4)
+    after = measured(new)
+    assert np.ptp(after) / np.mean(after) < 0.03
+
+
 def test_grading_tilt_sets_the_profile_and_its_sign():
     width = np.full(64, 2.2)
     step = measured(width)
@@ -38,6 +47,17 @@ def test_grading_tilt_sets_the_profile_and_its_sign():
     assert ends == pytest.approx(1.05 / 0.95, rel=0.03)
     after = measured(fine_grading.grade(width, step, tilt=-0.05))
     assert after[:4].mean() < after[-4:].mean()
+
+
+def test_local_correction_removes_one_large_unit():
+    width = fine_grading.grade(np.full(64, 2.2), measured(np.full(64, 2.2)))
+    width[0] *= 1.05
+    step = measured(width)
+    assert step[0] / np.mean(step[1:4]) > 1.04
+    new = fine_grading.correct(width, step)
+    assert new.sum() == pytest.approx(width.sum(), abs=0.4)
+    after = measured(new)
+    assert abs(after[0] / np.mean(after[1:4]) - 1) < 0.015
 
 
 def test_steps_file_short_or_garbled_fails(tmp_path):

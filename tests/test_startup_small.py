@@ -165,12 +165,12 @@ def test_band_step_grows_with_frequency():
 
 def test_gain_widens_the_fine_range_and_moves_the_band():
     model = StartupSmall()
-    assert [model.fine_range(gain) for gain in (0, 8, 15)] == pytest.approx([25e6 * 6 / 14, 25e6, 37.5e6])
+    assert [model.fine_range(gain) for gain in (0, 8, 15)] == pytest.approx([25e6 * 9 / 17, 25e6, 25e6 * 24 / 17])
     for gain in (0, 8, 15):
         span = model.frequency(BAND, 64, gain) - model.frequency(BAND, 0, gain)
         assert span == pytest.approx(-model.fine_range(gain) * 64 / 63, rel=1e-6)
     shift = model.frequency(BAND, 0, 15) - model.frequency(BAND, 0, 0)
-    assert shift == pytest.approx(-1.3 * (37.5e6 - 25e6 * 6 / 14), rel=1e-6)
+    assert shift == pytest.approx(-1.3 * 25e6 * (24 - 9) / 17, rel=1e-6)
 
 
 def test_fine_range_follows_the_tail_units():
@@ -187,7 +187,8 @@ def at_band_20_fine_40(offset_hz=0.0):
 def test_ideal_fine_known_answers():
     model = at_band_20_fine_40()
     assert model.ideal_fine(20, 8) == pytest.approx(40.0, abs=1e-9)
-    assert model.ideal_fine(20, 4) == pytest.approx(88.76, abs=1e-9)
+    # R4 = R8 13/17, so 63 (1.3 (1 - 13/17) + 40/63) 17/13 = 77.5077
+    assert model.ideal_fine(20, 4) == pytest.approx(77.50769230769, abs=1e-9)
     step = model.band_frequency(20) - model.band_frequency(21)
     assert model.ideal_fine(21, 8) == pytest.approx(40.0 - 63 * step / 25e6, abs=1e-9)
     for gain in (0, 4, 15):

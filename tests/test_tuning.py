@@ -35,10 +35,24 @@ def test_gain_holds_at_the_target_range():
     assert tuning.gain_rule(high, low, 8) == 8
 
 
-def test_gain_falls_as_the_range_doubles():
-    # (6 + g) x range is held: twice the range at 8 asks for 14 / 2 - 6 = 1
-    high, low = TARGET + 39 * COUNT_HZ, TARGET - 39 * COUNT_HZ
-    assert tuning.gain_rule(high, low, 8) == 1
+def test_gain_falls_as_the_range_grows():
+    # (OFFSET + g) x range is held: half as much range again at 8 asks for
+    # (9 + 8) / 1.5 - 9 = 2.3, and 2.2 times the range for less than 0
+    assert tuning.GAIN_OFFSET == 9
+    high, low = TARGET + 29 * COUNT_HZ, TARGET - 29 * COUNT_HZ
+    assert tuning.gain_rule(high, low, 8) == 2
+    high, low = TARGET + 43 * COUNT_HZ, TARGET - 43 * COUNT_HZ
+    with pytest.raises(ValueError, match="GAIN fails"):
+        tuning.gain_rule(high, low, 8)
+
+
+def test_register_defaults_read_from_the_logic():
+    text = "gain_cycles     <= 8'd96;\n gain_offset <= 5'd9;\n"
+    assert tuning.reset_value("gain_offset", text) == 9
+    with pytest.raises(ValueError, match="gain_target"):
+        tuning.reset_value("gain_target", text)
+    with pytest.raises(ValueError, match="2 reset values"):
+        tuning.reset_value("gain_offset", text + "gain_offset <= 5'd6;\n")
 
 
 def test_gain_target_scales_with_the_band_32_frequency():

@@ -71,7 +71,7 @@ The register map is shown below. Write-only bits read as 0, and writes to read-o
 | | | 11:8 | RW | 4 | settle count after each code change in GAIN and BAND |
 | 0x0A | GAIN_COUNT | 7:0 | RW | 96 | GAIN's count at each end of the fine array (M) |
 | | | 15:8 | RW | 39 | target fine range in counts over M at 32 × fREF (25.4 MHz) |
-| 0x0B | GAIN_RULE | 4:0 | RW | 6 | tail units of the fine pair's reference beside the gain code |
+| 0x0B | GAIN_RULE | 4:0 | RW | 9 | tail units of the fine pair's reference beside the gain code, as GAIN models the fine range growing with (units + gain) |
 | | | 13:8 | RW | 11 | fine code of the band search |
 | 0x0C | BAND_COUNT | 7:0 | RW | 32 | count for each band bit |
 | | | 15:8 | RW | 64 | final count at the chosen band |

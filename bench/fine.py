@@ -10,8 +10,6 @@ Under signoff the corner and sample come from SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.  For development, --corner
 writes its own header."""
 
-import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -22,8 +20,9 @@ import tuning  # noqa: E402
 
 CODES = 65
 KNOWN = 0.05                # each step known within 5 %
-READ = 1.5e-9               # six periods a code
-MINIMUM = 4                 # whole periods that a window must hold
+READ = 1.25e-9              # five periods a code
+SETTLE = 1.5e-9
+MINIMUM = 3                 # whole periods that a window must hold
 
 
 def step_figures(frequencies, drifts):
@@ -64,7 +63,7 @@ def run(setting):
     codes = [(band, code, gain) for code in range(CODES)]
     high, low = first["high"](band), first["low"](band)
     expected = [high - (high - low) * code / 63 for code in range(1, CODES)]
-    settles = tuning.whole_periods(tuning.lead_settles(CODES - 1), READ, expected)
+    settles = tuning.whole_periods(tuning.lead_settles(CODES - 1, settle=SETTLE), READ, expected)
     found = setting.stepped("sweep", codes, settles, read=READ, minimum=MINIMUM)
     frequencies = [frequency for frequency, _ in found]
     drifts = [drift for _, drift in found]
@@ -83,23 +82,16 @@ def run(setting):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="development run at this corner, outside signoff")
-    parser.add_argument("--dir", help="run folder for a development run")
+    parser = tuning.arguments(__doc__)
     parser.add_argument("--seed", type=int, help="development run: one mismatch sample")
     args = parser.parse_args()
-    setting = tuning.Setting("fine", args.corner, args.dir, args.seed, div2=False)
-    try:
-        printed = run(setting)
-    except (RuntimeError, ValueError, FileNotFoundError) as error:
-        print(f"fine: {error}", file=sys.stderr)
+    setting = tuning.Setting("fine", args.corner, args.dir, args.seed)
+    printed = tuning.report(setting, "fine", lambda: run(setting))
+    if printed is None:
         return 1
-    lines = [f"{name} = {value:.6g}" for name, value in printed.items()]
-    (setting.folder / "figures.txt").write_text("\n".join(lines) + "\n")
-    (setting.folder / "cpu.json").write_text(json.dumps(setting.cpu, indent=2))
-    print("\n".join(lines))
     if printed["step_error_pct"] > KNOWN * 100:
-        print(f"fine: a step is known only within {printed['step_error_pct']:.1f} %", file=sys.stderr)
+        print(f"fine: a step is known only within {printed['step_error_pct']:.1f} % of the mean step",
+              file=sys.stderr)
         return 1
     return 0
 

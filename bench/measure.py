@@ -216,6 +216,15 @@ def read_measures(text, names):
 # Crossings and frequency
 # ==============================================================================
 
+def _crossing_index(value, level, edge):
+    """Samples after which value crosses level, rising or falling; a sample
+    exactly at level counts as above it."""
+    above = value >= level
+    if edge == "rise":
+        return np.flatnonzero(~above[:-1] & above[1:])
+    return np.flatnonzero(above[:-1] & ~above[1:])
+
+
 def crossings(t, v, level, edge, window=None, minimum=1):
     """Times at which v crosses level, rising or falling, by linear interpolation.
 
@@ -225,12 +234,7 @@ def crossings(t, v, level, edge, window=None, minimum=1):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
     time, (value,) = _waveform(t, v)
     start, stop = _span(time, window)
-
-    above = value >= level
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
+    index = _crossing_index(value, level, edge)
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
@@ -261,12 +265,7 @@ def cubic_crossings(t, v, level, edge, window=None, minimum=1):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
     time, (value,) = _waveform(t, v)
     start, stop = _span(time, window)
-
-    above = value >= level
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
+    index = _crossing_index(value, level, edge)
     index = index[(index >= 1) & (index + 2 < time.size)]
     times = []
     for at in index:

@@ -3,12 +3,12 @@
 # ==============================================================================
 """Deck text for the oscillator (bias, tap_reg, dco_core, fine_pair and
 band_bank on the coil) with its next stages on the tank (the idle injector,
-div2, out_buffer with its pads' load), whose codes step from segment to
-segment as the logic's outputs would."""
+div2's input network or div2 itself, out_buffer with its pads' load), whose
+codes step from segment to segment as the logic's outputs would."""
 
-import os
-import subprocess
 from pathlib import Path
+
+from loopdeck import wrap  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,26 +24,6 @@ MAX_STEP = 5e-12            # 50 steps a 4 GHz cycle
 CODE_EDGE = 100e-12         # logic cell output edge
 CODE_OHMS = 500             # logic cell output resistance
 OUTPUT_LOAD = "50f"         # each out_buffer pad
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-
-def wrap(words, prefix="+ ", width=100):
-    lines, line = [], prefix
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line.rstrip())
-            line = prefix
-        line += word + " "
-    lines.append(line.rstrip())
-    return "\n".join(lines)
-
 
 def code_bits(band, fine, gain):
     """Levels (0 or 1) of every code bit: band and gain binary, fine a
@@ -90,21 +70,24 @@ Cwd2 d2 0 5f
 
 DIV2_INPUT = """* div2 stands as its input network: the coupling MIMs into the input
 * pair's gates, returned to vdd.  Its dividers switch at 2 and 4 GHz and
-* cost as much CPU as the whole oscillator, while they load only clk4 and d2.
+* cost a fifth of the deck's CPU, while they load only clk4 and d2.  The
+* gate is 7.2 um where the pair's is 4 um, for its Miller part: at tt,
+* band 28 and gain 8, slow at band 11 and fast at band 51 the tank then
+* runs within 0.2 MHz of the real div2.
 Xdcp tankp gdp sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 Xdcn tankn gdn sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 Xdrp vsupply gdp 0 sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
 Xdrn vsupply gdn 0 sky130_fd_pr__res_xhigh_po w=0.35 l=6.0
-Xdgp 0 gdp 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xdgn 0 gdn 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xdgp 0 gdp 0 0 sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=7.78 ps=15.6
+Xdgn 0 gdn 0 0 sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=7.78 ps=15.6
 XLdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 """
 
 
-def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="", div2=True):
+def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="", div2=False):
     """The oscillator deck.  The tank starts from a 40 mV differential kick
-    unless initial gives .ic lines of its own.  With div2 False, div2 stands
-    as its input network."""
+    unless initial gives .ic lines of its own.  div2 stands as its input
+    network unless div2 is True."""
     fine = " ".join(FINE)
     lines = [f"* {title}",
              f".include {header}",
@@ -149,25 +132,3 @@ def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run(folder, text):
-    """Run a deck in its own folder, one thread.  Returns its CPU seconds;
-    raises on any ngspice error or a missing wave.dat."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (folder / "deck.cir").write_text(text)
-    (folder / "wave.dat").unlink(missing_ok=True)
-    before = os.times()
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    after = os.times()
-    log = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if done.returncode != 0 or errors or not (folder / "wave.dat").exists():
-        raise RuntimeError(f"ngspice failed in {folder}: exit {done.returncode}, {errors[:3]}")
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system)

@@ -10,8 +10,6 @@ Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD.  For development, --corner writes its own
 header."""
 
-import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -29,7 +27,7 @@ JUMP = 6e-9                 # settle after a jump across many bands
 # tank follows ct while tap_reg recovers, so a step that opens bits waits
 # for the largest of them.  10 ns after bit 5 opens the tank is within
 # 0.3 MHz at every corner, against 100 kHz after 26 ns.
-OPEN_WAIT = (2e-9, 3e-9, 4e-9, 6e-9, 8e-9, 10e-9)
+OPEN_WAIT = (SETTLE, 3e-9, 4e-9, 6e-9, 8e-9, 10e-9)
 
 
 def wait(before, after, settle):
@@ -95,7 +93,8 @@ def sweep_codes(gain, visit):
     for fine in (0, 63):
         for band in sweep_bands(visit):
             codes.append((band, fine, gain))
-    codes.append((63, 63, gain))
+    if visit[-1] != 63:
+        codes.append((63, 63, gain))
     settles = []
     for (before, _, _), (after, _, _) in zip(codes[:-1], codes[1:]):
         step = SETTLE if abs(after - before) == 1 else JUMP
@@ -115,6 +114,8 @@ def run(setting, every=False):
     low = dict(zip(bands, values[1 + len(bands):1 + 2 * len(bands)]))
     table = {band: (high[band], low[band]) for band in bands}
     ends = {0: values[0], 63: values[-1]}
+    if len(values) != 1 + 2 * len(bands) + (visit[-1] != 63):
+        raise RuntimeError(f"{len(values)} windows read for {len(bands)} bands")
     with open(setting.folder / "tuning.csv", "w") as stream:
         stream.write("band,f_fine0_hz,f_fine63_hz\n")
         for band in bands:
@@ -129,22 +130,15 @@ def run(setting, every=False):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="development run at this corner, outside signoff")
-    parser.add_argument("--dir", help="run folder for a development run")
+    parser = tuning.arguments(__doc__)
     parser.add_argument("--every-band", action="store_true", help="all 64 bands, for the tuning curves")
+    parser.add_argument("--real-div2", action="store_true",
+                        help="development run with div2 itself on the tank, to check its stand-in")
     args = parser.parse_args()
-    setting = tuning.Setting("tune", args.corner, args.dir)
-    try:
-        printed = run(setting, args.every_band)
-    except (RuntimeError, ValueError, FileNotFoundError) as error:
-        print(f"tune: {error}", file=sys.stderr)
-        return 1
-    lines = [f"{name} = {value:.6g}" for name, value in printed.items()]
-    (setting.folder / "figures.txt").write_text("\n".join(lines) + "\n")
-    (setting.folder / "cpu.json").write_text(json.dumps(setting.cpu, indent=2))
-    print("\n".join(lines))
-    return 0
+    if args.real_div2 and not args.corner:
+        raise SystemExit("tune: --real-div2 needs --corner, since signoff's netlist holds no div2")
+    setting = tuning.Setting("tune", args.corner, args.dir, div2=args.real_div2)
+    return 0 if tuning.report(setting, "tune", lambda: run(setting, args.every_band)) else 1
 
 
 if __name__ == "__main__":

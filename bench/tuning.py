@@ -5,6 +5,8 @@
 the bands to visit, segment frequencies from averaged periods, and the two
 runs of the oscillator that every tuning measurement starts with."""
 
+import argparse
+import json
 import math
 import os
 import re
@@ -14,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopdeck  # noqa: E402
 import measure   # noqa: E402
 import oscdeck   # noqa: E402
 
@@ -194,7 +197,7 @@ class Setting:
     """Corner, models and cells of one bench run: from signoff's
     environment, or for development from --corner."""
 
-    def __init__(self, name, corner_name=None, folder=None, seed=None, div2=True):
+    def __init__(self, name, corner_name=None, folder=None, seed=None, div2=False):
         self.cpu = {}
         self.state = {}
         self.div2 = div2
@@ -240,7 +243,8 @@ class Setting:
         text = oscdeck.deck(f"{name} at {self.corner}", self.header, self.netlist, self.vdd,
                             segments, stop, save, initial, div2=self.div2)
         folder = self.folder / name
-        self.cpu[name] = oscdeck.run(folder, text)
+        (folder / "wave.dat").unlink(missing_ok=True)
+        self.cpu[name] = loopdeck.run(folder, text)
         data = measure.read_wrdata(folder / "wave.dat", save)
         last = (data["time"] >= reads[-1][0]) & (data["time"] <= reads[-1][1])
         if np.count_nonzero(last) < 2:
@@ -275,3 +279,27 @@ def gain_second(setting, first):
     codes = [(GAIN_BAND, 0, first), (GAIN_BAND, 63, first)]
     (f0, _), (f63, _) = setting.stepped("gain_check", codes, [SETTLE + READ], CHECK_PREAMBLE)
     return gain_check(first, gain_rule(f0, f63, first))
+
+
+def arguments(description):
+    """Command line of a tuning bench: the development corner and folder."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="development run at this corner, outside signoff")
+    parser.add_argument("--dir", help="run folder for a development run")
+    return parser
+
+
+def report(setting, bench, measure_bench):
+    """Print a bench's figures as name = value lines and keep them, with the
+    CPU of each run, in its run folder.  None where the bench cannot give
+    them, with the reason on stderr."""
+    try:
+        printed = measure_bench()
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return None
+    lines = [f"{name} = {value:.6g}" for name, value in printed.items()]
+    (setting.folder / "figures.txt").write_text("\n".join(lines) + "\n")
+    (setting.folder / "cpu.json").write_text(json.dumps(setting.cpu, indent=2))
+    print("\n".join(lines))
+    return printed

@@ -135,23 +135,22 @@ coupled switch, and has not been run on the cells of the tank at 1.15 V.
        margin 2.14 at slow; band 32 and gain 8 only
    * - band_bank
      - 3.64 to 4.38 GHz at tt, largest step 15 MHz at slow
-     - 3.635 to 4.345 GHz over band and fine codes, steps 12.1 to 13.1 MHz
-       near 4.0 GHz (dco), from the earlier cells
-     - the span stops 35 MHz short of 4.38 GHz and the step reached
-       14.4 MHz at slow, both on the earlier cells; at band 32 the new tank
-       moves from 3.922 GHz at tt by -5.8 % at slow and +6.1 % at fast
-       (dco, me/b2_dco_CORNER)
+     - 3.632 to 4.389 GHz over band and fine codes at GAIN's code, band
+       steps 9.0 to 15.0 MHz, the tank within 100 kHz 7.5 ns after
+       band 31 to 32 (tune, tune8_tt; band bank note)
+     - the largest step among the bands that meet 3.90 to 4.10 GHz is
+       14.9 MHz at slow, 0.1 MHz inside; band 63 at fine 63 reaches
+       3.873 GHz at fast, 27 MHz below 3.90 GHz; bit 5 needs 26 ns after it
+       opens for 100 kHz
    * - fine_pair
      - fine range 23 to 28 MHz at every corner after GAIN, steps 480 kHz
        or less and monotonic at every corner and equal within 5 % at tt,
        tails 0.15 V over saturation at gains 0, 8 and 15
-     - 25.9 MHz at gain 8, steps 457 / 370 / 360 kHz at codes 0 / 32 / 63,
-       tails 0.478 / 0.379 / 0.311 V over saturation at gains 0 / 8 / 15
-       (fine pair ends, fine3/ends_s2_tt)
-     - the first step at tt is 27 % above the last; at gain 8 the range is
-       20.5 MHz at slow and 18.5 MHz at ss -40 °C, below the window, and
-       29.9 MHz at fast, above it, until GAIN trims the gain; tails 0.183 V
-       or more everywhere; all 64 codes not run
+     - 26.31 MHz at gain 8, all 64 steps 404.0 to 416.3 kHz, 1.7 % about
+       their mean (fine, fine15_tt)
+     - largest step 445.9 kHz at ss -40 °C 1.71 V and 426.7 kHz at slow,
+       34 and 53 kHz inside 480 kHz; GAIN ends at 14 of 15 at ss -40 °C
+       1.71 V; tail headroom from the earlier array (fine pair ends)
    * - ref_rx and injector
      - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre), drive 0.15 V or
        more, null inside the pulse, 0.7 ps of disturbance at the null
@@ -369,9 +368,79 @@ Only band 32 and gain 8 were run, and mismatch was not run.
 3.4 Fine pair
 -------------
 
-The table gives the fine pair ends testbench (schematic, bench/fine_ends.py,
-runs fine3/ends_s2_tt, fine3/ends_s1_CORNER and fine3/ends_s2_fast_hot) with
-tap_reg, the LVT dco_core and the bias on transistors at band 32. Each gain
+The fine bench (bench/fine.py) steps every fine code from 0 to 64 at the
+band nearest 4.0 GHz and at the gain code that GAIN picks, in one
+transient of the oscillator (bias, tap_reg, dco_core, fine_pair and
+band_bank on transistors, with the idle injector, out_buffer and div2's
+input network on the tank). Each step is the difference of mean
+frequencies over five periods, from crossings interpolated by a cubic,
+after a settle of 1.5 ns that is longer for the first four steps. The
+bench computes GAIN's code from its own counts at band 32 with the
+logic's rule and register defaults, and it fails unless every step is
+known within 5 %, from the change of drift between the step's two windows.
+The table gives the development runs fine15_CORNER (schematic). The units
+are graded from measured single steps (doc/notes/fine_pair-grading-raised-tank.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain code (first pass)
+     - Band
+     - Range
+     - Largest step (code)
+     - Smallest step (code)
+     - Spread about the mean
+   * - tt
+     - 8 (8)
+     - 28
+     - 26.31 MHz
+     - 416.3 kHz (39)
+     - 404.0 kHz (1)
+     - 1.7 %
+   * - slow
+     - 11 (10)
+     - 11
+     - 26.40 MHz
+     - 426.7 kHz (57)
+     - 383.2 kHz (0)
+     - 7.1 %
+   * - fast
+     - 7 (7)
+     - 51
+     - 25.62 MHz
+     - 407.7 kHz (40)
+     - 378.3 kHz (0)
+     - 5.5 %
+   * - ss -40 °C 1.71 V
+     - 14 (13)
+     - 12
+     - 26.13 MHz
+     - 445.9 kHz (63)
+     - 361.3 kHz (0)
+     - 11.5 %
+   * - ff 125 °C 1.71 V
+     - 7 (6)
+     - 48
+     - 26.47 MHz
+     - 423.0 kHz (60)
+     - 384.3 kHz (0)
+     - 7.1 %
+
+Every step is positive and within the plan's 480 kHz, and the range lies
+inside 23 to 28 MHz at every corner and crossing. The steps at tt are equal
+within 1.7 %. At slow and ss -40 °C 1.71 V they rise along the code, where
+the grading's tilt of 2 % down the code does not reach. The fine bench in
+sign-off adds five mismatch samples at each corner. GAIN's check moved the
+code up by one at slow and at both crossings and left it at tt and fast,
+and at ss -40 °C 1.71 V GAIN ends one code below the top of the 4-bit
+trim.
+
+The table below gives the fine pair ends testbench on the array and band
+bank before this grading (schematic, bench/fine_ends.py, runs
+fine3/ends_s2_tt, fine3/ends_s1_CORNER and fine3/ends_s2_fast_hot) with
+tap_reg, the LVT dco_core and the bias on transistors at band 32. It gives
+pair B's tail headroom, which the fine bench does not read. Each gain
 code is held for 90 ns and read at the end of its hold, and the run fails
 unless ct has settled there. Tail headroom is the window's mean vds less
 vdsat of the weaker of pair B's two tails at gains 0, 8 and 15, read at fine
@@ -405,11 +474,8 @@ code 0. Steps are at gain 8.
      - 540 / 466 / 428 kHz
      - 0.477 / 0.349 / 0.269 V
 
-Every step read is positive, and the tails keep 0.183 V or more everywhere.
-At gain 8, before GAIN's trim, the range and the first step lie above the
-plan's window at fast and ff 125 °C 1.71 V and the range below it at slow
-and ss -40 °C 1.71 V. The gain codes that GAIN picks and the testbench of
-all 64 codes were not run.
+The tails keep 0.183 V or more everywhere. The ends testbench was not run
+on the present array and band bank.
 
 3.5 Injector
 ------------
@@ -538,6 +604,71 @@ ss -40 °C 1.71 V. div2 was not driven from the oscillator, and ib_div was
 not taken from the bias. out_buffer swings at least as far as the earlier
 cell at every corner, 0.788 V at its lowest (ff 125 °C 1.71 V, 4.1 GHz,
 0.5 V), with its duty cycle within 49.9 to 50.0 %.
+
+3.7 Tuning
+----------
+
+The tune bench (bench/tune.py) steps the oscillator with its next stages
+on the tank (the idle injector and out_buffer on transistors, and div2's
+input network, whose gate load puts the tank within 0.2 MHz of div2 itself
+at tt, slow and fast) through band 0 at fine 0, every band whose fine
+range meets 3.90 to 4.10 GHz and two beside them, at fine 0 and then at
+fine 63, and band 63 at fine 63, at the gain code that GAIN picks. A step
+that opens band bits waits for the largest bit it opens (up to 10 ns for
+bit 5). The table gives the development runs tune8_CORNER (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain code
+     - Band 0, fine 0
+     - Band 63, fine 63
+     - Bands meeting 3.90 to 4.10 GHz
+     - Least fine range
+     - Largest band step (band)
+     - Least overlap
+     - Fine range over band step
+   * - tt
+     - 8
+     - 4.389 GHz
+     - 3.632 GHz
+     - 19 to 38
+     - 24.78 MHz
+     - 12.77 MHz (19)
+     - 13.82 MHz
+     - 1.94
+   * - slow
+     - 11
+     - 4.174 GHz
+     - 3.413 GHz
+     - 4 to 19
+     - 25.24 MHz
+     - 15.07 MHz (7)
+     - 11.25 MHz
+     - 1.68
+   * - fast
+     - 7
+     - 4.619 GHz
+     - 3.873 GHz
+     - 40 to 62
+     - 24.10 MHz
+     - 10.41 MHz (40)
+     - 15.15 MHz
+     - 2.32
+
+The output covers 3.90 to 4.10 GHz at every corner, with 74 MHz to spare
+above 4.10 GHz at slow and 27 MHz below 3.90 GHz at fast, and the fine
+range is at least 1.68 times the largest band step, at slow. The band step
+read after a step that opens bits carries up to about 0.2 MHz of the
+settling left in the band before it (15.07 MHz at slow against 14.9 MHz
+settled, doc/notes/band_bank-open-bits.md), so the ratio is read low.
+The figure gives every band at fine 0 and 63 at the three corners (make
+tuning-curves, runs build/tuning-curves/CORNER with div2 itself on the tank,
+schematic), with the output window shaded.
+
+.. image:: tuning_curves.png
+   :width: 90%
 
 4. Closed loop
 ==============

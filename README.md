@@ -25,14 +25,14 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 
 | quantity | figure at tt | run | limit |
 |---|---|---|---|
-| tuning span over band and fine codes | 3.635 to 4.345 GHz, earlier cells (tank at vdd), not run on the new cells | bench/dco.cir | 3.90 to 4.10 GHz |
-| band step near 4.0 GHz | 12.1 to 13.1 MHz, earlier cells (tank at vdd), not run on the new cells | bench/dco.cir | |
-| free-running frequency at band 32, fine 32, gain 8 | 3.922 GHz | bench/dco.cir, me/b2_dco_tt | |
-| DCO amplitude at band 32 | 0.815 V differential peak, trough 0.745 V | bench/dco.cir, me/b2_dco_tt | 0.5 to 1.1 V (plan) |
-| start-up margin at band 32 | 2.96 | bench/dco_margin.cir, me/b2_dco_margin_tt | 2 at slow (plan) |
-| centre tap ct | 1.156 V against 1.152 V, pass device 0.426 V over saturation | bench/tap_reg.py, core/final/tap_reg_tt | 1.09 to 1.21 V (plan) |
-| fine range at band 32, gain 8 | 25.9 MHz | bench/fine_ends.py, fine3/ends_s2_tt | at least 1.5 band steps |
-| fine step | 457, 370 and 360 kHz at codes 0, 32 and 63, each step read positive (all 64 codes not run) | bench/fine_ends.py, fine3/ends_s2_tt | at most 500 kHz, monotonic |
+| output span over band and fine codes, at GAIN's code | 3.632 to 4.389 GHz; 3.413 to 4.174 GHz at slow, 3.873 to 4.619 GHz at fast | tune bench, development runs tune8_CORNER | 3.90 to 4.10 GHz at every corner |
+| bands whose fine range meets 3.90 to 4.10 GHz | 19 to 38, least overlap 13.8 MHz, largest band step 12.8 MHz; at slow bands 4 to 19, 11.2 MHz of overlap and a 15.1 MHz step | tune bench, tune8_CORNER | overlap 0 MHz or more |
+| fine range over the largest band step | 1.94 (1.68 at slow, 2.32 at fast) | tune bench, tune8_CORNER | 1.5 or more |
+| fine step over all 64 codes, at GAIN's code (8) and band 28 | 404.0 to 416.3 kHz, 1.7 % about the mean; 426.7 kHz at most over the three corners | fine bench, fine15_CORNER | at most 500 kHz, monotonic |
+| band 32 at fine 0 and fine 63, gain 8 | 3.9687 and 3.9433 GHz | tune bench, tune8_tt | |
+| DCO amplitude at band 32, fine 32, gain 8 | 0.754 V differential peak | bench/dco.cir on the reworked band bank (band bank note) | 0.5 to 1.1 V (plan) |
+| start-up margin at band 32 | 2.73 (2.03 at slow) | bench/dco_margin.cir on the reworked band bank (band bank note) | 2 at slow (plan) |
+| centre tap ct | 1.156 V against 1.152 V, pass device 0.426 V over saturation, before the band bank's rework | bench/tap_reg.py, core/final/tap_reg_tt | 1.09 to 1.21 V (plan) |
 | injection ratio at width 0 | 0.296 (6.98 MHz), null 0.7 ps early of the 74.7 ps pulse's centre, spur at the null -49.2 dBc | bench/injection_beta.py, inj3/w_tt | 4 to 12.5 MHz |
 | analog power, sum of block testbenches | about 16.2 mW, of which 2.4 mW (div16, ref_rx with the injector, bbpd) from the earlier cells | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
@@ -61,6 +61,8 @@ The tests and the whole sign-off run, as CI runs them:
 
 `make test` runs the unit tests alone (measurement code, logic tests in cocotb on Icarus, the reset test and a Yosys synthesis check). Development benches of single blocks run through `python3 bench/corner.py bench/NAME.cir --corner tt`.
 
+The tune and fine benches run alone at one corner with `make tune CORNER=tt` and `make fine CORNER=tt` (about 4 CPU-minutes each). `make tuning-curves` steps every band at fine 0 and 63 at tt, slow and fast and redraws doc/tuning_curves.png.
+
 ## 4. Layout of the repository
 
 | folder | contents |
@@ -70,6 +72,6 @@ The tests and the whole sign-off run, as CI runs them:
 | rtl/ | control logic |
 | model/ | phase and start-up models of the logic tests |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| sizing/ | gm/ID and delay table generator and its tables |
+| sizing/ | gm/ID and delay table generator and its tables, and the fine array's grading script |
 | doc/ | datasheet, design review table, design notes |
 | tests/ | unit tests, logic tests, test cases |

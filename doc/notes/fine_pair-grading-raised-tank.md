@@ -8,17 +8,17 @@ A unit moves the tank by (gm/2ω)²·ΔC/Cs² in the small-signal picture, so un
 
 ## The grading
 
-The profile is flat at tt with a tilt of 2 % down the code. At fast the late steps run about 9 % above tt's relative to the early ones and at slow about 4 %, so the tilt evens the largest step over the corners. Two passes from fine4_tt and fine6_tt gave units of 1.37 to 3.77 um (l = 0.35) with the total width unchanged. The first solved pass left the first unit 4 % large, which the smooth fit cannot see, and the local pass removed it.
+The profile is flat at tt with a tilt of 2 % down the code. At fast the late steps run about 9 % above tt's relative to the early ones and at slow about 4 %, so the tilt evens the largest step over the corners. Two passes from fine4_tt and fine6_tt (on the band bank before its rework) gave units of 1.37 to 3.77 um (l = 0.35) with the total width unchanged. The first solved pass left the first unit 4 % large, which the smooth fit cannot see, and the local pass removed it.
 
-| corner | gain code | band | range (MHz) | largest step (kHz) | smallest step (kHz) | spread about the mean |
+| corner | gain code (first pass) | band | range (MHz) | largest step (kHz) | smallest step (kHz) | spread about the mean |
 |---|---|---|---|---|---|---|
-| tt | 8 | 33 | 25.41 | 406.2 | 389.3 | 2.3 % |
-| slow | 11 | 15 | 25.12 | 402.3 | 385.9 | 2.5 % |
-| fast | 8 | 58 | 27.43 | 436.3 | 403.6 | 5.8 % |
-| ss -40 °C 1.71 V | 14 | 16 | 25.61 | 418.4 | 377.7 | 5.6 % |
-| ff 125 °C 1.71 V | 8 | 55 | 27.66 | 442.4 | 401.4 | 7.1 % |
+| tt | 8 (8) | 28 | 26.31 | 416.3 | 404.0 | 1.7 % |
+| slow | 11 (10) | 11 | 26.40 | 426.7 | 383.2 | 7.1 % |
+| fast | 7 (7) | 51 | 25.62 | 407.7 | 378.3 | 5.5 % |
+| ss -40 °C 1.71 V | 14 (13) | 12 | 26.13 | 445.9 | 361.3 | 11.5 % |
+| ff 125 °C 1.71 V | 7 (6) | 48 | 26.47 | 423.0 | 384.3 | 7.1 % |
 
-These are the development runs fine10_CORNER, schematic, with band_bank as it stood during the band bank's rework. Every step is positive, and each is known within 3 % by the bench's own estimate. The 4-bit gain trim reaches the range at both crossings, with one code to spare at ss -40 °C 1.71 V (code 14 of 15).
+These are the development runs fine15_CORNER, schematic, on the reworked band bank and with GAIN_RULE's offset at 9. Every step is positive, and each is known within 3.4 % of the mean step by the bench's own estimate. The grading was solved on the band bank before its rework, where slow's steps were flat (2.5 % about the mean at band 15). On the reworked bank slow runs at band 11 and its steps rise by 11 % from code 0 to code 63, and at ss -40 °C 1.71 V by 23 %, so the largest step over the corners and crossings is 445.9 kHz, 34 kHz inside the plan's 480 kHz. A steeper tilt would trade tt's equality for the crossings' largest step and was not tried. The 4-bit gain trim reaches the range at both crossings, with one code to spare at ss -40 °C 1.71 V (code 14 of 15).
 
 A trial with the total width 15 % larger, meant to bring tt's gain code down and give ss -40 °C more room, raised the range at gain 8 by only 4.5 %, and the solved grading, extrapolated past the measured Cs, left tt's steps 6.7 % apart. It was dropped.
 

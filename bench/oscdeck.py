@@ -8,7 +8,7 @@ codes step from segment to segment as the logic's outputs would."""
 
 from pathlib import Path
 
-from loopdeck import wrap  # noqa: F401
+from loopdeck import kick, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,6 +24,7 @@ MAX_STEP = 5e-12            # 50 steps a 4 GHz cycle
 CODE_EDGE = 100e-12         # logic cell output edge
 CODE_OHMS = 500             # logic cell output resistance
 OUTPUT_LOAD = "50f"         # each out_buffer pad
+KICK = 0.1e-9               # charge into the tank that starts it
 
 def code_bits(band, fine, gain):
     """Levels (0 or 1) of every code bit: band and gain binary, fine a
@@ -85,9 +86,9 @@ XLdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=1
 
 
 def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="", div2=False):
-    """The oscillator deck.  The tank starts from a 40 mV differential kick
-    unless initial gives .ic lines of its own.  div2 stands as its input
-    network unless div2 is True."""
+    """The oscillator deck.  A charge into the tank starts it from the
+    operating point, with initial's .ic lines if any.  div2 stands as its
+    input network unless div2 is True."""
     fine = " ".join(FINE)
     lines = [f"* {title}",
              f".include {header}",
@@ -117,7 +118,8 @@ def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="
              "Cwtap ib_tap 0 10f",
              "",
              code_drivers(segments, vdd)]
-    lines += list(initial) or [".ic v(tankp)={0.64*vdd+0.02} v(tankn)={0.64*vdd-0.02}"]
+    lines.append(kick(KICK))
+    lines += list(initial)
     lines.append(extra)
     vectors = " ".join(save)
     lines += [".options method=trap klu",

@@ -236,10 +236,14 @@ class Setting:
         stop = reads[-1][1]
         segments = [(start, *code) for start, code in zip(starts, codes)]
         save = ["v(tankp)", "v(tankn)"] + HELD
+        # No .ic holds the tank nodes.  Held at 0.64 of vdd through the coil,
+        # they fix ct against tap_reg's own offset, and in some mismatch
+        # samples its amplifier then rails in the operating point and ct
+        # starts near 1.6 V, about 100 ns from its target.
         initial = ()
         if self.state:
             held = " ".join(f"{node}={value:.5f}" for node, value in self.state.items())
-            initial = [f".ic v(tankp)={{0.64*vdd+0.02}} v(tankn)={{0.64*vdd-0.02}} {held}"]
+            initial = [f".ic {held}"]
         text = oscdeck.deck(f"{name} at {self.corner}", self.header, self.netlist, self.vdd,
                             segments, stop, save, initial, div2=self.div2)
         folder = self.folder / name

@@ -135,9 +135,9 @@ coupled switch, and has not been run on the cells of the tank at 1.15 V.
        margin 2.14 at slow; band 32 and gain 8 only
    * - band_bank
      - 3.64 to 4.38 GHz at tt, largest step 15 MHz at slow
-     - 3.632 to 4.389 GHz over band and fine codes at GAIN's code, band
+     - 3.632 to 4.388 GHz over band and fine codes at GAIN's code, band
        steps 9.0 to 15.0 MHz, the tank within 100 kHz 7.5 ns after
-       band 31 to 32 (tune, tune8_tt; band bank note)
+       band 31 to 32 (tune, tune10_tt; band bank note)
      - the largest step among the bands that meet 3.90 to 4.10 GHz is
        14.9 MHz at slow, 0.1 MHz inside; band 63 at fine 63 reaches
        3.873 GHz at fast, 27 MHz below 3.90 GHz; bit 5 needs 26 ns after it
@@ -146,10 +146,10 @@ coupled switch, and has not been run on the cells of the tank at 1.15 V.
      - fine range 23 to 28 MHz at every corner after GAIN, steps 480 kHz
        or less and monotonic at every corner and equal within 5 % at tt,
        tails 0.15 V over saturation at gains 0, 8 and 15
-     - 26.31 MHz at gain 8, all 64 steps 404.0 to 416.3 kHz, 1.7 % about
-       their mean (fine, fine15_tt)
-     - largest step 445.9 kHz at ss -40 °C 1.71 V and 426.7 kHz at slow,
-       34 and 53 kHz inside 480 kHz; GAIN ends at 14 of 15 at ss -40 °C
+     - 26.32 MHz at gain 8, all 64 steps 398.0 to 415.2 kHz, 3.2 % about
+       their mean (fine, fine16_tt)
+     - largest step 445.9 kHz at ss -40 °C 1.71 V and 426.3 kHz at slow,
+       34 and 54 kHz inside 480 kHz; GAIN ends at 14 of 15 at ss -40 °C
        1.71 V; tail headroom from the earlier array (fine pair ends)
    * - ref_rx and injector
      - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre), drive 0.15 V or
@@ -378,8 +378,11 @@ after a settle of 1.5 ns that is longer for the first four steps. The
 bench computes GAIN's code from its own counts at band 32 with the
 logic's rule and register defaults, and it fails unless every step is
 known within 5 %, from the change of drift between the step's two windows.
-The table gives the development runs fine15_CORNER (schematic). The units
-are graded from measured single steps (doc/notes/fine_pair-grading-raised-tank.md).
+The table gives the development runs fine16_tt and fine17_CORNER at the
+corners and fine15_CORNER at the crossings, the latter with the tank
+started from an .ic (doc/notes/tuning-bench-operating-point.md), all
+schematic. The units are graded from measured single steps
+(doc/notes/fine_pair-grading-raised-tank.md).
 
 .. list-table::
    :header-rows: 1
@@ -392,26 +395,26 @@ are graded from measured single steps (doc/notes/fine_pair-grading-raised-tank.m
      - Smallest step (code)
      - Spread about the mean
    * - tt
-     - 8 (8)
+     - 8 (7)
      - 28
-     - 26.31 MHz
-     - 416.3 kHz (39)
-     - 404.0 kHz (1)
-     - 1.7 %
+     - 26.32 MHz
+     - 415.2 kHz (40)
+     - 398.0 kHz (0)
+     - 3.2 %
    * - slow
      - 11 (10)
      - 11
      - 26.40 MHz
-     - 426.7 kHz (57)
-     - 383.2 kHz (0)
-     - 7.1 %
+     - 426.3 kHz (60)
+     - 382.6 kHz (0)
+     - 7.3 %
    * - fast
      - 7 (7)
      - 51
-     - 25.62 MHz
-     - 407.7 kHz (40)
-     - 378.3 kHz (0)
-     - 5.5 %
+     - 25.63 MHz
+     - 407.2 kHz (39)
+     - 381.5 kHz (0)
+     - 4.7 %
    * - ss -40 °C 1.71 V
      - 14 (13)
      - 12
@@ -429,10 +432,11 @@ are graded from measured single steps (doc/notes/fine_pair-grading-raised-tank.m
 
 Every step is positive and within the plan's 480 kHz, and the range lies
 inside 23 to 28 MHz at every corner and crossing. The steps at tt are equal
-within 1.7 %. At slow and ss -40 °C 1.71 V they rise along the code, where
+within 3.2 %. At slow and ss -40 °C 1.71 V they rise along the code, where
 the grading's tilt of 2 % down the code does not reach. The fine bench in
-sign-off adds five mismatch samples at each corner. GAIN's check moved the
-code up by one at slow and at both crossings and left it at tt and fast,
+sign-off runs five mismatch samples at tt (403.9 to 416.1 kHz and gain
+codes 7 and 8 in signoff sim). GAIN's check moved the code up by one at
+tt, slow and both crossings and left it at fast,
 and at ss -40 °C 1.71 V GAIN ends one code below the top of the 4-bit
 trim.
 
@@ -615,7 +619,8 @@ at tt, slow and fast) through band 0 at fine 0, every band whose fine
 range meets 3.90 to 4.10 GHz and two beside them, at fine 0 and then at
 fine 63, and band 63 at fine 63, at the gain code that GAIN picks. A step
 that opens band bits waits for the largest bit it opens (up to 10 ns for
-bit 5). The table gives the development runs tune8_CORNER (schematic).
+bit 5). The table gives the development runs tune10_tt and tune11_CORNER
+(schematic).
 
 .. list-table::
    :header-rows: 1
@@ -631,10 +636,10 @@ bit 5). The table gives the development runs tune8_CORNER (schematic).
      - Fine range over band step
    * - tt
      - 8
-     - 4.389 GHz
+     - 4.388 GHz
      - 3.632 GHz
      - 19 to 38
-     - 24.78 MHz
+     - 24.75 MHz
      - 12.77 MHz (19)
      - 13.82 MHz
      - 1.94
@@ -643,9 +648,9 @@ bit 5). The table gives the development runs tune8_CORNER (schematic).
      - 4.174 GHz
      - 3.413 GHz
      - 4 to 19
-     - 25.24 MHz
-     - 15.07 MHz (7)
-     - 11.25 MHz
+     - 25.25 MHz
+     - 15.06 MHz (7)
+     - 11.26 MHz
      - 1.68
    * - fast
      - 7
@@ -653,16 +658,21 @@ bit 5). The table gives the development runs tune8_CORNER (schematic).
      - 3.873 GHz
      - 40 to 62
      - 24.10 MHz
-     - 10.41 MHz (40)
+     - 10.45 MHz (40)
      - 15.15 MHz
-     - 2.32
+     - 2.31
 
 The output covers 3.90 to 4.10 GHz at every corner, with 74 MHz to spare
 above 4.10 GHz at slow and 27 MHz below 3.90 GHz at fast, and the fine
 range is at least 1.68 times the largest band step, at slow. The band step
 read after a step that opens bits carries up to about 0.2 MHz of the
-settling left in the band before it (15.07 MHz at slow against 14.9 MHz
+settling left in the band before it (15.06 MHz at slow against 14.9 MHz
 settled, doc/notes/band_bank-open-bits.md), so the ratio is read low.
+At the crossings (development runs tune9_slow_cold and tune8_fast_hot,
+outside sign-off, with the tank started from an .ic) GAIN picks 14 and 7, the output spans 3.425 to 4.209 GHz
+and 3.850 to 4.566 GHz, and the ratio is 1.55 and 2.46. At ss -40 °C
+1.71 V the largest band step reads 15.90 MHz (band 7), above the plan's
+15 MHz, and the ratio keeps only 3 % over 1.5.
 The figure gives every band at fine 0 and 63 at the three corners (make
 tuning-curves, runs build/tuning-curves/CORNER with div2 itself on the tank,
 schematic), with the output window shaded.

@@ -25,11 +25,11 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 
 | quantity | figure at tt | run | limit |
 |---|---|---|---|
-| output span over band and fine codes, at GAIN's code | 3.632 to 4.389 GHz; 3.413 to 4.174 GHz at slow, 3.873 to 4.619 GHz at fast | tune bench, development runs tune8_CORNER | 3.90 to 4.10 GHz at every corner |
-| bands whose fine range meets 3.90 to 4.10 GHz | 19 to 38, least overlap 13.8 MHz, largest band step 12.8 MHz; at slow bands 4 to 19, 11.2 MHz of overlap and a 15.1 MHz step | tune bench, tune8_CORNER | overlap 0 MHz or more |
-| fine range over the largest band step | 1.94 (1.68 at slow, 2.32 at fast) | tune bench, tune8_CORNER | 1.5 or more |
-| fine step over all 64 codes, at GAIN's code (8) and band 28 | 404.0 to 416.3 kHz, 1.7 % about the mean; 426.7 kHz at most over the three corners | fine bench, fine15_CORNER | at most 500 kHz, monotonic |
-| band 32 at fine 0 and fine 63, gain 8 | 3.9687 and 3.9433 GHz | tune bench, tune8_tt | |
+| output span over band and fine codes, at GAIN's code | 3.632 to 4.388 GHz; 3.413 to 4.174 GHz at slow, 3.873 to 4.619 GHz at fast | tune bench, development runs tune10_tt and tune11_CORNER | 3.90 to 4.10 GHz at every corner |
+| bands whose fine range meets 3.90 to 4.10 GHz | 19 to 38, least overlap 13.8 MHz, largest band step 12.8 MHz; at slow bands 4 to 19, 11.2 MHz of overlap and a 15.1 MHz step | tune bench, tune10_tt and tune11_slow | overlap 0 MHz or more |
+| fine range over the largest band step | 1.94 (1.68 at slow, 2.31 at fast) | tune bench, tune10_tt and tune11_CORNER | 1.5 or more |
+| fine step over all 64 codes, at GAIN's code (8) and band 28 | 398.0 to 415.2 kHz, 3.2 % about the mean; 426.3 kHz at most over the three corners | fine bench, fine16_tt and fine17_CORNER | at most 500 kHz, monotonic |
+| band 32 at fine 0 and fine 63, gain 8 | 3.9687 and 3.9433 GHz | tune bench, tune8_tt (tank started from an .ic) | |
 | DCO amplitude at band 32, fine 32, gain 8 | 0.754 V differential peak | bench/dco.cir on the reworked band bank (band bank note) | 0.5 to 1.1 V (plan) |
 | start-up margin at band 32 | 2.73 (2.03 at slow) | bench/dco_margin.cir on the reworked band bank (band bank note) | 2 at slow (plan) |
 | centre tap ct | 1.156 V against 1.152 V, pass device 0.426 V over saturation, before the band bank's rework | bench/tap_reg.py, core/final/tap_reg_tt | 1.09 to 1.21 V (plan) |

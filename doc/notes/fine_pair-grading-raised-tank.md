@@ -18,7 +18,7 @@ The profile is flat at tt with a tilt of 2 % down the code. At fast the late ste
 | ss -40 °C 1.71 V | 14 (13) | 12 | 26.13 | 445.9 | 361.3 | 11.5 % |
 | ff 125 °C 1.71 V | 7 (6) | 48 | 26.47 | 423.0 | 384.3 | 7.1 % |
 
-These are the development runs fine15_CORNER, schematic, on the reworked band bank and with GAIN_RULE's offset at 9. Every step is positive, and each is known within 3.4 % of the mean step by the bench's own estimate. The grading was solved on the band bank before its rework, where slow's steps were flat (2.5 % about the mean at band 15). On the reworked bank slow runs at band 11 and its steps rise by 11 % from code 0 to code 63, and at ss -40 °C 1.71 V by 23 %, so the largest step over the corners and crossings is 445.9 kHz, 34 kHz inside the plan's 480 kHz. A steeper tilt would trade tt's equality for the crossings' largest step and was not tried. The 4-bit gain trim reaches the range at both crossings, with one code to spare at ss -40 °C 1.71 V (code 14 of 15).
+These are the development runs fine15_CORNER, schematic, with the tank started from an .ic (doc/notes/tuning-bench-operating-point.md), on the reworked band bank and with GAIN_RULE's offset at 9. Every step is positive, and each is known within 3.4 % of the mean step by the bench's own estimate. The grading was solved on the band bank before its rework, where slow's steps were flat (2.5 % about the mean at band 15). On the reworked bank slow runs at band 11 and its steps rise by 11 % from code 0 to code 63, and at ss -40 °C 1.71 V by 23 %, so the largest step over the corners and crossings is 445.9 kHz, 34 kHz inside the plan's 480 kHz. A steeper tilt would trade tt's equality for the crossings' largest step and was not tried. The 4-bit gain trim reaches the range at both crossings, with one code to spare at ss -40 °C 1.71 V (code 14 of 15).
 
 A trial with the total width 15 % larger, meant to bring tt's gain code down and give ss -40 °C more room, raised the range at gain 8 by only 4.5 %, and the solved grading, extrapolated past the measured Cs, left tt's steps 6.7 % apart. It was dropped.
 

@@ -611,11 +611,13 @@ code on the tank at 1.15 V, showed the faults below.
    * - 26
      - GAIN scales its target by the band-32 frequency over 32 × fREF
        because the plan had the fine range growing in proportion to
-       frequency (finding L9). On the tank at 1.15 V it hardly moves with
-       the band, so at fast, where band 32 runs 5 % high, the range at the
-       band in use reads 27.4 MHz against the 25.4 MHz aimed at.
+       frequency (finding L9). On the tank at 1.15 V it moves less than
+       that with the band. On the band bank before its rework, at fast,
+       where band 32 ran 5 % high, the range at the band in use read
+       27.4 MHz against the 25.4 MHz aimed at; on the reworked bank it
+       reads 25.6 MHz there and 26.4 MHz at slow.
      - minor
      - None yet: the range stays inside 23 to 28 MHz and the largest step
-       at 442 kHz or less; the scaling is left to the next revision of the
+       at 446 kHz or less; the scaling is left to the next revision of the
        logic.
-     - fine bench at fast and ff 125 °C 1.71 V (range and largest step).
+     - fine bench at the corners and crossings (range and largest step).

@@ -38,8 +38,8 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
 | logic, cold start to LOCKED around the unit tests' start-up model (not the fitted phase-domain model) | 17.3 to 18.7 us over the reference, target and divider-phase sweeps, calibration under 0.5 LSB | make logic-test | 20 us (judged by the model bench) |
-| closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 1.8 ps worst phase error, -6.2 ppm, lock asserted, settled 2.46 LSB below the code for 32 × fREF and 9.2 ps early of the pulse's null, 16.5 min of CPU | loop bench, development run loop3/tt_align50 (settling run) | ±12.5 ps, 10 ppm |
-| closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 9.1 ps worst phase error, the tank 8.7 ps early of the pulse's null, step corrected with the right sign, β 0.223 (5.0 MHz), spur -39.9 dBc, 16.1 mW analog, 0.82 V amplitude, 7.3 min of CPU | loop bench, development run loop3/tt_align50 (transistor run) | locked, -40 dBc, 22 mW |
+| closed loop, settling run: oscillator and dividers as stand-ins fitted to the transistors, every other block on transistors, logic in d_cosim | locked, 2.9 ps worst phase error, -4.3 ppm, lock asserted, settled 1.44 LSB below the code for 32 × fREF and 6.7 ps early of the pulse's null, 17.0 min of CPU | loop bench, clean-clone CI of the tuning rows' commit (settling run) | ±12.5 ps, 10 ppm |
+| closed loop, transistor run: every block on transistors, logic in d_cosim, twelve reference cycles | 32 tank cycles and one div32r edge in each steady cycle, 6.0 ps worst phase error, the tank 6.1 ps early of the pulse's null, step corrected with the right sign, β 0.263, spur -41.2 dBc, 16.1 mW analog, 0.78 V amplitude, 7.8 min of CPU | loop bench, clean-clone CI of the tuning rows' commit (transistor run) | locked, -40 dBc, 22 mW |
 
 The loop bench runs the two runs that the specification allows in place of a closed loop on transistors that would take over 30 minutes a corner (doc/notes/loop-two-run.md). The whole transistor loop of the first cut took 96 minutes of CPU for 1.2 us at tt (doc/notes/loop-run-cost.md) and stays a make target. The loop bench aims the tank 8 ps early of the pulse's null, the tank phase at which a pulse corrects nothing, which it reads on the transistors at each corner (doc/notes/loop-null-aim.md). That margin was set for the earlier coupled switch. With the native switch the transistor run held at the null gives -50.9 dBc against the -39.9 dBc of the 8 ps aim (doc/notes/loop-raised-tank.md, section 7). At slow and fast the loop does not lock yet, for the reasons given in signoff/pending.
 

@@ -146,9 +146,11 @@ def deck(title, header, netlist, vdd, tstop, ref_edges, kick_time, codes=None, c
 
 def run(folder, text, wave=True):
     """Run a deck in its own folder, one thread; fail on any ngspice error,
-    and, with wave, where it wrote no wave.dat."""
+    and, with wave, where it wrote no wave.dat (an earlier run's is removed
+    first, so it cannot stand in)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wave.dat").unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     (folder / "deck.cir").write_text(text)
     before = os.times()

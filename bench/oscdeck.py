@@ -6,11 +6,7 @@ band_bank on the coil) with its next stages on the tank (the idle injector,
 div2's input network or div2 itself, out_buffer with its pads' load), whose
 codes step from segment to segment as the logic's outputs would."""
 
-from pathlib import Path
-
 from loopdeck import kick, wrap
-
-ROOT = Path(__file__).resolve().parent.parent
 
 OSCILLATOR = ["bias", "tap_reg", "dco_core", "fine_pair", "band_bank"]
 LOADS = ["injector", "div2", "out_buffer"]
@@ -85,7 +81,7 @@ XLdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 ad=1.45 as=1.45 pd=1
 """
 
 
-def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="", div2=False):
+def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), div2=False):
     """The oscillator deck.  A charge into the tank starts it from the
     operating point, with initial's .ic lines if any.  div2 stands as its
     input network unless div2 is True."""
@@ -120,7 +116,6 @@ def deck(title, header, netlist, vdd, segments, tstop, save, initial=(), extra="
              code_drivers(segments, vdd)]
     lines.append(kick(KICK))
     lines += list(initial)
-    lines.append(extra)
     vectors = " ".join(save)
     lines += [".options method=trap klu",
               f".tran {MAX_STEP:.3e} {tstop:.6e} 0 {MAX_STEP:.3e}",

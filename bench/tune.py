@@ -16,7 +16,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tuning  # noqa: E402
 
-ENDS = (0, 63)
 SETTLE = 1.75e-9
 READ = 1.25e-9
 MINIMUM = 3                 # periods in a window, down to 3.4 GHz

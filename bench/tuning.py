@@ -146,7 +146,8 @@ def segment_frequency(rising, start, stop, minimum=MIN_PERIODS):
     """Frequency over (start, stop) from the least-squares period through
     the rising crossings, and the difference between the window's second
     and first halves (its drift), both in Hz."""
-    inside = np.asarray(rising)[(np.asarray(rising) >= start) & (np.asarray(rising) <= stop)]
+    rising = np.asarray(rising)
+    inside = rising[(rising >= start) & (rising <= stop)]
     if len(inside) < minimum + 1:
         raise ValueError(f"{len(inside)} crossings in ({start:.4e}, {stop:.4e}), "
                          f"at least {minimum + 1} needed")
@@ -225,11 +226,10 @@ class Setting:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    def stepped(self, name, codes, settles=None, preamble=PREAMBLE, read=READ, minimum=MIN_PERIODS):
-        """One stepped transient over codes [(band, fine, gain), ...]: the
-        frequency and drift of every segment's window."""
-        if settles is None:
-            settles = lead_settles(len(codes) - 1)
+    def stepped(self, name, codes, settles, preamble=PREAMBLE, read=READ, minimum=MIN_PERIODS):
+        """One stepped transient over codes [(band, fine, gain), ...], with
+        the settle before each code after the first: the frequency and drift
+        of every segment's window."""
         if len(settles) != len(codes) - 1:
             raise ValueError("one settle a code after the first")
         starts, reads = plan(settles, preamble, read)
@@ -247,7 +247,6 @@ class Setting:
         text = oscdeck.deck(f"{name} at {self.corner}", self.header, self.netlist, self.vdd,
                             segments, stop, save, initial, div2=self.div2)
         folder = self.folder / name
-        (folder / "wave.dat").unlink(missing_ok=True)
         self.cpu[name] = loopdeck.run(folder, text)
         data = measure.read_wrdata(folder / "wave.dat", save)
         last = (data["time"] >= reads[-1][0]) & (data["time"] <= reads[-1][1])

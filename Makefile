@@ -7,7 +7,7 @@ CORNER  ?= tt
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all tables test pytest loop loop-runs tune fine tuning-curves signoff ci clean
+.PHONY: all tables test pytest loop loop-runs tune fine tuning-curves injection signoff ci clean
 
 all: test
 
@@ -55,6 +55,14 @@ tuning-curves:
 	$(PYTHON) bench/tuning_plot.py tt=build/tuning-curves/tt slow=build/tuning-curves/slow \
 	    fast=build/tuning-curves/fast --out doc/tuning_curves.png \
 	    --title "every band at GAIN's code, schematic (make tuning-curves)"
+
+# ------------------------------------------------------------------------------
+# Injection at one corner, at the width code after reset (CODES=0,1,2,3 sweeps)
+# ------------------------------------------------------------------------------
+CODES ?=
+injection:
+	$(PYTHON) bench/injection_beta.py --corner $(CORNER) --dir build/injection/$(CORNER) \
+	    $(if $(CODES),--codes $(CODES))
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -70,7 +70,7 @@ cosim-start-test:
 	cd $(RTL_BUILD)/cosim_start && vvp -n written.vvp && vvp -n fast.vvp
 
 # The fine code must rise by at least 10 while early is 1 and fall as far after,
-# and the preset outputs must read band 32, gain 8, width 2 with injection on
+# and the preset outputs must read band 32, gain 8, width 0 with injection on
 cosim-test:
 	$(MAKE) -f $(abspath $(lastword $(MAKEFILE_LIST))) cosim-vvp \
 	    COSIM_DIR=$(RTL_BUILD)/cosim_test_$(COSIM_CORNER) COSIM_DEFINES="-DFTL_SHIFT=2 -DLOCK_COUNT=16"
@@ -79,6 +79,6 @@ cosim-test:
 	    > $(RTL_BUILD)/cosim_test_$(COSIM_CORNER).log
 	@awk '/^cosim_test figures/ { print; ok_code = (NF == 8 && $$6 >= $$4 + 10 && $$8 <= $$6 - 10) } \
 	      /^cosim_test levels/  { print; ok_level = (NF == 14 && $$4 > 0.8 && $$6 < 0.1 && $$8 > 0.8 \
-	                                                 && $$10 < 0.1 && $$12 > 0.8 && $$14 > 0.8) } \
+	                                                 && $$10 < 0.1 && $$12 > 0.8 && $$14 < 0.1) } \
 	      END { exit !(ok_code && ok_level) }' $(RTL_BUILD)/cosim_test_$(COSIM_CORNER).log \
 	    || { echo "cosim-test: fine code or control outputs wrong, or figures missing" >&2; exit 1; }

@@ -3,13 +3,19 @@
 # injection_beta.py         injection ratio from steady phase errors
 # ==============================================================================
 """Run the injection bench at one corner: the free-running frequency first,
-then at the chosen width code the null, the drive and the spur with the
-reference at exactly fosc/32 and the injection ratio with the reference
-slightly off it in both signs, then the injection ratio at the other width
-codes."""
+then at the width code that the logic drives after reset the null, the drive
+and the spur with the reference at exactly fosc/32 and the injection ratio
+with the reference slightly off it in both signs, then the injection ratio at
+any other width codes asked for.
+
+Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD, and the figures of the reset code are printed
+as name = value lines.  For development, --corner and --dir write their own
+header."""
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -19,11 +25,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import corner  # noqa: E402
+import registers  # noqa: E402
 from measure import crossings, pulses, spur_dbc, tie, worst  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "injector_dco.cir"
 PARAMS = re.compile(r"^\.param fref=.*$", re.MULTILINE)
+HEADER = re.compile(r"^\.include header\.spice$", re.MULTILINE)
+CELLS = re.compile(r"^\* cells begin\b.*?^\* cells end$", re.MULTILINE | re.DOTALL)
 
 RATIO = 32           # tank cycles a reference cycle
 CYCLES = 24          # reference cycles of a ratio run
@@ -41,7 +50,7 @@ BETA_RANGE = (0.19, 0.45)
 DRIVE_MIN = 0.15     # V above threshold at the crossing
 SPUR_BUDGET = -45.0  # dBc with the tank at the null, the stretch row
 COLUMNS = 9
-CHOSEN = 0           # width code in use
+CHOSEN = registers.parameter("WIDTH_RESET")   # width code after reset
 SIGNOFF = ("tt", "slow", "fast")   # corners held to the beta window
 
 
@@ -188,12 +197,30 @@ def read_power(text):
 # Runs
 # ------------------------------------------------------------------------------
 
+def signoff_deck(text, header, netlist, vdd):
+    """The deck with signoff's models and cells in place of the development
+    header and the cells' own files."""
+    if len(HEADER.findall(text)) != 1 or len(CELLS.findall(text)) != 1:
+        raise ValueError("the deck needs one '.include header.spice' line and one cells block")
+    text = HEADER.sub(lambda _: f".include {header}\n.param vdd={vdd}", text)
+    return CELLS.sub(lambda _: f".include {netlist}", text)
+
+
 def simulate(setup, name, fref, inj, code, cycles=CYCLES, start=START):
-    folder = corner.prepare(setup.dir / name, setup.corner, setup.seed)
+    folder = setup.dir / name
+    if setup.signoff:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(corner.SPICEINIT.format(root=ROOT))
+    else:
+        corner.prepare(folder, setup.corner, setup.seed)
     line = (f".param fref={fref:.9e} inj={inj} w0={code & 1} w1={code >> 1} cycles={cycles} "
             f"start={start:.6e}")
+    text = PARAMS.sub(line, setup.deck.read_text(), count=1)
+    if setup.signoff:
+        text = signoff_deck(text, setup.header, setup.netlist, setup.supply)
     deck = folder / setup.deck.name
-    deck.write_text(PARAMS.sub(line, setup.deck.read_text(), count=1))
+    deck.write_text(text)
+    (folder / "waves.txt").unlink(missing_ok=True)
     text = corner.run(deck, folder)
     return read_waves(folder / "waves.txt"), read_power(text)
 
@@ -308,7 +335,10 @@ def chosen_code(setup, fosc, free_rise, code):
     print(f"width{code}_power_uw      {null['power'] * 1e6:.1f}  ref_rx and injector")
     checks = {"beta": BETA_RANGE[0] <= beta <= BETA_RANGE[1], "drive": null["drive"] >= DRIVE_MIN,
               "null_inside": inside, "spur": spur <= SPUR_BUDGET}
-    return checks, start, (null["width"], beta)
+    figures = {"width_code": code, "beta": beta, "bandwidth_mhz": bandwidth / 1e6,
+               "pulse_ps": null["width"] * 1e12, "null_ps": null["null"] * 1e12, "drive_v": null["drive"],
+               "spur_dbc": spur, "power_uw": null["power"] * 1e6}
+    return checks, start, (null["width"], beta), figures
 
 
 def other_code(setup, fosc, code, start):
@@ -324,17 +354,38 @@ def other_code(setup, fosc, code, start):
     return width, beta
 
 
-def main():
+def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(corner.corners()))
-    parser.add_argument("--dir", required=True, help="run folder root")
-    parser.add_argument("--codes", default="0,1,2,3", help="width codes to sweep, the chosen one included")
+    parser.add_argument("--corner", choices=sorted(corner.corners()),
+                        help="development run at this corner, outside signoff")
+    parser.add_argument("--dir", help="run folder root of a development run")
+    parser.add_argument("--codes", default=str(CHOSEN),
+                        help="width codes to run, the reset code always among them")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--deck", default=str(DECK), help="bench deck")
     setup = parser.parse_args()
-    setup.dir = Path(setup.dir)
     setup.deck = Path(setup.deck)
-    setup.supply = corner.corners()[setup.corner]["vdd"]
+    setup.signoff = setup.corner is None
+    if setup.signoff:
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(key)]
+        if missing:
+            parser.error(f"{', '.join(missing)} not set; give --corner and --dir to run outside signoff")
+        setup.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        setup.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        setup.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        setup.supply = float(os.environ["SIGNOFF_VDD"])
+        setup.corner = os.environ.get("SIGNOFF_CORNER", "?")
+    else:
+        if not setup.dir:
+            parser.error("--dir is needed with --corner")
+        setup.dir = Path(setup.dir)
+        setup.supply = corner.corners()[setup.corner]["vdd"]
+    return setup
+
+
+def main():
+    setup = arguments()
     codes = [int(text) for text in setup.codes.split(",")]
     if CHOSEN not in codes:
         codes.insert(0, CHOSEN)
@@ -345,7 +396,7 @@ def main():
     print(f"free_running_ghz      {fosc / 1e9:.5f}")
 
     try:
-        checks, start, point = chosen_code(setup, fosc, free_rise, CHOSEN)
+        checks, start, point, figures = chosen_code(setup, fosc, free_rise, CHOSEN)
     except (ValueError, RuntimeError) as error:
         print(f"width{CHOSEN}_failed        {error}")
         return 1
@@ -363,6 +414,12 @@ def main():
     judged = verdicts(checks, setup.corner)
     for name, (verdict, _) in judged.items():
         print(f"width{CHOSEN}_check_{name:<12s} {verdict}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    # Under signoff the rows judge the figures, and only a run that fails
+    # fails the bench; outside it the budgets decide too.
+    if setup.signoff:
+        return 1 if failed else 0
     return 1 if failed or any(failing for _, failing in judged.values()) else 0
 
 

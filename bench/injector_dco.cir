@@ -3,14 +3,16 @@ injector_dco.cir -- injection strength on the oscillator cells
 * injector_dco.cir          injection ratio with the oscillator cells
 * ==============================================================================
 .include header.spice
+.include bench/coil.spice
+* cells begin, which signoff's netlist replaces
 .include spice/ref_rx.spice
 .include spice/injector.spice
-.include bench/coil.spice
 .include spice/bias.spice
 .include spice/dco_core.spice
 .include spice/fine_pair.spice
 .include spice/band_bank.spice
 .include spice/tap_reg.spice
+* cells end
 
 * ------------------------------------------------------------------------------
 * Run settings

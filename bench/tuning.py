@@ -9,7 +9,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopdeck  # noqa: E402
 import measure   # noqa: E402
 import oscdeck   # noqa: E402
+import registers  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,22 +27,10 @@ RATIO = 32
 WINDOW = (3.90e9, 4.10e9)
 
 # GAIN's register defaults, read from the logic's reset values
-REGISTERS = ROOT / "rtl" / "hodpulse_regs.sv"
 GAIN_BAND = 32
-
-
-def reset_value(name, text=None):
-    """Reset value of a register field of the logic, as `name <= N'dV;`."""
-    text = REGISTERS.read_text() if text is None else text
-    found = re.findall(rf"^\s*{name}\s*<=\s*\d+'d(\d+)\s*;", text, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{REGISTERS.name}: {len(found)} reset values of {name}, one needed")
-    return int(found[0])
-
-
-GAIN_CYCLES = reset_value("gain_cycles")
-GAIN_TARGET = reset_value("gain_target")
-GAIN_OFFSET = reset_value("gain_offset")
+GAIN_CYCLES = registers.reset_value("gain_cycles")
+GAIN_TARGET = registers.reset_value("gain_target")
+GAIN_OFFSET = registers.reset_value("gain_offset")
 GAIN_START = 8
 
 # Run plan

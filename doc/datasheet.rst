@@ -73,7 +73,8 @@ pins connect to the control logic (rtl/hodpulse_logic.sv).
      - strobe delay trim
    * - width0, width1
      - in
-     - injection pulse width trim, a higher code narrows the bandwidth
+     - injection pulse width trim, 0 after reset; a higher code widens the
+       pulse and narrows the bandwidth
    * - inj_en
      - in
      - injection enable
@@ -154,12 +155,14 @@ coupled switch, and has not been run on the cells of the tank at 1.15 V.
    * - ref_rx and injector
      - 1.0 mW with bbpd, β 0.19 to 0.45 (0.32 centre), drive 0.15 V or
        more, null inside the pulse, 0.7 ps of disturbance at the null
-     - β 0.296 (6.98 MHz) at width 0, drive 0.766 V, pulse 74.7 ps, null
-       -0.7 ps, spur at the null -49.2 dBc (injection_beta, inj3/w_tt);
-       0.30 mW from the earlier cells
-     - β 0.201 at slow and 0.394 at fast; the spur at the null is 0.87 ps
-       of correction at tt and 1.14 ps at fast against 0.7 ps; -45.3 dBc
-       at ss -40 °C 1.71 V; power with the native switch not run
+     - β 0.308 (7.21 MHz) at width code 0, the code after reset, drive
+       0.767 V, pulse 74.8 ps, null +0.7 ps, spur at the null -51.1 dBc,
+       0.24 mW for ref_rx and the injector (injection_beta,
+       inj_reset/tt)
+     - β 0.206 (4.26 MHz) at slow, 0.26 MHz above 4 MHz, and 0.408
+       (10.90 MHz) at fast; the spur at the null is 0.97 ps of correction
+       at fast against 0.7 ps; -45.3 dBc at ss -40 °C 1.71 V on the
+       earlier band bank
    * - div2
      - 2.5 mW, 25 fF on each tank node, divides from 0.5 V at slow
      - 2.23 mW, 10.5 fF on each tank node, divides at 3.9 to 4.1 GHz from
@@ -485,15 +488,20 @@ on the present array and band bank.
 ------------
 
 The table gives the injection testbench (schematic, bench/injection_beta.py
-with bench/injector_dco.cir, runs inj3/w_tt, inj3/c3_CORNER and
-inj3/c2_CORNER for the crossings) at width code 0, with ref_rx, the
-injector, bias, tap_reg, dco_core, fine_pair, band_bank and the coil on
-transistors at band 32. The null is the offset of the tank crossing from
-the gate pulse's centre with the reference at the free-running frequency
-over 32, positive when the crossing follows the centre. The drive is vdd
-less the tank's common mode and the switch's threshold at the crossing, and
-the spur at the null is the worse of the rising and falling crossings over
-the last 24 of 48 reference cycles.
+with bench/injector_dco.cir, `make injection`) at width code 0, the code
+that the logic drives after reset, with ref_rx, the injector, bias,
+tap_reg, dco_core, fine_pair, band_bank and the coil on transistors at band
+32, fine 32 and gain 8. The rows at tt, slow and fast are the development
+runs inj_reset/CORNER on the present cells. The crossings are the runs
+inj3/c2_CORNER on the band bank before its rework, not rerun since. The
+null is the offset of the tank crossing from the gate pulse's centre with
+the reference at the free-running frequency over 32, positive when the
+crossing follows the centre. The drive is vdd less the tank's common mode
+and the switch's threshold at the crossing, and the spur at the null is the
+worse of the rising and falling crossings over the last 24 of 48 reference
+cycles. The bandwidth is -fREF ln(1 - β) / 2π with fREF the free-running
+frequency over 32, at band 32: 123.2 MHz at tt, 116.2 MHz at slow and
+130.6 MHz at fast.
 
 .. list-table::
    :header-rows: 1
@@ -506,26 +514,26 @@ the last 24 of 48 reference cycles.
      - Spur at the null
      - Amplitude
    * - tt
-     - 0.296 (6.98 MHz)
-     - 0.766 V
-     - 74.7 ps
-     - -0.7 ps
-     - -49.2 dBc
-     - 0.84 V
+     - 0.308 (7.21 MHz)
+     - 0.767 V
+     - 74.8 ps
+     - +0.7 ps
+     - -51.1 dBc
+     - 0.78 V
    * - slow
-     - 0.201 (4.20 MHz)
-     - 0.790 V
-     - 96.9 ps
-     - +0.1 ps
-     - -51.7 dBc
-     - 0.71 V
+     - 0.206 (4.26 MHz)
+     - 0.791 V
+     - 97.0 ps
+     - +1.2 ps
+     - -51.8 dBc
+     - 0.67 V
    * - fast
-     - 0.394 (10.53 MHz)
-     - 0.771 V
-     - 62.8 ps
-     - -0.5 ps
-     - -46.8 dBc
-     - 0.92 V
+     - 0.408 (10.90 MHz)
+     - 0.767 V
+     - 62.9 ps
+     - +0.6 ps
+     - -48.2 dBc
+     - 0.86 V
    * - ss -40 °C 1.71 V
      - 0.303 (6.79 MHz)
      - 0.581 V
@@ -541,15 +549,21 @@ the last 24 of 48 reference cycles.
      - -53.5 dBc
      - 0.94 V
 
-β spreads 1.96 to 1 between fast and slow against the 2.37 that the window
-allows, and slow sits 0.011 above its lower edge. At the crossings β is
-reported only. A residual correction of c gives a spur of
-20·log10(c/250 ps), so the spur at the null is 0.87 ps of correction at tt,
-0.65 ps at slow and 1.14 ps at fast, against the 0.7 ps budgeted for the
-disturbance inside the pulse. At ss -40 °C 1.71 V the spur meets -45 dBc
-by 0.3 dB; it comes from the rising crossing under the pulse, which the
-switch moves 7.2 ps early. Every wider width code lowers β: 0.296, 0.248,
-0.230 and 0.152 at 74.7, 93.8, 97.4 and 109.6 ps at tt (inj3/w_tt).
+The sign-off row injection_bandwidth_reset holds this testbench, run by
+signoff at tt, slow and fast at the width code read from the logic's
+reset value, to 4 to 12.5 MHz. Slow binds: 4.26 MHz is 0.26 MHz above the
+lower limit, and β 0.206 is 0.016 above the plan's 0.19. At width code 2
+the same testbench at slow gives β 0.134 (2.65 MHz, signoff sim of the
+injection bench at slow). β spreads 1.98 to 1 between fast and slow against
+the 2.37 that the plan's window allows. At the crossings β is reported
+only. A residual correction of c gives a spur of 20·log10(c/250 ps), so
+the spur at the null is 0.70 ps of correction at tt, 0.64 ps at slow and
+0.97 ps at fast, against the 0.7 ps budgeted for the disturbance inside
+the pulse. At ss -40 °C 1.71 V the spur meets -45 dBc by 0.3 dB; it comes
+from the rising crossing under the pulse, which the switch moves 7.2 ps
+early. Every wider width code lowers β: 0.296, 0.248, 0.230 and 0.152 at
+74.7, 93.8, 97.4 and 109.6 ps at tt (inj3/w_tt, band bank before its
+rework).
 
 3.6 div2 and out_buffer
 -----------------------

@@ -621,3 +621,22 @@ code on the tank at 1.15 V, showed the faults below.
        at 446 kHz or less; the scaling is left to the next revision of the
        logic.
      - fine bench at the corners and crossings (range and largest step).
+
+9. Register defaults
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - WIDTH reset to code 2; the injector was sized at code 0. At slow,
+       code 2 gives β 0.134, 2.65 MHz.
+     - critical
+     - WIDTH and the wrapper's preset reset to 0.
+     - injection_bandwidth_reset, at the code read from the logic.

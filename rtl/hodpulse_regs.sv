@@ -9,7 +9,7 @@ module hodpulse_regs #(
     parameter int FINE_RESET        = 32 << 10,
     parameter int GAIN_RESET        = 8,
     parameter int TRIM_RESET        = 8,
-    parameter int WIDTH_RESET       = 2,
+    parameter int WIDTH_RESET       = 0,
     parameter int LOCK_COUNT_RESET  = 64,
     parameter int WINDOW_RESET      = 2,
     parameter int SHIFT_RESET       = 5,

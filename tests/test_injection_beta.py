@@ -212,3 +212,40 @@ def test_displaced_crossing_refuses_short_or_broken_records():
         bench.displaced_crossing(np.delete(whole, 900), fref)
     with pytest.raises(ValueError):
         bench.displaced_crossing(whole, 0.0)
+
+
+DECK_TEXT = """title
+.include header.spice
+.include bench/coil.spice
+* cells begin, which signoff's netlist replaces
+.include spice/ref_rx.spice
+.include spice/injector.spice
+* cells end
+Vdd vdd 0 {vdd}
+"""
+
+
+def test_signoff_deck_takes_signoff_models_and_cells():
+    text = bench.signoff_deck(DECK_TEXT, "/s/header.spice", "/s/cells.spice", 1.71)
+    assert ".include /s/header.spice\n.param vdd=1.71\n" in text
+    assert ".include /s/cells.spice\nVdd" in text
+    assert ".include bench/coil.spice" in text
+    assert "spice/ref_rx.spice" not in text and "header.spice\n.include bench" not in text
+
+
+def test_signoff_deck_needs_its_markers():
+    with pytest.raises(ValueError, match="cells block"):
+        bench.signoff_deck(DECK_TEXT.replace("* cells end", "* end"), "h", "n", 1.8)
+    with pytest.raises(ValueError, match="header"):
+        bench.signoff_deck(DECK_TEXT.replace(".include header.spice\n", ""), "h", "n", 1.8)
+
+
+def test_the_bench_deck_has_one_cells_block():
+    text = bench.DECK.read_text()
+    assert len(bench.CELLS.findall(text)) == 1 and len(bench.HEADER.findall(text)) == 1
+    assert "coil.spice" not in bench.CELLS.findall(text)[0]
+
+
+def test_the_bench_runs_the_code_that_the_logic_resets_to():
+    top = (bench.ROOT / "rtl" / "hodpulse_logic.sv").read_text()
+    assert bench.CHOSEN == bench.registers.parameter("WIDTH_RESET", top)

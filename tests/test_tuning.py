@@ -46,15 +46,6 @@ def test_gain_falls_as_the_range_grows():
         tuning.gain_rule(high, low, 8)
 
 
-def test_register_defaults_read_from_the_logic():
-    text = "gain_cycles     <= 8'd96;\n gain_offset <= 5'd9;\n"
-    assert tuning.reset_value("gain_offset", text) == 9
-    with pytest.raises(ValueError, match="gain_target"):
-        tuning.reset_value("gain_target", text)
-    with pytest.raises(ValueError, match="2 reset values"):
-        tuning.reset_value("gain_offset", text + "gain_offset <= 5'd6;\n")
-
-
 def test_gain_target_scales_with_the_band_32_frequency():
     # the same range 2 % above 32 x fREF asks 2 % more of it: 14 x 1.02 = 14.28
     centre = 1.02 * TARGET

@@ -24,7 +24,7 @@
 `define PRESET_TRIM  8
 `endif
 `ifndef PRESET_WIDTH
-`define PRESET_WIDTH 2
+`define PRESET_WIDTH 0
 `endif
 `ifndef LOCK_COUNT
 `define LOCK_COUNT   64

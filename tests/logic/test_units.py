@@ -31,7 +31,7 @@ async def alternate_early(dut, cycles):
 @cocotb.test()
 async def registers_read_back(dut):
     await start_clock_and_reset(dut)
-    defaults = {BAND: 32, FINE: fixed(32), GAIN: 8, TRIM: 8, WIDTH: 2, LOCK_COUNT: 64,
+    defaults = {BAND: 32, FINE: fixed(32), GAIN: 8, TRIM: 8, WIDTH: 0, LOCK_COUNT: 64,
                 WINDOW: 2, SHIFT: shift_word(5, 2, 32), CONTROL: 0, SETTLE_COUNT: 0x440,
                 GAIN_COUNT: (39 << 8) | 96, GAIN_RULE: (11 << 8) | 9, BAND_COUNT: (64 << 8) | 32,
                 ACQUIRE_SET: (16 << 8) | (2 << 4) | 4, CALIBRATE: (64 << 8) | (6 << 4) | 4,

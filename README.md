@@ -33,7 +33,7 @@ The table below gives the figures measured so far at the typical corner (tt, 1.8
 | DCO amplitude at band 32, fine 32, gain 8 | 0.754 V differential peak | bench/dco.cir on the reworked band bank (band bank note) | 0.5 to 1.1 V (plan) |
 | start-up margin at band 32 | 2.73 (2.03 at slow) | bench/dco_margin.cir on the reworked band bank (band bank note) | 2 at slow (plan) |
 | centre tap ct | 1.156 V against 1.152 V, pass device 0.426 V over saturation, before the band bank's rework | bench/tap_reg.py, core/final/tap_reg_tt | 1.09 to 1.21 V (plan) |
-| injection ratio at width 0 | 0.296 (6.98 MHz), null 0.7 ps early of the 74.7 ps pulse's centre, spur at the null -49.2 dBc | bench/injection_beta.py, inj3/w_tt | 4 to 12.5 MHz |
+| injection ratio at width code 0, the code after reset, band 32 | 0.308 (7.21 MHz), null 0.7 ps after the 74.8 ps pulse's centre, spur at the null -51.1 dBc; 0.206 (4.26 MHz) at slow, 0.408 (10.90 MHz) at fast | injection testbench, inj_reset/CORNER | 4 to 12.5 MHz |
 | analog power, sum of block testbenches | about 16.2 mW, of which 2.4 mW (div16, ref_rx with the injector, bbpd) from the earlier cells | block testbenches | 22 mW with the logic |
 | logic, unknown outputs after reset | 0 | logic bench (signoff) | 0 |
 | logic, FTL phase wander around the phase model | 0.25 to 0.35 ps rms (deterministic, no random jitter) | make logic-test | |
@@ -61,7 +61,7 @@ The tests and the whole sign-off run, as CI runs them:
 
 `make test` runs the unit tests alone (measurement code, logic tests in cocotb on Icarus, the reset test and a Yosys synthesis check). Development benches of single blocks run through `python3 bench/corner.py bench/NAME.cir --corner tt`.
 
-The tune and fine benches run alone at one corner with `make tune CORNER=tt` and `make fine CORNER=tt` (about 4 CPU-minutes each). `make tuning-curves` steps every band at fine 0 and 63 at tt, slow and fast and redraws doc/tuning_curves.png.
+The tune and fine benches run alone at one corner with `make tune CORNER=tt` and `make fine CORNER=tt` (about 4 CPU-minutes each). `make injection CORNER=slow` runs the injection testbench at the width code that the logic drives after reset (about 11 CPU-minutes), and CODES=0,1,2,3 adds the other codes. `make tuning-curves` steps every band at fine 0 and 63 at tt, slow and fast and redraws doc/tuning_curves.png.
 
 ## 4. Layout of the repository
 

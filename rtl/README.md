@@ -61,7 +61,7 @@ The register map is shown below. Write-only bits read as 0, and writes to read-o
 | | | 9:0 | RW | 0 | fine preset, fraction in units of 2^-10 LSB |
 | 0x03 | GAIN | 3:0 | RW | 8 | gain preset, reads the gain in use |
 | 0x04 | TRIM | 3:0 | RW | 8 | strobe_trim preset, reads the trim in use |
-| 0x05 | WIDTH | 1:0 | RW | 2 | width code |
+| 0x05 | WIDTH | 1:0 | RW | 0 | injection pulse width code; 0 is the narrowest pulse, at which the injection bandwidth is met, and each higher code widens the pulse and lowers the bandwidth |
 | 0x06 | LOCK_COUNT | 9:0 | RW | 64 | cycles in the window before lock, 0 acts as 1 |
 | 0x07 | WINDOW | 5:0 | RW | 2 | lock window in LSB |
 | 0x08 | SHIFT | 3:0 | RW | 5 | FTL integral gain 2^-SHIFT LSB a cycle in TRACK and LOCKED, values above 10 act as 10 |
@@ -221,7 +221,7 @@ bench/cosim/hodpulse_cosim.sv wraps hodpulse_logic for the d_cosim model of ngsp
 | PRESET_FRAC | 0 | FINE, fraction in units of 2^-10 |
 | PRESET_GAIN | 8 | GAIN |
 | PRESET_TRIM | 8 | TRIM |
-| PRESET_WIDTH | 2 | WIDTH |
+| PRESET_WIDTH | 0 | WIDTH |
 | LOCK_COUNT | 64 | LOCK_COUNT |
 | FTL_SHIFT | 5 | SHIFT, TRACK's gain |
 | FAST_SHIFT | 2 | SHIFT, fast gain |

@@ -844,8 +844,18 @@ benches, which the cold start row needs and which is not built yet.
 
 Calibration after lock takes a further 5.2 to 9.4 us in those cases and ends
 with less than 0.5 LSB between the tracked code and ACQUIRE's at β 0.19 and
-0.45 and trim steps of 0.74 and 2 ps. ACQUIRE takes 3.2 to 4.4 us against a
-plan of 2.5 us (doc/notes/sequencer-acquire-time.md).
+0.45 and trim steps of 0.74 and 2 ps, at one strobe offset each.
+Calibration can end in FAIL where one trim code moves the tracked code by
+more than 1 LSB. ACQUIRE takes 3.2 to 4.4 us against a plan of 2.5 us
+(doc/notes/sequencer-acquire-time.md).
+
+The FTL follows a drift of the free-running frequency only within the fine
+range of the band chosen at start. A larger drift reaches a rail, which is
+a loss of lock. With the codes of a start at 27 °C, the chosen band's fine
+range does not reach 32 × fREF at 125 °C, so a die that warms that far
+after start loses lock. Set auto-restart (CONTROL bit 2) wherever the
+temperature can move after start, so that the logic runs a new start
+instead of staying in FAIL.
 
 6. Open items
 =============

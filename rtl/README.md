@@ -116,11 +116,13 @@ The lock detector takes its reference fine code and reference divider count four
 
 Lock can be asserted with the code on a rail, in which case the rail rule clears it 256 cycles later. A slip or a rail in TRACK or LOCKED is a loss of lock. It clears locked and sets the lock-lost flag. With auto-restart set the sequencer returns to GAIN, and otherwise it goes to FAIL.
 
+The FTL follows a drift of the free-running frequency only within the fine range of the band chosen at start. A larger drift reaches a rail, which is a loss of lock. With the codes of a start at 27 °C, the chosen band's fine range does not reach 32 × fREF at 125 °C, so a die that warms that far after start loses lock. Set auto-restart (CONTROL bit 2) wherever the temperature can move after start, so that the logic runs a new start instead of staying in FAIL.
+
 Note that with the defaults (64 cycles, ±2 LSB, 2^-5 LSB a cycle) the integer code can move at most 2 LSB within one count, so a code still slewing at full rate passes the window check. Lock then rests on the slip check.
 
 ## 6. Sequencer
 
-A start runs the states below in order. A start with start-in-TRACK set goes from IDLE straight to TRACK with the presets, as a bench or firmware that knows its codes would. It loads the FINE preset as the ACQUIRE code and leaves calibration disarmed, so a preset code far from the free-running lock code is never read as a strobe offset.
+A start runs the states below in order. A start with start-in-TRACK set goes from IDLE straight to TRACK with the presets. It does not place div32r on the strobe, so it holds lock only where a testbench sets div16's phase. Firmware uses a normal start. A start in TRACK loads the FINE preset as the ACQUIRE code and leaves calibration disarmed, so a preset code far from the free-running lock code is never read as a strobe offset.
 
 | code | state | inj_en | div_rst | fine | exit |
 |---|---|---|---|---|---|
@@ -138,7 +140,7 @@ GAIN counts the tank at band 32 over M = 96 cycles at fine 0 and at fine 63, aft
 
 BAND runs at the new gain. It sets each bit of band[5:0] from the top, counts 32 cycles after a 4-cycle settle, and keeps the bit when the tank is still at or above 32 × fREF, so it ends on the highest band that does not fall below the target. The search runs at fine 11 rather than 32, because the target then lies 0 to 1 band step below that band's frequency, which a code from 11 to 53 reaches when the fine range is 1.5 band steps. A final 64-cycle count E at the chosen band sets the starting code, 11 + E × 63 M / (64 R), rounded, and a starting code outside 0 to 63 means that no band brackets the target and fails with the band code.
 
-ALIGN holds div16 in reset for two cycles and releases it on a reference edge, so div32r starts within 500 ps of the strobe. ACQUIRE then runs the bang-bang PLL without injection from the starting code until early has turned 16 times, takes the mean of the integrator over 64 cycles and loads it as the ACQUIRE code. This sets the divider phase and polarity before the first pulse. TRACK turns injection on and starts from the ACQUIRE code at the fast gain (1/4 LSB a cycle for 32 cycles), then tracks at SHIFT (1/32 LSB a cycle) until lock.
+ALIGN holds div16 in reset for two cycles and releases it on a reference edge, and ACQUIRE then pulls div32r onto the strobe. ACQUIRE runs the bang-bang PLL without injection from the starting code until early has turned 16 times, takes the mean of the integrator over 64 cycles and loads it as the ACQUIRE code. This sets the divider phase and polarity before the first pulse. TRACK turns injection on and starts from the ACQUIRE code at the fast gain (1/4 LSB a cycle for 32 cycles), then tracks at SHIFT (1/32 LSB a cycle) until lock.
 
 Strobe calibration runs once, on entry to LOCKED, after a real ACQUIRE. An offset between the strobe and the pulse's null moves the tracked code away from the ACQUIRE code, the free-running lock code, by a shift that grows with β. Each reading waits at the fast gain until early has turned four times and at least the fast cycles of SHIFT, waits CALIBRATE's settle count at SHIFT, and takes the mean integrator over 64 cycles less the ACQUIRE code. A shift under half an LSB ends calibration. Otherwise the first move steps the trim by 4 codes away from the nearer rail, and every later move sets the trim on the secant through the last two readings, so the gain of trim against shift is measured in place at whatever β and trim step the corner gives. Calibration fails when the trim wanted lies beyond a rail that it has already reached, when two readings do not differ, or after 6 moves. strobe_trim then stays frozen until the next ACQUIRE, so a later drift of the free-running frequency is followed by the FTL and never read as a strobe offset.
 
@@ -201,7 +203,7 @@ The cases and their outcomes in that run are listed below.
 | target above and below every band | FAIL with the band code, never TRACK or lock |
 | fine range of 8 and 80 MHz at gain 8 | FAIL with the gain code in GAIN |
 | early stuck at 0 from ALIGN on | FAIL with the timeout code after 1024 cycles of ACQUIRE |
-| calibration at β 0.19 and 0.45 with trim steps of 0.74 and 2 ps | shift under 0.5 LSB after 1 or 2 moves, offset left at most 1.04 ps |
+| calibration at β 0.19 and 0.45 with trim steps of 0.74 and 2 ps, at one strobe offset each | shift under 0.5 LSB after 1 or 2 moves, offset left at most 1.04 ps. Calibration can end in FAIL where one trim code moves the tracked code by more than 1 LSB. |
 | strobe offset of 30 ps against a 0.74 ps trim | FAIL with the calibration code, the trim at a rail |
 | drift of 1e11 Hz/s after calibration (ideal code 9.7 to 18.8) | trim and shift reading unchanged, LOCKED throughout, the code follows within 1 LSB |
 | start in TRACK by register, 200 cycles after lock | trim unchanged, lock held, calibration disarmed |
@@ -212,7 +214,7 @@ The cold start of 17.3 to 18.7 us is over the plan's 15.6 us but within the spec
 
 ## 8. Co-simulation
 
-bench/cosim/hodpulse_cosim.sv wraps hodpulse_logic for the d_cosim model of ngspice with Icarus (simulation="ivlng"). After rst_n rises it writes the presets and then CONTROL with start and start-in-TRACK, as firmware would. The presets are set at compile time by the macros below, for example `make -f rtl.mk cosim-vvp COSIM_DIR=build/run/loop COSIM_DEFINES="-DLOCK_COUNT=16 -DPRESET_FINE=30"`.
+bench/cosim/hodpulse_cosim.sv wraps hodpulse_logic for the d_cosim model of ngspice with Icarus (simulation="ivlng"). After rst_n rises it writes the presets and then CONTROL with start and start-in-TRACK. The presets are set at compile time by the macros below, for example `make -f rtl.mk cosim-vvp COSIM_DIR=build/run/loop COSIM_DEFINES="-DLOCK_COUNT=16 -DPRESET_FINE=30"`.
 
 | macro | default | register |
 |---|---|---|

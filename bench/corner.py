@@ -63,13 +63,34 @@ def header(name, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, corner, seed=1):
-    """Make a run folder with header.spice and a one-thread .spiceinit."""
+def spiceinit(folder):
+    """Make a run folder with a one-thread .spiceinit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner, seed))
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     return folder
+
+
+def prepare(folder, corner, seed=1):
+    """Make a run folder with header.spice and a one-thread .spiceinit."""
+    folder = spiceinit(folder)
+    (folder / "header.spice").write_text(header(corner, seed))
+    return folder
+
+
+SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+def signoff_environment(bench):
+    """Run folder, model header, cell netlist, supply and corner name of a
+    command bench under signoff, from its environment.  Exits naming the
+    keys that are not set."""
+    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set; give --corner to run outside signoff")
+    return (Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve(), float(os.environ["SIGNOFF_VDD"]),
+            os.environ.get("SIGNOFF_CORNER", "?"))
 
 
 def run(deck, folder, log="run.log"):

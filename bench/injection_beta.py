@@ -15,7 +15,6 @@ header."""
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -209,8 +208,7 @@ def signoff_deck(text, header, netlist, vdd):
 def simulate(setup, name, fref, inj, code, cycles=CYCLES, start=START):
     folder = setup.dir / name
     if setup.signoff:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(corner.SPICEINIT.format(root=ROOT))
+        corner.spiceinit(folder)
     else:
         corner.prepare(folder, setup.corner, setup.seed)
     line = (f".param fref={fref:.9e} inj={inj} w0={code & 1} w1={code >> 1} cycles={cycles} "
@@ -367,15 +365,8 @@ def arguments():
     setup.deck = Path(setup.deck)
     setup.signoff = setup.corner is None
     if setup.signoff:
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            parser.error(f"{', '.join(missing)} not set; give --corner and --dir to run outside signoff")
-        setup.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        setup.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        setup.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        setup.supply = float(os.environ["SIGNOFF_VDD"])
-        setup.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        setup.dir, setup.header, setup.netlist, setup.supply, setup.corner = \
+            corner.signoff_environment("injection")
     else:
         if not setup.dir:
             parser.error("--dir is needed with --corner")

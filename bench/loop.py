@@ -21,7 +21,6 @@ import argparse
 import json
 import math
 import re
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -115,15 +114,9 @@ class Setting:
             self.netlist.write_text("".join(part.read_text() for part in parts))
             self.behavioural = sorted(swapped)
         else:
-            missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                       if not os.environ.get(key)]
-            if missing:
-                raise SystemExit(f"loop: {', '.join(missing)} not set; give --corner to run outside signoff")
-            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            import corner as corner_tools
+            self.folder, self.header, self.netlist, self.vdd, self.corner = \
+                corner_tools.signoff_environment("loop")
             self.behavioural = []
         self.cpu = {}
 

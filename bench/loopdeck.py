@@ -6,11 +6,8 @@ the loads of the outputs, and either fixed codes or the logic in d_cosim."""
 
 import os
 import subprocess
-from pathlib import Path
 
 import corner
-
-ROOT = Path(__file__).resolve().parent.parent
 
 F_REF = 125e6
 RATIO = 32
@@ -31,7 +28,6 @@ TOP_PORTS = (["ref", "tankp", "tankn", "outp", "outn", "clk_logic", "early"] + P
 # named vdd left the IP's supply port unconnected in the operating point (no
 # supply current, every node floating), while any other name connected it.
 # The corner header also defines a parameter named vdd.
-SPICEINIT = corner.SPICEINIT
 
 
 def wrap(words, prefix="+ ", width=100):
@@ -148,10 +144,8 @@ def run(folder, text, wave=True):
     """Run a deck in its own folder, one thread; fail on any ngspice error,
     and, with wave, where it wrote no wave.dat (an earlier run's is removed
     first, so it cannot stand in)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = corner.spiceinit(folder)
     (folder / "wave.dat").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     (folder / "deck.cir").write_text(text)
     before = os.times()
     with open(folder / "run.log", "w") as log:

@@ -8,7 +8,6 @@ runs of the oscillator that every tuning measurement starts with."""
 import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -204,15 +203,9 @@ class Setting:
             self.vdd = float(corner_tools.corners()[corner_name]["vdd"])
             self.corner = corner_name
             return
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise SystemExit(f"{name}: {', '.join(missing)} not set; give --corner to run outside signoff")
-        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        import corner as corner_tools
+        self.folder, self.header, self.netlist, self.vdd, self.corner = \
+            corner_tools.signoff_environment(name)
 
     def stepped(self, name, codes, settles, preamble=PREAMBLE, read=READ, minimum=MIN_PERIODS):
         """One stepped transient over codes [(band, fine, gain), ...], with
